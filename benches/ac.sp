@@ -1,0 +1,26 @@
+rousonic ac: gain against code, steps, range and passband
+.include $ROOT/cells/lna.spice
+.include $ROOT/cells/rx_channel.spice
+.include $ROOT/benches/lib/pmut.spice
+.include $ROOT/benches/lib/supplies.spice
+.include $ROOT/benches/lib/codes.spice
+
+* source in series with C0, motional branch open
+Vsrc src 0 dc 0 ac 1
+Xpmut in src open pmut_bvd
+Ropen open 0 1T
+
+Xdut in out vref code0 code1 code2 vdd 0 rx_channel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach k 0 1 2 3 4 5 6 7
+  alterparam code = $k
+  reset
+  ac dec 40 10k 1G
+  wrdata ac_code$k.txt v(out) v(src)
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+rousonic lna_loop: LNA loop gain in the channel, from its output impedance
+.include $ROOT/cells/lna.spice
+.include $ROOT/cells/rx_channel.spice
+.include $ROOT/benches/lib/pmut.spice
+.include $ROOT/benches/lib/supplies.spice
+.include $ROOT/benches/lib/codes.spice
+
+* source in series with C0, motional branch open, at AC ground
+Vsrc src 0 dc 0
+Xpmut in src open pmut_bvd
+Ropen open 0 1T
+
+Xdut in out vref code0 code1 code2 vdd 0 rx_channel
+
+* test current into the OTA output
+Iprobe 0 xdut.lna_out dc 0 ac 1
+
+* loop kill: with kill=1 the + input (vref) follows inn in AC, so the OTA's differential
+* input is held at zero; the 1 F coupling leaves every DC level alone
+.param kill=0
+Ekill kill_node 0 xdut.xlna.inn 0 {kill}
+Ckill kill_node vref 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10k 2G
+let probe = v(xdut.lna_out)
+wrdata lna_closed.txt probe
+alterparam kill = 1
+reset
+ac dec 40 10k 2G
+let probe = v(xdut.lna_out)
+wrdata lna_killed.txt probe
+.endc
+.end

@@ -1,0 +1,272 @@
+"""Measurements on ngspice results: gains, corners, distortion, loop margin, settling, echoes."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A result that cannot be measured: missing, garbled or out of range."""
+
+
+# ngspice wrdata files
+
+def read_wrdata(path, minimum_rows=2):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector takes two columns under one name (real, imaginary) and comes back
+    complex; the scale (time or frequency) is returned under its own name.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"no result file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 1 + minimum_rows:
+        raise MeasureError(f"{path}: fewer than {minimum_rows} data rows")
+    names = lines[0]
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the header's {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    scale = np.real(columns[names[0]])
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: scale {names[0]} not ascending")
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no vector {name} in the result (has {', '.join(columns)})")
+    return columns[name]
+
+
+# frequency response
+
+def db(x):
+    return 20.0 * np.log10(np.abs(x))
+
+
+def value_at(freq, gain_db, f0):
+    """Gain in dB at f0, interpolated on a log frequency axis."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"{f0:g} Hz outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(math.log10(f0), np.log10(freq), gain_db))
+
+
+def _crossing(freq, y, level, index_a, index_b):
+    """Log-frequency interpolation of y = level between two adjacent points."""
+    fa, fb = math.log10(freq[index_a]), math.log10(freq[index_b])
+    ya, yb = y[index_a], y[index_b]
+    return 10 ** (fa + (level - ya) * (fb - fa) / (yb - ya))
+
+
+def band_edges(freq, gain_db):
+    """Lower and upper -3 dB points against the peak gain of the sweep."""
+    freq = np.asarray(freq, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    peak = int(np.argmax(gain_db))
+    level = gain_db[peak] - 3.0
+    below = np.nonzero(gain_db[:peak] < level)[0]
+    above = np.nonzero(gain_db[peak:] < level)[0]
+    if below.size == 0:
+        raise MeasureError("no lower -3 dB point inside the sweep")
+    if above.size == 0:
+        raise MeasureError("no upper -3 dB point inside the sweep")
+    low = below[-1]
+    high = peak + above[0]
+    return (_crossing(freq, gain_db, level, low, low + 1),
+            _crossing(freq, gain_db, level, high - 1, high))
+
+
+def code_steps(gains_db):
+    """Steps between successive codes, code k+1 over code k, in dB."""
+    gains_db = list(gains_db)
+    if len(gains_db) < 2:
+        raise MeasureError("fewer than two codes")
+    return [b - a for a, b in zip(gains_db, gains_db[1:])]
+
+
+# loop gain
+
+def return_ratio(z_closed, z_killed):
+    """Return ratio from Blackman's formula, Z_closed = Z_killed / (1 + T)."""
+    z_closed = np.asarray(z_closed, dtype=complex)
+    if np.any(z_closed == 0):
+        raise MeasureError("closed-loop impedance is zero")
+    return np.asarray(z_killed, dtype=complex) / z_closed - 1.0
+
+
+def phase_margin(freq, loop):
+    """Phase margin in degrees at the first fall of |T| through 1, and that frequency."""
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    magnitude = db(loop)
+    if magnitude[0] <= 0:
+        raise MeasureError("loop gain is not above 1 at the start of the sweep")
+    if loop[0].real <= 0:
+        raise MeasureError("loop gain at the start of the sweep is not negative feedback")
+    falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if falls.size == 0:
+        raise MeasureError("loop gain never falls through 1 inside the sweep")
+    index = falls[0]
+    crossover = _crossing(freq, magnitude, 0.0, index, index + 1)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase_at = float(np.interp(math.log10(crossover), np.log10(freq), phase))
+    return 180.0 + phase_at, crossover
+
+
+# time domain
+
+def uniform(time, value, start, stop, points):
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the record {time[0]:g} to {time[-1]:g} s")
+    grid = np.linspace(start, stop, points, endpoint=False)
+    return grid, np.interp(grid, time, value)
+
+
+def harmonic_distortion(time, value, f0, cycles, harmonics=9, points_per_cycle=256):
+    """THD in dB over the last whole cycles of the record, by a DFT at each harmonic."""
+    stop = float(time[-1])
+    start = stop - cycles / f0
+    grid, samples = uniform(time, value, start, stop, cycles * points_per_cycle)
+    samples = samples - samples.mean()
+    amplitudes = []
+    for order in range(1, harmonics + 1):
+        basis = np.exp(-2j * math.pi * order * f0 * (grid - start))
+        amplitudes.append(2.0 * abs(np.mean(samples * basis)))
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    rest = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    if rest == 0:
+        return -math.inf
+    return 20.0 * math.log10(rest / amplitudes[0])
+
+
+def half_peak_to_peak(time, value, start, stop, minimum_points=20):
+    """Half the peak-to-peak of value inside [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < minimum_points:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds too few points")
+    window = value[inside]
+    return 0.5 * float(window.max() - window.min())
+
+
+def settle_time(time, value, final, tolerance):
+    """First time after which value stays within tolerance of final to the end of the record."""
+    time = np.asarray(time, dtype=float)
+    outside = np.nonzero(np.abs(np.asarray(value, dtype=float) - final) > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError(f"not within {tolerance:g} of {final:g} at the end of the record")
+    return float(time[last + 1])
+
+
+def edges(time, value, threshold):
+    """Times at which value crosses threshold, rising or falling, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - threshold
+    index = np.nonzero(np.sign(value[:-1]) != np.sign(value[1:]))[0]
+    index = index[value[index] != value[index + 1]]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def code_word(bits, threshold):
+    """Code from the bit waveforms, least significant first."""
+    word = np.zeros(len(bits[0]), dtype=int)
+    for weight, bit in enumerate(bits):
+        word += (np.asarray(bit) > threshold).astype(int) << weight
+    return word
+
+
+def code_changes(time, bits, threshold):
+    """Times at which the code word changes, with the code taken on."""
+    word = code_word(bits, threshold)
+    index = np.nonzero(np.diff(word))[0] + 1
+    return [(float(time[i]), int(word[i])) for i in index]
+
+
+def report(name, number):
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {number:.6g}")
+
+
+# echoes
+
+def code_intervals(time, bits, threshold, minimum_dwell):
+    """Start times of codes 1..7 from the code pins, glitches shorter than minimum_dwell dropped."""
+    changes = code_changes(time, bits, threshold)
+    steady = []
+    for index, (start, code) in enumerate(changes):
+        end = changes[index + 1][0] if index + 1 < len(changes) else float(time[-1])
+        if end - start >= minimum_dwell:
+            if steady and steady[-1][1] == code:
+                continue
+            steady.append((start, code))
+    codes = [code for _, code in steady]
+    if codes != list(range(1, 8)):
+        raise MeasureError(f"code pins step through {codes}, not 1 to 7")
+    return [start for start, _ in steady]
+
+
+def echo_amplitudes(time, out, reference, bits, threshold, settle, margin, minimum_dwell=20e-9):
+    """Each code's echo amplitude at the output and at the open-circuit reference.
+
+    The window of code k opens settle after its code step and closes margin before the
+    next one; code 0's step lies one mean step period before code 1's. Amplitude is half
+    the peak-to-peak inside the window, so a DC step that settled before the window
+    does not count.
+    """
+    starts = code_intervals(time, bits, threshold, minimum_dwell)
+    period = (starts[-1] - starts[0]) / (len(starts) - 1)
+    starts = [starts[0] - period] + starts + [starts[-1] + period]
+    result = []
+    for code in range(8):
+        open_at = starts[code] + settle
+        close_at = starts[code + 1] - margin
+        result.append((half_peak_to_peak(time, out, open_at, close_at),
+                       half_peak_to_peak(time, reference, open_at, close_at)))
+    return result, starts
+
+
+def baseline(time, value, start, stop):
+    """Median of value inside [start, stop]: the quiet level before an echo."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"baseline window {start:g} to {stop:g} s holds too few points")
+    return float(np.median(np.asarray(value)[inside]))
+
+
+def run(main):
+    """Run a post script's main on $SIGNOFF_DIR (or the current folder); fail on any error."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        main(folder)
+    except MeasureError as error:
+        sys.stderr.write(f"measure: {error}\n")
+        sys.exit(1)

@@ -1,0 +1,38 @@
+rousonic startup: bias core and LNA DC loop after a 1 us supply ramp
+.include $ROOT/cells/lna.spice
+.include $ROOT/cells/rx_channel.spice
+.include $ROOT/benches/lib/pmut.spice
+.include $ROOT/benches/lib/supplies.spice
+.include $ROOT/benches/lib/codes.spice
+
+* source in series with C0, held at 0 V
+Vsrc src 0 dc 0
+Xpmut in src open pmut_bvd
+Ropen open 0 1T
+
+Xdut in out vref code0 code1 code2 vdd 0 rx_channel
+
+* the reference is up before the supply
+.ic v(vref)={vref}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* final values: the operating point at full supply
+op
+let lna_op = v(xdut.lna_out)
+let iref_op = @m.xdut.xbias.IREF_DEVICE[id]
+wrdata startup_op.txt lna_op iref_op
+
+* power-up from 0 V
+alterparam powered = 0
+reset
+save v(xdut.lna_out) @m.xdut.xbias.IREF_DEVICE[id] v(xdut.por)
+tran 2n 15u uic
+let lna_out = v(xdut.lna_out)
+let iref = @m.xdut.xbias.IREF_DEVICE[id]
+wrdata startup.txt lna_out iref
+.endc
+.end

@@ -1,0 +1,65 @@
+* beta-multiplier current reference with start-up and power-on reset
+.subckt bias ib_lna ib_tgc ib_buf por vdd vss
+
+* pmos mirror: gm/ID 9 at 10 uA, L 4
+XP1 p1s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XP2 p2s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* pmos cascodes hold both mirror vsd near 0.25 V against supply
+XPC1 pb vpc p1s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XPC2 nb vpc p2s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
+* nmos pair, K = 4: unit gm/ID 12 at 10 uA, L 4
+XM1 m1d nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XM2a m2d nb nr vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XM2b m2d nb nr vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XM2c m2d nb nr vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XM2d m2d nb nr vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* nmos cascodes hold both drains near 0.3 V against supply
+XMC1 nb vnc m1d vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMC2 pb vnc m2d vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+
+* degeneration: gm of XM1 tracks 1/R
+XR1 nr vss vss sky130_fd_pr__res_high_po w=1 l=21.8
+
+* cascode biases, 5 uA each
+XPB vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMB vpc nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD vnc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XND vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output sinks: cascoded copies of XM1 and XMC1, drains at m1d
+XMO1 o1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMO2 o2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMO3 o3 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMOC1 ib_lna vnc o1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMOC2 ib_tgc vnc o2 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMOC3 ib_buf vnc o3 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+
+* start-up: weak pull-up, sensed by nb; kicks pull pb and vpc low while the core is off
+XPSa pu vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPSb pv vss pu vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPSc off vss pv vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS off nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK1 pb off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK2 vpc off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* por timer: about 1 uA into 1.1 pF, cleared while the core is off
+XPT ramp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCT ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XMR ramp off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* schmitt trigger on the ramp; lvt pmos keep por high from a low supply
+XST1 sp ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST2 st ramp sp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST3 sp st vss vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST4 sn ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XST5 st ramp sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XST6 sn st vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* output buffer, 20 fF load
+XI1P stb st vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1N stb st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2P por stb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2N por stb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""gm/ID tables for the SKY130 1.8 V MOS kinds, from ngspice operating points.
+
+Sweeps VGS at fixed |VDS| = 0.9 V (W = 5 um, nf = 1, source and body at the rails) for each
+kind, L and temperature on the tt models, and writes sizing/tables/KIND.csv.
+Decks and ngspice output go under build/sizing/.
+"""
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# model files of the tt corner, relative to $PDK_ROOT/sky130A/libs.tech/combined
+MODEL_FILES = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+
+KINDS = {
+    # kind: (polarity, smallest legal L in um)
+    "nfet_01v8_lvt": ("n", 0.15),
+    "nfet_01v8": ("n", 0.15),
+    "pfet_01v8_lvt": ("p", 0.35),
+    "pfet_01v8": ("p", 0.15),
+}
+LENGTHS = [0.15, 0.5, 1.0, 2.0, 4.0]
+TEMPS = [0, 27, 85]
+W = 5.0
+VDD = 1.8
+VDS = 0.9
+STEP = 0.025
+PARAMS = ["id", "gm", "gds", "cgg", "vdsat", "vth"]
+COLUMNS = ["temp", "l", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz", "vdsat", "vth",
+           "cgg_per_um"]
+
+
+def header(pdk_root, temp):
+    base = os.path.join(pdk_root, "sky130A", "libs.tech", "combined")
+    lines = [f"* sky130 tt models at {temp} C",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {os.path.join(base, f)}" for f in MODEL_FILES]
+    lines += [".option seed=1", f".temp {temp}"]
+    return "\n".join(lines)
+
+
+def deck(kind, l, temp, pdk_root, datafile):
+    pol, _ = KINDS[kind]
+    dev = f"@m.xm1.msky130_fd_pr__{kind}"
+    ad = 0.29 * W
+    pd = 2 * (W + 0.29)
+    if pol == "n":
+        # source and body at 0, drain at +VDS, gate swept 0 .. VDD
+        body = (f"XM1 d g 0 0 sky130_fd_pr__{kind} w={W} l={l} nf=1 "
+                f"ad={ad:.3f} as={ad:.3f} pd={pd:.3f} ps={pd:.3f}\n"
+                f"VD d 0 {VDS}\nVG g 0 0\n")
+        sweep = f"dc VG 0 {VDD} {STEP}"
+    else:
+        # source and body at VDD, drain at VDD - VDS, gate swept VDD .. 0
+        body = (f"XM1 d g s s sky130_fd_pr__{kind} w={W} l={l} nf=1 "
+                f"ad={ad:.3f} as={ad:.3f} pd={pd:.3f} ps={pd:.3f}\n"
+                f"VS s 0 {VDD}\nVD d 0 {VDD - VDS}\nVG g 0 {VDD}\n")
+        sweep = f"dc VG {VDD} 0 {-STEP}"
+    vecs = " ".join(f"{dev}[{p}]" for p in PARAMS)
+    return (f"* gm/ID sweep {kind} l={l} temp={temp}\n{header(pdk_root, temp)}\n{body}"
+            f".save {vecs}\n.control\nset num_threads=1\nset wr_singlescale\n"
+            f"{sweep}\nwrdata {datafile} {vecs}\n.endc\n.end\n")
+
+
+def run(kind, l, temp, pdk_root, build):
+    name = f"{kind}_l{l:g}_t{temp}"
+    sp = os.path.join(build, name + ".sp")
+    dat = os.path.join(build, name + ".dat")
+    log = os.path.join(build, name + ".log")
+    if os.path.exists(dat):
+        os.remove(dat)
+    with open(sp, "w") as f:
+        f.write(deck(kind, l, temp, pdk_root, dat))
+    with open(log, "w") as f:
+        subprocess.run(["ngspice", "-b", sp], stdout=f, stderr=subprocess.STDOUT,
+                       cwd=build, check=False)
+    if not os.path.exists(dat):
+        sys.exit(f"gmid.py: ngspice gave no data for {name}; see {log}")
+    d = np.loadtxt(dat)
+    vg = d[:, 0]
+    idd, gm, gds, cgg, vdsat, vth = (np.abs(d[:, i + 1]) for i in range(len(PARAMS)))
+    vgs = vg if KINDS[kind][0] == "n" else vg - VDD
+    rows = []
+    for k in range(len(vg)):
+        i = max(idd[k], 1e-30)
+        rows.append([temp, l, vgs[k], idd[k] / W, gm[k] / i, gm[k] / max(gds[k], 1e-30),
+                     gm[k] / (2 * math.pi * max(cgg[k], 1e-30)), vdsat[k], vth[k],
+                     cgg[k] / W])
+    return rows
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    ap.add_argument("--kinds", nargs="*", default=list(KINDS))
+    args = ap.parse_args()
+    build = os.path.join(ROOT, "build", "sizing")
+    tables = os.path.join(ROOT, "sizing", "tables")
+    os.makedirs(build, exist_ok=True)
+    os.makedirs(tables, exist_ok=True)
+    for kind in args.kinds:
+        lmin = KINDS[kind][1]
+        lengths = sorted({max(l, lmin) for l in LENGTHS})
+        rows = []
+        for temp in TEMPS:
+            for l in lengths:
+                rows += run(kind, l, temp, args.pdk_root, build)
+        out = os.path.join(tables, kind + ".csv")
+        with open(out, "w") as f:
+            f.write(f"# generated by sizing/gmid.py: sky130_fd_pr__{kind}, tt models, "
+                    f"W={W:g} um nf=1, |VDS|={VDS} V, source and body at the rails; "
+                    "id_per_um in A/um, vgs/vdsat/vth in V (magnitudes for pfets except vgs), "
+                    "ft_hz = gm/(2 pi cgg), cgg_per_um in F/um\n")
+            f.write(",".join(COLUMNS) + "\n")
+            for r in rows:
+                f.write(f"{r[0]:d},{r[1]:g},{r[2]:.3f}," +
+                        ",".join(f"{v:.5g}" for v in r[3:]) + "\n")
+        print(f"wrote {os.path.relpath(out, ROOT)} ({len(rows)} rows)")
+
+
+if __name__ == "__main__":
+    main()
