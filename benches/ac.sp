@@ -20,7 +20,7 @@ foreach k 0 1 2 3 4 5 6 7
   alterparam code = $k
   reset
   ac dec 40 10k 1G
-  wrdata ac_code$k.txt v(out) v(src)
+  wrdata ac_code{$k}.txt v(out) v(src)
 end
 .endc
 .end

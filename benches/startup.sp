@@ -23,16 +23,16 @@ set wr_vecnames
 * final values: the operating point at full supply
 op
 let lna_op = v(xdut.lna_out)
-let iref_op = @m.xdut.xbias.IREF_DEVICE[id]
+let iref_op = @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
 wrdata startup_op.txt lna_op iref_op
 
 * power-up from 0 V
 alterparam powered = 0
 reset
-save v(xdut.lna_out) @m.xdut.xbias.IREF_DEVICE[id] v(xdut.por)
+save v(xdut.lna_out) @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id] v(xdut.por)
 tran 2n 15u uic
 let lna_out = v(xdut.lna_out)
-let iref = @m.xdut.xbias.IREF_DEVICE[id]
+let iref = @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
 wrdata startup.txt lna_out iref
 .endc
 .end

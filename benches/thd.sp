@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac lin 1 7.58e6 7.58e6
-let drive = 0.2 / mag(v(out)[0])
+let drive = 0.2 / mag(v(out))
 alterparam amplitude = $&drive
 reset
 tran 0.25n 4u 0 0.25n

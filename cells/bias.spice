@@ -1,41 +1,43 @@
 * beta-multiplier current reference with start-up and power-on reset
 .subckt bias ib_lna ib_tgc ib_buf por vdd vss
 
-* pmos mirror: gm/ID 9 at 10 uA, L 4
+* pmos mirror: gm/ID 8 at 10 uA, L 4 for matching
 XP1 p1s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XP2 p2s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-* pmos cascodes hold both mirror vsd near 0.25 V against supply
+* pmos cascodes: gm/ID 12; hold both mirror vsd at 0.24 V against supply
 XPC1 pb vpc p1s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XPC2 nb vpc p2s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* nmos pair, K = 4: unit gm/ID 12 at 10 uA, L 4
+* nmos pair, K = 4: XM1 at gm/ID 12, each XM2 unit at gm/ID 18 (2.5 uA)
 XM1 m1d nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XM2a m2d nb nr vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XM2b m2d nb nr vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XM2c m2d nb nr vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XM2d m2d nb nr vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-* nmos cascodes hold both drains near 0.3 V against supply
+* nmos cascodes: gm/ID 18; hold both drains at 0.3 V against supply
 XMC1 nb vnc m1d vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMC2 pb vnc m2d vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
-* degeneration: gm of XM1 tracks 1/R
+* degeneration: 7.5 kOhm, 75 mV; gm of XM1 tracks 1/R
 XR1 nr vss vss sky130_fd_pr__res_high_po w=1 l=21.8
 
-* cascode biases, 5 uA each
+* cascode biases, 5 uA each: vpc = vdd - 0.88 V, vnc = 1.0 V
 XPB vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMB vpc nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPD vnc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XND vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output sinks: cascoded copies of XM1 and XMC1, drains at m1d
-XMO1 o1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* output sinks: cascoded copies of XM1 and XMC1, so o* sits at m1d;
+* 0.6 % over 1.62 to 1.98 V, compliance about 0.3 V at the pin
+* ib_lna is not cascoded: the lna's pfet diode leaves its pin at 0.31 V at ss_cold, where a
+* cascode left the sink in triode; the long XMO1 alone moves about 2 % over the supply range
+XMO1 ib_lna nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMO2 o2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMO3 o3 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XMOC1 ib_lna vnc o1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMOC2 ib_tgc vnc o2 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMOC3 ib_buf vnc o3 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
-* start-up: weak pull-up, sensed by nb; kicks pull pb and vpc low while the core is off
+* start-up: 0.4 uA pull-up, sensed by nb; kicks pull pb and vpc low while the core is off
 XPSa pu vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPSb pv vss pu vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPSc off vss pv vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

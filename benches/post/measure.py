@@ -270,3 +270,27 @@ def run(main):
     except MeasureError as error:
         sys.stderr.write(f"measure: {error}\n")
         sys.exit(1)
+
+
+# operating region
+
+def saturation_margins(columns, start):
+    """Least |vds| - |vdsat| of each device from start to the end of the record.
+
+    Devices are found as pairs of vectors DEVICE[vds] and DEVICE[vdsat].
+    """
+    time = np.asarray(column(columns, "time"))
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"nothing recorded after {start:g} s")
+    margins = {}
+    for name in columns:
+        if not name.endswith("[vds]"):
+            continue
+        device = name[:-len("[vds]")]
+        vdsat = column(columns, device + "[vdsat]")
+        margin = np.abs(columns[name][inside]) - np.abs(vdsat[inside])
+        margins[device] = float(margin.min())
+    if not margins:
+        raise MeasureError("no [vds] and [vdsat] vectors in the result")
+    return margins

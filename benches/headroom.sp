@@ -1,0 +1,70 @@
+rousonic headroom: saturation margin of every stacked device with the near echo at code 0
+.include $ROOT/cells/lna.spice
+.include $ROOT/cells/rx_channel.spice
+.include $ROOT/benches/lib/pmut.spice
+.include $ROOT/benches/lib/supplies.spice
+.include $ROOT/benches/lib/codes.spice
+
+* source in series with C0, motional branch open; amplitude set for 0.11 V at the LNA output
+.param amplitude=10m
+Vsrc src 0 dc 0 ac 1 sin(0 {amplitude} 7.58e6)
+Xpmut in src open pmut_bvd
+Ropen open 0 1T
+
+Xdut in out vref code0 code1 code2 vdd 0 rx_channel
+
+* lna core
+.save @m.xdut.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xlna.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xlna.xcore.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlna.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xlna.xcore.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlna.xcore.xm5.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xlna.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xlna.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xlna.xcore.xm8.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xlna.xcore.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xlna.xcore.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xlna.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* tgc
+.save @m.xdut.xtgc.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtgc.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xtgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xtgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xtgc.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xtgc.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xtgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xtgc.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtgc.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xtgc.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtgc.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+
+* buffer
+.save @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xbuf.xms.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xms.msky130_fd_pr__nfet_01v8[vdsat]
+
+* bias outputs into each block's diode
+.save @m.xdut.xbias.xmoc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmoc2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbias.xmoc3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmoc3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbias.xmo2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmo2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbias.xmo3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmo3.msky130_fd_pr__nfet_01v8[vdsat]
+
+* signal levels
+.save v(xdut.lna_out) v(xdut.tgc_out) v(out)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alterparam code = 0
+reset
+
+* tap switch on-resistance at the operating point (R1)
+op
+let ron = 1 / @m.xdut.xtgc.xms0.msky130_fd_pr__pfet_01v8_lvt[gds]
+echo "ron_tap_ohm = $&ron"
+
+ac lin 1 7.58e6 7.58e6
+let drive = 0.11 / mag(v(xdut.lna_out))
+alterparam amplitude = $&drive
+reset
+tran 0.25n 3u 0 0.25n
+wrdata headroom.txt all
+.endc
+.end

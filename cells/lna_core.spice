@@ -1,0 +1,60 @@
+* capacitive-feedback lna core: folded-cascode ota with cf, mos feedback resistor and reset
+.subckt lna_core inn out vref ib por vdd vss
+
+* input pair: gm 4.6 mS each at gm/ID 17 (0.27 mA); L 0.5 keeps 1/f at 3% of its noise at 1 MHz
+XM1 fa inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+XM2 fb vref tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+
+* tail: 0.54 mA at gm/ID 12; vds 0.33 V against vdsat 0.13 V at ss_cold
+XM3 tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=1 nf=21 ad=48.72 as=48.72 pd=348.18 ps=348.18
+
+* folding sources: 0.31 mA at gm/ID 7.9, L 2; 32% of the pair's noise power; vsd 0.36 V (vdsat 0.22 V)
+XM4 fa ib vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56
+XM5 fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56
+
+* pmos cascodes: 44 uA at gm/ID 13; L 0.5 keeps the folding pole clear of the 69 MHz crossing
+XM6 out vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XM7 xb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+
+* nmos cascodes: gm/ID 14
+XM8 out vcn sa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XM9 xb vcn sb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* wide-swing mirror: gm/ID 7.2 (7% of the noise power); at L 2 its pole cost 7 deg of margin
+XM10 sa xb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM11 sb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* bias diode: 10 uA at gm/ID 7.9, the density of the folding sources (ratio 32)
+XM12 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* tail mirror: 20 uA into the diode, ratio 27, which halves its noise against 10 uA
+XM13 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM14 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* pmos cascode bias: vcp = vdd - 0.93 V holds the folding sources at vsd 0.36 V at any supply.
+* Its sink copies the vcn diode rather than nb, so the tail mirror's noise stays off the cascode gates.
+XM15 vcp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM16 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+
+* nmos cascode bias: vcn 1.13 V puts the mirror at vds 0.44 V
+XM17 vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM18 vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* feedback capacitor: 0.330 pF, top plate on inn; Cs/Cf = 3.34/0.33 = 20.1 dB, which with the mos
+* feedback resistor's +0.2 dB centres the channel at 40 dB between the mim corners
+XC1 inn out sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+
+* feedback resistor: 2.1 MOhm in triode (1.6 at ff_hot, 3.0 at ss_cold); high-pass 0.26 MHz with cf
+XM19 out vss inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reset driver
+XM20 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reset switch: 44 kOhm, kept weak so the loop keeps about 70 deg of margin in reset
+XM22 out porb inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire load estimate
+Cw_inn inn vss 20f
+Cw_out out vss 20f
+.ends lna_core
