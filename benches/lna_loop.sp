@@ -16,10 +16,11 @@ Xdut in out vref code0 code1 code2 vdd 0 rx_channel
 Iprobe 0 xdut.lna_out dc 0 ac 1
 
 * loop kill: with kill=1 the + input (vref) follows inn in AC, so the OTA's differential
-* input is held at zero; the 1 F coupling leaves every DC level alone
+* input is held at zero; the 1 F coupling leaves every DC level alone, and with kill=0 only
+* 1 fF is left on the pin
 .param kill=0
 Ekill kill_node 0 xdut.xlna.inn 0 {kill}
-Ckill kill_node vref 1
+Ckill kill_node vref {1f + kill}
 
 .control
 set num_threads=1

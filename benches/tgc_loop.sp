@@ -16,10 +16,11 @@ Xdut in out vref code0 code1 code2 vdd 0 rx_channel
 Iprobe 0 xdut.tgc_out dc 0 ac 1
 
 * loop kill: with kill=1 the + input (the LNA output) follows the - input in AC, so the
-* OTA's differential input is held at zero; with kill=0 it is at AC ground
+* OTA's differential input is held at zero; with kill=0 the LNA drives it alone (1 fF left on
+* the net), and the 1 F coupling leaves every DC level alone
 .param kill=0
 Ekill kill_node 0 xdut.xtgc.inm 0 {kill}
-Ckill kill_node xdut.lna_out 1
+Ckill kill_node xdut.lna_out {1f + kill}
 
 .control
 set num_threads=1

@@ -64,4 +64,8 @@ XI1N stb st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 XI2P por stb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2N por stb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* wire load estimate: mirror gate line to the three output sinks, por to the lna
+Cw_nb nb vss 15f
+Cw_por por vss 10f
+
 .ends bias

@@ -1,0 +1,54 @@
+Design review
+=============
+
+Two reviews read the requirements and the plan, before any circuit existed, and reported only
+faults that they could show with a failing case. Nothing was simulated in either review, except a
+check of the tap-switch resistances in R1. The state of each finding and the run that shows it
+are in docs/review.md.
+
+First review
+------------
+
+== ===================================================== ======== ==============================================
+#  failing case                                           severity fix
+== ===================================================== ======== ==============================================
+R1 ss_cold, 1.62 V: a standard nfet tap switch with its   high     pfet_01v8_lvt tap switches sized for Ron at
+   source at 1.0 V is nearly off (6.4 MOhm), so the TGC's          ss_cold; Ron's pole and noise in the TGC
+   - input floats or the loop rings                                budgets
+R2 ss_cold: standard pfet loads and cascodes against      high     pfet_01v8_lvt for every PMOS stacked against
+   the 1.0 V level put the input pairs in triode and cap           1.0 V; headroom table with the near echo at
+   the LNA output below the near echo's swing                      code 0
+R3 code 0 (beta 0.5), ff_hot: a fixed Miller capacitor    high     Miller capacitance selected by the code in
+   leaves 20 to 30 deg of margin with the ladder RC and            proportion to beta; a ladder of few wide units
+   the tap pole
+R4 ss_hot: loop loss at code 7 only, and the MIM corner   medium   equal loop loss at every code; taps for a
+   on Cin and Cf but not C0, put the range near 13.5 dB            14.2 dB nominal range; Cf centres the gain
+   and code 7 near 38.5 dB
+R5 ss_cold power-up: inn charges through Rfb alone,       medium   reset switch across Cf and Rfb held by por;
+   10 to 45 us with the output railed; overload recovery           start-up waits for the LNA output; recovery
+   about 5 us                                                      as an echo figure
+R6 echo bench: the DC step of each code change entered    medium   amplitude as half the peak-to-peak in a window
+   the echo's amplitude, 0.7 to 1 dB off                           opened after the code step has settled
+R7 every bench: `in` touches only capacitors, so the      high     Rin, a long lvt PMOS of 10 MOhm or more, from
+   operating point is singular                                     `in` to vref
+== ===================================================== ======== ==============================================
+
+Second review
+-------------
+
+== ===================================================== ======== ==============================================
+#  failing case                                           severity fix
+== ===================================================== ======== ==============================================
+S1 cold power-up: the reset sets inn, but Cin lifts `in`  medium   a second por switch from `in` to vref in `lna`;
+   only to 0.58 V and the rest comes through Rin in                start-up judged against the operating point at
+   137 us; a start-up judged against the end of a short            full supply
+   run still passes
+S2 the noise and passband rows bind the extracted core,   high     a kind-analog configuration of lna_core whose
+   but their configuration of kind models reads the                benches run the channel with the extracted core
+   schematic, so layout parasitics at inn would pass               at every corner (not built yet)
+   unseen
+S3 fire held high for 1 us, or rising at a clock edge:    high     fire through two flip-flops, start on its
+   read as a level the schedule is late, read by a plain           synchronised rising edge; pulse width and
+   edge detector the fire can be lost, leaving code 7 on           latency stated; long pulses and random phases
+   the near echo                                                   in the sequencer's bench
+== ===================================================== ======== ==============================================
