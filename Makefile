@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/rousonic.toml
 CORNER ?= tt
 
-BENCHES := ac noise thd idd lna_loop tgc_loop startup echo
+BENCHES := ac noise thd idd lna_loop tgc_loop startup echo headroom seq_tb
 
 .PHONY: all build test signoff ci echo sizing clean $(addprefix sim-,$(BENCHES))
 

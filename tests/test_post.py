@@ -1,12 +1,15 @@
-"""The post scripts' worst-case picks and their refusal of missing results."""
+"""The post scripts: known answers, worst-case picks in either order, refusal of missing results."""
 
 import numpy as np
 import pytest
 
 import ac
+import echo
 import loop
 import measure
-from test_measure import bandpass, two_pole_loop, write_complex
+import startup
+import thd
+from test_measure import bandpass, synthetic_echoes, two_pole_loop, write_complex, write_table
 
 
 def write_codes(folder, gains_db):
@@ -68,3 +71,119 @@ def test_loop_with_a_missing_half_fails(tmp_path):
     (tmp_path / "code0_killed.txt").unlink()
     with pytest.raises(measure.MeasureError):
         loop.main(str(tmp_path), ["code0"])
+
+
+# start-up
+
+
+
+def write_startup(folder, ref_tau, lna_tau):
+    time = np.linspace(0, 15e-6, 15001)
+    iref = 10e-6 * (1 - np.exp(-time / ref_tau))
+    lna = 1.0 - 0.5 * np.exp(-time / lna_tau)
+    write_table(str(folder / "startup.txt"), ["time", "lna_out", "iref"], [time, lna, iref])
+    write_table(str(folder / "startup_op.txt"), ["lna_op", "iref_op"], [[1.0], [10e-6]])
+
+
+@pytest.mark.parametrize("ref_tau, lna_tau", [(0.5e-6, 1.0e-6), (1.0e-6, 0.5e-6)])
+def test_startup_takes_the_later_of_reference_and_output(tmp_path, capsys, ref_tau, lna_tau):
+    write_startup(tmp_path, ref_tau, lna_tau)
+    startup.main(str(tmp_path))
+    printed = figures(capsys)
+    # 5 % of the reference: ln(20) tau; 10 mV of a 0.5 V step: ln(50) tau
+    assert printed["ref_us"] == pytest.approx(np.log(20) * ref_tau * 1e6, abs=0.002)
+    assert printed["lna_us"] == pytest.approx(np.log(50) * lna_tau * 1e6, abs=0.002)
+    assert printed["settle_us"] == pytest.approx(max(printed["ref_us"], printed["lna_us"]))
+
+
+def test_startup_without_operating_point_fails(tmp_path):
+    write_startup(tmp_path, 0.5e-6, 1e-6)
+    (tmp_path / "startup_op.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        startup.main(str(tmp_path))
+
+
+# echo
+
+
+
+class EchoArguments:
+    settle = 0.3e-6
+    margin = 0.05e-6
+    overload_delay = 0.4e-6
+    tolerance = 0.010
+
+
+def write_echo(folder, recovery_tau):
+    amplitudes = [0.01 * 10 ** (k / 10) for k in range(8)]
+    time, out, reference, bits = synthetic_echoes(amplitudes)
+    time = np.concatenate([time, np.arange(time[-1] + 0.5e-9, 20e-6, 0.5e-9)])
+    extra = time.size - out.size
+    out = np.concatenate([out, np.full(extra, out[-1])])
+    reference = np.concatenate([reference, np.zeros(extra)])
+    bits = [np.concatenate([b, np.full(extra, b[-1])]) for b in bits]
+    # overload 0.4 us after the window of code 7 closes, then an exponential return
+    burst_start = 1.0e-6 + 8 * 1.5e-6 + 0.4e-6
+    burst_end = burst_start + 3 / 7.58e6
+    baseline = out[-1]
+    inside = (time >= burst_start) & (time < burst_end)
+    out[inside] += 0.8 * np.sin(2 * np.pi * 7.58e6 * (time[inside] - burst_start))
+    after = time >= burst_end
+    out[after] += 0.1 * np.exp(-(time[after] - burst_end) / recovery_tau)
+    write_table(str(folder / "echo.txt"),
+                ["time", "v(out)", "v(oc)", "v(code0)", "v(code1)", "v(code2)"],
+                [time, out, reference, bits[0], bits[1], bits[2]])
+    return baseline
+
+
+def test_echo_gain_steps_and_recovery(tmp_path, capsys):
+    write_echo(tmp_path, 0.5e-6)
+    echo.main(str(tmp_path), EchoArguments)
+    printed = figures(capsys)
+    assert printed["gain_db"] == pytest.approx(20 * np.log10(0.01 * 10 ** 0.7 / 1e-3), abs=0.05)
+    assert printed["step_min_db"] == pytest.approx(2.0, abs=0.05)
+    assert printed["step_max_db"] == pytest.approx(2.0, abs=0.05)
+    # 0.1 V decaying to 10 mV: ln(10) tau
+    assert printed["recovery_us"] == pytest.approx(np.log(10) * 0.5, abs=0.01)
+
+
+def test_echo_without_recovery_fails(tmp_path):
+    write_echo(tmp_path, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        echo.main(str(tmp_path), EchoArguments)
+
+
+# headroom
+
+def test_saturation_margin_picks_each_device_worst_in_either_order():
+    time = np.linspace(0, 2e-6, 201)
+    swing = 0.05 * np.sin(2 * np.pi * 5e6 * time)
+    for order in (1, -1):
+        columns = {
+            "time": time,
+            "@m.a[vds]": (0.40 + swing)[::order], "@m.a[vdsat]": np.full(time.size, 0.30),
+            "@m.b[vds]": np.full(time.size, -0.50), "@m.b[vdsat]": np.full(time.size, -0.20),
+        }
+        margins = measure.saturation_margins(columns, 0.0)
+        assert margins["@m.a"] == pytest.approx(0.05, abs=1e-3)
+        assert margins["@m.b"] == pytest.approx(0.30)
+
+
+def test_saturation_margin_without_vdsat_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.saturation_margins({"time": time, "@m.a[vds]": time}, 0.0)
+
+
+# distortion
+
+
+
+def test_thd_post_on_a_known_harmonic(tmp_path, capsys):
+    time = np.linspace(0, 4e-6, 16001)
+    out = 0.45 + 0.2 * np.sin(2 * np.pi * 7.58e6 * time) + 0.002 * np.sin(2 * np.pi * 3 * 7.58e6 * time)
+    write_table(str(tmp_path / "thd.txt"), ["time", "v(out)"], [time, out])
+    thd.main(str(tmp_path))
+    printed = figures(capsys)
+    assert printed["thd_db"] == pytest.approx(-40.0, abs=0.1)
+    assert printed["vout_pp"] == pytest.approx(0.4, abs=0.005)

@@ -14,6 +14,8 @@ def main(folder):
         freq = measure.column(data, "frequency").real
         gain = measure.db(measure.column(data, "v(out)") / measure.column(data, "v(src)"))
         gains.append(measure.value_at(freq, gain, F0))
+
+    # passband at code 7, the last sweep
     f_low, f_high = measure.band_edges(freq, gain)
     steps = measure.code_steps(gains)
 
