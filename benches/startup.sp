@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* final values: the operating point at full supply
+* final values: the operating point at full supply; the reference current is the ib_lna sink
 op
 let lna_op = v(xdut.lna_out)
 let iref_op = @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
