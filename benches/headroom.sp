@@ -45,8 +45,8 @@ Xdut in out vref code0 code1 code2 vdd 0 rx_channel
 .save @m.xdut.xbias.xmo2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmo2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbias.xmo3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmo3.msky130_fd_pr__nfet_01v8[vdsat]
 
-* signal levels
-.save v(xdut.lna_out) v(xdut.tgc_out) v(out)
+* the LNA output, for the near echo's swing
+.save v(xdut.lna_out)
 
 .control
 set num_threads=1

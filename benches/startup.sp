@@ -29,7 +29,7 @@ wrdata startup_op.txt lna_op iref_op
 * power-up from 0 V
 alterparam powered = 0
 reset
-save v(xdut.lna_out) @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id] v(xdut.por)
+save v(xdut.lna_out) @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
 tran 2n 15u uic
 let lna_out = v(xdut.lna_out)
 let iref = @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]

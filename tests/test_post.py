@@ -75,8 +75,6 @@ def test_loop_with_a_missing_half_fails(tmp_path):
 
 # start-up
 
-
-
 def write_startup(folder, ref_tau, lna_tau):
     time = np.linspace(0, 15e-6, 15001)
     iref = 10e-6 * (1 - np.exp(-time / ref_tau))
@@ -105,8 +103,6 @@ def test_startup_without_operating_point_fails(tmp_path):
 
 # echo
 
-
-
 class EchoArguments:
     settle = 0.3e-6
     margin = 0.05e-6
@@ -125,7 +121,6 @@ def write_echo(folder, recovery_tau):
     # overload 0.4 us after the window of code 7 closes, then an exponential return
     burst_start = 1.0e-6 + 8 * 1.5e-6 + 0.4e-6
     burst_end = burst_start + 3 / 7.58e6
-    baseline = out[-1]
     inside = (time >= burst_start) & (time < burst_end)
     out[inside] += 0.8 * np.sin(2 * np.pi * 7.58e6 * (time[inside] - burst_start))
     after = time >= burst_end
@@ -133,7 +128,6 @@ def write_echo(folder, recovery_tau):
     write_table(str(folder / "echo.txt"),
                 ["time", "v(out)", "v(oc)", "v(code0)", "v(code1)", "v(code2)"],
                 [time, out, reference, bits[0], bits[1], bits[2]])
-    return baseline
 
 
 def test_echo_gain_steps_and_recovery(tmp_path, capsys):
