@@ -1,17 +1,9 @@
 rousonic headroom: saturation margin of every stacked device with the near echo at code 0
-.include $ROOT/cells/lna.spice
-.include $ROOT/cells/rx_channel.spice
-.include $ROOT/benches/lib/pmut.spice
-.include $ROOT/benches/lib/supplies.spice
-.include $ROOT/benches/lib/codes.spice
+.include $ROOT/benches/lib/channel.spice
 
 * source in series with C0, motional branch open; amplitude set for 0.11 V at the LNA output
 .param amplitude=10m
 Vsrc src 0 dc 0 ac 1 sin(0 {amplitude} 7.58e6)
-Xpmut in src open pmut_bvd
-Ropen open 0 1T
-
-Xdut in out vref code0 code1 code2 vdd 0 rx_channel
 
 * lna core
 .save @m.xdut.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -1,16 +1,8 @@
 rousonic tgc_loop: TGC loop gain in the channel at every code, from its output impedance
-.include $ROOT/cells/lna.spice
-.include $ROOT/cells/rx_channel.spice
-.include $ROOT/benches/lib/pmut.spice
-.include $ROOT/benches/lib/supplies.spice
-.include $ROOT/benches/lib/codes.spice
+.include $ROOT/benches/lib/channel.spice
 
 * source in series with C0, motional branch open, at AC ground
 Vsrc src 0 dc 0
-Xpmut in src open pmut_bvd
-Ropen open 0 1T
-
-Xdut in out vref code0 code1 code2 vdd 0 rx_channel
 
 * test current into the OTA output
 Iprobe 0 xdut.tgc_out dc 0 ac 1

@@ -4,7 +4,7 @@ Design review
 Two reviews read the requirements and the plan, before any circuit existed, and reported only
 faults that they could show with a failing case. Nothing was simulated in either review, except a
 check of the tap-switch resistances in R1. The state of each finding and the run that shows it
-are in docs/review.md.
+are in doc/review.md.
 
 First review
 ------------

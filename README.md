@@ -120,4 +120,4 @@ when the sweep starts. Outputs are registered.
 | sizing/ | gm/ID tables swept from ngspice and the script that sweeps them |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code |
-| docs/, doc/ | design notes, the review table and the design review |
+| doc/ | design notes, the review table and the design review |

@@ -8,7 +8,7 @@ failing cases, are in doc/design_review.rst.
 | # | finding | test or run | figure | state |
 |---|---|---|---|---|
 | R1 | TGC tap switches off at the 1.0 V level | switches are pfet_01v8_lvt 16/0.35; headroom bench, `ron_tap_ohm`, every corner; tgc_loop and noise at every corner | Ron 598 to 848 Ohm (848 at ss_cold); TGC margin at least 64.9 deg; noise at most 6.14 nV/rtHz | closed at the four corners on the schematic |
-| R2 | PMOS stacked against 1.0 V without headroom | headroom bench with the near echo at code 0, own row `headroom` (at least 20 mV), every corner; table at ss_cold in docs/design-notes.md; thd and echo at ss_cold | least margin 64 mV at ss_cold, 39 mV at ff_hot; thd -47.1 dB and echo 39.07 dB at ss_cold | closed on the schematic; the bench found two devices in triode, both mended |
+| R2 | PMOS stacked against 1.0 V without headroom | headroom bench with the near echo at code 0, own row `headroom` (at least 20 mV), every corner; table at ss_cold in doc/design-notes.md; thd and echo at ss_cold | least margin 64 mV at ss_cold, 39 mV at ff_hot; thd -47.1 dB and echo 39.07 dB at ss_cold | closed on the schematic; the bench found two devices in triode, both mended |
 | R3 | TGC phase margin at code 0 with a fixed Miller capacitor | Miller capacitance selected by the code; tgc_loop, all eight codes, every corner | worst 64.9 deg (ff_hot) | open: met at the four corners on the schematic, to be closed with the corners (the crossings run and the extracted LNA core) |
 | R4 | no margin on range and code-7 gain at ss_hot | ac at every corner; gain_mc, step_min_mc, step_max_mc (10 samples at tt) | range at least 14.20 dB; gain 39.14 to 40.76 dB; mismatch gain 39.93 to 40.09 dB | open: met at the four corners on the schematic, to be closed with the corners (the crossings run and the extracted LNA core) |
 | R5 | LNA DC loop start-up and overload recovery | reset switches held by por; startup at every corner against the operating point at full supply; echo's `recovery_us`, own row `echo_recovery` | start-up at most 1.76 us; recovery at most 2.22 us | closed on the schematic |
