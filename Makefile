@@ -12,11 +12,15 @@ BENCHES := ac noise thd idd lna_loop tgc_loop startup echo headroom seq_tb
 all: build
 
 # sequencer elaborated from source (the echo bench compiles its own copy in its run folder)
-build: build/rtl/tgc_seq.vvp
+build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds
 
 build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# the lna core's layout, drawn by its gdstk script
+build/gds/lna_core.gds: layout/lna_core.py cells/lna_core.spice
+	$(PYTHON) layout/lna_core.py
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +36,18 @@ signoff:
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
 
 ci: test signoff
+
+# block and channel benches at the crossings of supply, temperature and passives (outside CI)
+CROSSINGS := benches/block/crossings.toml
+CROSSINGS_BENCHES := lna tgc buf bias ac noise thd lna_loop tgc_loop startup startup_slow headroom
+CROSSINGS_CORNERS := ss_cold,ss_hot,ff_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
+CROSSINGS_OUT ?= build/crossings
+JOBS ?= 2
+
+.PHONY: crossings
+crossings:
+	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner tt -j $(JOBS) --out $(CROSSINGS_OUT)/tt
+	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --at vdd=1.62,1.98 -j $(JOBS) --out $(CROSSINGS_OUT)/supplies
 
 # gm/ID tables (committed; regenerate after a model change)
 sizing:

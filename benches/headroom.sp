@@ -5,37 +5,7 @@ rousonic headroom: saturation margin of every stacked device with the near echo 
 .param amplitude=10m
 Vsrc src 0 dc 0 ac 1 sin(0 {amplitude} 7.58e6)
 
-* lna core
-.save @m.xdut.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xlna.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xlna.xcore.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlna.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xlna.xcore.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlna.xcore.xm5.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xlna.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xlna.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xlna.xcore.xm8.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xlna.xcore.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xlna.xcore.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xlna.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xlna.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-
-* tgc
-.save @m.xdut.xtgc.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtgc.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xtgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xtgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xtgc.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xtgc.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xtgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xtgc.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtgc.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xtgc.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtgc.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-
-* buffer
-.save @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xbuf.xms.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xms.msky130_fd_pr__nfet_01v8[vdsat]
-
-* bias outputs into each block's diode
-.save @m.xdut.xbias.xmoc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmoc2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xbias.xmoc3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmoc3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xbias.xmo2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmo2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xbias.xmo3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmo3.msky130_fd_pr__nfet_01v8[vdsat]
+* the stacked devices' vds and vdsat are saved by benches/post/headroom.py
 
 * the LNA output, for the near echo's swing
 .save v(xdut.lna_out)

@@ -12,9 +12,10 @@ XM3 tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=1 nf=21 ad=48.72 as=48.7
 XM4 fa ib vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56
 XM5 fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56
 
-* pmos cascodes: 44 uA at gm/ID 13; L 0.5 keeps the folding pole clear of the 69 MHz crossing
-XM6 out vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XM7 xb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+* pmos cascodes: 44 uA, near weak inversion; at L 0.35 and W/L 257 their vdsat stays near
+* 0.15 V at ff_hot, where the branch carries 69 uA, for the gate area that W/L 120 at L 0.5 had
+XM6 out vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=26.1 as=26.1 pd=185.22 ps=185.22
+XM7 xb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=26.1 as=26.1 pd=185.22 ps=185.22
 
 * nmos cascodes: gm/ID 14
 XM8 out vcn sa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -31,10 +32,11 @@ XM12 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 
 XM13 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XM14 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* pmos cascode bias: vcp = vdd - 0.93 V holds the folding sources at vsd 0.36 V at any supply.
+* pmos cascode bias: vcp = vdd - 0.70 V (tt) splits the 0.51 V above the near echo's top at 1.62 V
+* between the folding sources and the cascodes, at least 41 mV each from ss_cold to ff_hot.
 * Its sink copies the vcn diode rather than nb, so the tail mirror's noise stays off the cascode gates.
 XM15 vcp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM16 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XM16 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * nmos cascode bias: vcn 1.13 V puts the mirror at vds 0.44 V
 XM17 vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -53,8 +55,4 @@ XM21 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 
 * reset switch: 44 kOhm, kept weak so the loop keeps about 70 deg of margin in reset
 XM22 out porb inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire load estimate
-Cw_inn inn vss 20f
-Cw_out out vss 20f
 .ends lna_core
