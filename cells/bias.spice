@@ -45,10 +45,20 @@ XMS off nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMK1 pb off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2 vpc off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* por timer: about 1 uA into 1.1 pF, cleared while the core is off
+* por timer: about 1 uA into 1.1 pF, cleared while the core is off or the supply is low
 XPT ramp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCT ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XMR ramp off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XML ramp supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* supply detector: supply_low falls once vdd passes a pfet and an lvt nfet diode, 1.13 V (ss, 85 C)
+* to 1.52 V (ff, 0 C). A reset released near 0.7 V, where the core already runs, left the lna
+* output 8 to 30 mV off for over 30 us after a 100 us ramp; released above 1.1 V it settles.
+XVP det det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVN det det vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* mirror x10 against a 0.3 uA pull-up
+XVM supply_low det vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=4 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
+XVU supply_low vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * schmitt trigger on the ramp; lvt pmos keep por high from a low supply
 XST1 sp ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,8 +1,8 @@
 * bench supplies around rx_channel: supply, reference, ADC load
 
-* supply through 0.5 Ohm; powered=0 ramps it from 0 V in 1 us
-.param powered=1
-Vsupply vdd_src 0 dc {vdd} pwl(0 {vdd*powered} 1u {vdd})
+* supply through 0.5 Ohm; powered=0 ramps it from 0 V in ramp_time
+.param powered=1 ramp_time=1u
+Vsupply vdd_src 0 dc {vdd} pwl(0 {vdd*powered} {ramp_time} {vdd})
 Rsupply vdd_src vdd 0.5
 
 * reference: 1.0 V through 50 Ohm, 100 nF off-chip decoupling at the pin

@@ -1,0 +1,79 @@
+rousonic block bias: output currents, supply sensitivity, start-up and por release of the bias block, loaded by the three blocks
+.include $ROOT/cells/lna.spice
+.include $ROOT/benches/lib/pmut.spice
+.include $ROOT/benches/lib/supplies.spice
+.include $ROOT/benches/lib/codes.spice
+
+* source in series with C0, held at 0 V
+Vsrc src 0 dc 0
+Xpmut in src open pmut_bvd
+Ropen open 0 1T
+
+* the bias block and the blocks it feeds, wired as in rx_channel; its own supply current
+* is read through Vbias
+Vbias vdd vdd_bias dc 0
+Xbias ib_lna ib_tgc ib_buf por vdd_bias 0 bias
+Xlna in lna_out vref ib_lna por vdd 0 lna
+Xtgc lna_out tgc_out vref code0 code1 code2 ib_tgc vdd 0 tgc
+Xbuf tgc_out out ib_buf vdd 0 buf
+Cw_lna_out lna_out 0 15f
+Cw_tgc_out tgc_out 0 15f
+
+* the reference is up before the supply
+.ic v(vref)={vref}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* output currents at the corner's supply: ib_lna from its sink, the others from their cascodes
+op
+let ib_lna = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
+let ib_tgc = @m.xbias.xmoc2.msky130_fd_pr__nfet_01v8[id]
+let ib_buf = @m.xbias.xmoc3.msky130_fd_pr__nfet_01v8[id]
+let ib_lna_ua = ib_lna * 1e6
+let ib_tgc_ua = ib_tgc * 1e6
+let ib_buf_ua = ib_buf * 1e6
+let idd_bias_ua = i(vbias) * 1e6
+let por_v = v(por)
+echo "ib_lna_ua = $&ib_lna_ua"
+echo "ib_tgc_ua = $&ib_tgc_ua"
+echo "ib_buf_ua = $&ib_buf_ua"
+echo "idd_bias_ua = $&idd_bias_ua"
+echo "por_idle_v = $&por_v"
+let lna_op = v(lna_out)
+let iref_op = ib_lna
+wrdata startup_op.txt lna_op iref_op
+
+* supply sensitivity: change over 1.62 to 1.98 V, in % of the value at the corner's supply
+save @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmoc2.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmoc3.msky130_fd_pr__nfet_01v8[id]
+dc vsupply 1.62 1.98 0.36
+let lna_sweep = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
+let tgc_sweep = @m.xbias.xmoc2.msky130_fd_pr__nfet_01v8[id]
+let buf_sweep = @m.xbias.xmoc3.msky130_fd_pr__nfet_01v8[id]
+let lna_pct = 100 * (lna_sweep[1] - lna_sweep[0]) / op1.ib_lna
+let tgc_pct = 100 * (tgc_sweep[1] - tgc_sweep[0]) / op1.ib_tgc
+let buf_pct = 100 * (buf_sweep[1] - buf_sweep[0]) / op1.ib_buf
+echo "ib_lna_supply_pct = $&lna_pct"
+echo "ib_tgc_supply_pct = $&tgc_pct"
+echo "ib_buf_supply_pct = $&buf_pct"
+
+* power-up from 0 V in 1 us (post/startup.py); por released where it falls through vdd/2
+alterparam powered = 0
+reset
+save v(lna_out) v(por) v(vdd) @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
+tran 2n 8u uic
+let lna_out = v(lna_out)
+let iref = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.txt lna_out iref
+let por_high = v(por) gt v(vdd) / 2
+let last = length(por_high) - 1
+if por_high[last] > 0
+  echo "por is still high at the end of the record"
+else
+  let por_release_us = vecmax(time * por_high) * 1e6
+  echo "por_release_us = $&por_release_us"
+end
+.endc
+.end

@@ -1,8 +1,9 @@
 # Design notes
 
 Each entry is a design failure met while the first cut was built, with its cause and its fix.
-Block figures come from block benches on the schematic at the corner named; channel figures come
-from `make signoff` on the schematic unless a run is named.
+Block figures come from the decks in benches/block/ (lna.sp, tgc.sp, buf.sp, bias.sp) in the run
+of `make crossings` recorded in doc/crossings.md, on the schematic at the corner named; channel figures
+come from `make signoff` on the schematic unless a run is named.
 
 ## Headroom at ss_cold with the near echo at code 0
 
@@ -34,21 +35,21 @@ The least margin over the four corners is 39 mV, at ff_hot (LNA NMOS cascode XM9
 The tap switches are pfet_01v8_lvt, W/L 16/0.35 in four fingers, because a standard nfet with its
 source at 1.0 V is nearly off at ss_cold. On-resistance of the selected switch at the operating
 point (headroom bench, `ron_tap_ohm`): 679 Ohm at tt, 848 Ohm at ss_cold, 810 Ohm at ss_hot and
-598 Ohm at ff_hot. With the 77 fF of the input pair's gate it puts a pole near 2 GHz. Its thermal
-noise is 3.0 nV/rtHz at the TGC input at tt (block bench), about 0.3 nV/rtHz referred to the
-channel input.
+598 Ohm at ff_hot. With the 0.39 pF of the input pair's gate it puts a pole near 600 MHz at tt. Its thermal
+noise, sqrt(4kTR) at 679 Ohm, is 3.3 nV/rtHz at the TGC input at tt, about 0.3 nV/rtHz referred
+to the channel input.
 
 ## LNA
 
 - **Loop loss.** The folding sources at 0.28 V of VSD had a gm/gds of 30, so the OTA's DC gain and
   the closed-loop gain at 7.58 MHz fell short. The vcp diode was resized to hold them at 0.36 V,
-  which raised the DC loop gain to 60 dB and cut the loss to 0.13 dB (block bench, tt).
-- **Phase margin.** An L = 2 um mirror put a pole-zero doublet near 150 MHz and left 69.8 deg in
-  the block bench. The mirror went to L = 1 um, W = 5 um, which gained about 7 deg.
+  which raised the OTA's DC gain. The LNA block bench reads 20.19 dB at 7.58 MHz through C0 at tt.
+- **Phase margin.** An L = 2 um mirror put a pole-zero doublet near 150 MHz. The mirror went to
+  L = 1 um, W = 5 um. The LNA block bench, loaded by the TGC, reads 68.3 deg at tt.
 - **Noise.** The first sizing gave 5.6 nV/rtHz: the pair current was low, and the tail mirror's
   noise reached the output through the tail and the cascode gates. The pair went to 0.27 mA a
   side, the cascode branches from 66 to 44 uA, the tail mirror's diode to 20 uA, and the vcp sink
-  now copies the vcn diode. Result 5.0 nV/rtHz (block bench, tt).
+  now copies the vcn diode. The LNA block bench reads 4.95 nV/rtHz at tt.
 - **Tail filter.** A MOS-resistor RC on the tail gate added 2.75 nV/rtHz at 1 MHz from its own
   thermal noise above its corner frequency. It was removed.
 - **Reset at ss_cold.** A 1/0.35 input reset switch let `in` settle slowly, and the current
@@ -64,24 +65,53 @@ channel input.
   0.37 dB from the limit. The MOS feedback resistor's channel capacitance adds about 0.2 dB over
   Cs/Cf, and the MIM low corner adds 0.69 dB while C0 stays fixed. Cf is now 0.33 pF, which puts
   the channel at 39.1 to 40.8 dB over the corners.
-- **Open.** The MOS Rfb sets the LNA's own THD near -54 dB at 0.22 Vpp (a linear 2.1 MOhm gives
-  -66 dB) and shifts the output DC by -11 mV under a continuous 0.22 Vpp signal (block bench, tt).
+- **Open.** The MOS Rfb is the LNA's main distortion at 0.22 Vpp and shifts its output DC under a
+  continuous signal. No committed bench measures the LNA's own THD yet.
 
 ## TGC
 
 - **DC gain.** The first second stage, a pfet common source at L = 0.5 um (gm/gds 22) loaded by the
   16 kOhm ladder, gave 56 dB open loop, and code 7 read 19.71 dB. At L = 1 um with the loads'
-  current density (gm/gds 71) the open loop is 62 dB and code 7 reads 19.88 dB. Code 7's phase
-  margin fell from 79 to 72 deg in the block bench.
+  current density (gm/gds 71) the open loop is 62 dB and code 7 reads 19.88 dB (TGC block bench,
+  tt: 19.89 dB). Code 7's phase margin is 68.6 deg at tt in the channel's tgc_loop bench.
 - **Input-pair noise.** At 70 uA and gm/ID 16 the models give about 1.7 times the long-channel
-  thermal noise, and the block read 10.1 nV/rtHz at its input. A 160 uA tail and a W = 33 um pair
-  (gm 1.33 mS) bring it to 9.35; the Miller capacitors were scaled to hold beta.GBW near 30 MHz.
+  thermal noise, which put the TGC over 10 nV/rtHz at its input. A 160 uA tail and a W = 33 um
+  pair (gm 1.33 mS) bring it to 9.54 nV/rtHz (TGC block bench, code 7, tt); the Miller capacitors
+  were scaled to hold beta.GBW near 30 MHz.
 - **Nulling resistor.** With 2.9 pF of Miller capacitance at code 0 the zero lands near the
   crossover: 1.6 kOhm cost 0.37 dB at code 0 and widened the range to 14.42 dB, 0.4 kOhm left
   69.5 deg. 0.8 kOhm (about 2.4/gm2) gives losses of 0.16 and 0.12 dB at codes 0 and 7.
-- **Open.** Block THD at ss_hot (-49.9 dB) and with the near echo at code 0 at ss_cold (-49.6 dB)
-  sit just over the -50 dB block budget, set by the second harmonic. The channel figure at
-  0.4 Vpp is -45.6 dB at its worst corner against the -40 dB limit.
+- **Offset under mismatch.** The offset bench (benches/offset.sp, 30 fixed-seed mismatch samples
+  at tt, TGC output against vref at code 7) read -65.0 to +79.3 mV for the mean +/- 3 sigma with
+  the pair at 33/0.5 and the loads at 48/1, on the LNA core's schematic (run
+  build/tgc_work/offset_before). The TGC's share was 20 mV of sigma at the output, the LNA's
+  10.5 mV. At 3x the area of both (57/0.87 and 84/1.73) the bench read -44.6 to +55.7 mV, inside
+  the 60 mV row but not inside 48 mV, which leaves 20 % for the spread of a 30-sample estimate.
+  The pair is now 74/1.12 (5x) and the loads 84/1.73 (3x), at the same gm/ID and currents:
+  -47.2 to +39.3 mV with the extracted LNA core (run build/tgc_work/offset_tt).
+- **Phase margin with the larger pair.** The pair's gate went from 77 to 388 fF on the tap pole and
+  the mirror pole from about 220 to 70 MHz, and tgc_pm at ff_hot fell from 64.9 to 46.8 deg
+  (tgc_loop at ff_hot, run build/tgc_work/loopB). The Miller capacitors are 1.6 times larger,
+  which lowers beta.GBW at every code alike (crossover 19 to 22 MHz at tt), and Rz went from 0.8
+  to 1.0 kOhm: 62.8 deg at ff_hot, code 7 (run build/tgc_work/tgc_loop_ff_hot). A resistor in series with
+  each Miller unit, sized for one zero at every code, lost margin at code 0, because it forms a
+  pole near 60 MHz with the 1.07 pF gate of the second stage.
+- **Glitch at each code step.** The echo bench showed a spike of 17.8 to 28.0 mV on the output
+  within 3 ns of every step at tt, and up to 50.6 mV at ff_hot (`glitch_mv`, measured on the echo
+  results of `make signoff` before the change). A step bench with the code pins driven directly
+  and no echo separated the causes. Each step up turns one Miller switch off, and its channel
+  charge (10 to 25 fC) reaches nz and, through the floating unit capacitor, out in under 1 ns.
+  With the Miller switches held on the spike fell to 4 mV. The tap switches, one turning on and
+  one off, mostly cancel each other's charge. Each Miller switch gate is now driven by
+  `tgc_slow_buffer`, which turns the switch on fast and off with a current mirrored from the
+  bias, 0.5 uA for the largest switch and in proportion to width for the others. The charge
+  then arrives over 15 to 30 ns as a current that the loop follows. A first try, with a long
+  always-on PMOS as the pull-up, pulled the switch gate 0.5 V below ground while its own channel
+  formed, which turned the switch harder on and made a -13 mV kick. Result: 3.9 mV at tt, largest
+  at code 7 (run build/tgc_work/echo_tt). A step down, at a new fire, still turns a Miller switch
+  on fast; it is outside the echo windows.
+- **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
+  channel figure at 0.4 Vpp is -45.6 dB at its worst corner against the -40 dB limit.
 
 ## Bias and buffer
 
@@ -101,9 +131,21 @@ channel input.
 - **Buffer output level.** At L = 0.15 um the follower's Vth is about 0.57 V, which put the output
   near 0.36 V at ss_cold and the 0.4 Vpp swing close to the sink's saturation. At L = 0.5 um the
   output sits at 0.45 V at tt and 0.41 V at ss_cold.
-- **Open.** por's timer starts as soon as the core conducts and there is no supply-level detector:
-  on a 100 us supply ramp por falls while vdd is only 0.76 V at ss_cold (block bench). The
-  specification's ramp is 1 us, where por falls after vdd is up.
+- **por released at a low supply.** por's timer started as soon as the core conducted. On a 100 us
+  supply ramp (startup_slow bench) por fell while vdd was 0.61 V (ff_hot) to 0.76 V (ss_cold),
+  below vref, where the LNA cannot work yet, and at the end of the ramp the LNA output stood 7 to
+  29 mV from its operating point, drifting back at about 0.15 mV/us. A trial with the timer held
+  by an ideal threshold on vdd settled within 3 mV at the four corners for any release above
+  1.1 V. A supply detector now clears the timer until vdd passes a pfet_01v8 diode and an lvt
+  nfet diode, mirrored ten times against a 0.3 uA pull-up: 1.15 V at ss_hot to 1.48 V at
+  ss_cold (1.13 to 1.52 V over the crossings). It adds 1.7 uA to the block's 31 uA at tt.
+
+- **ib_buf sink in triode with low-corner passives.** At ss, 85 C with resistors and capacitors at their
+  low corner the reference gives 15.3 uA, and the buffer's pfet_01v8 bias diode left its ib pin
+  so low that the bias block's ib_buf cascode XMOC3 was 11.7 mV into triode at 1.62 V (headroom
+  bench in the crossings run, doc/crossings.md). The buffer's diode and mirror are now
+  pfet_01v8_lvt of the same size; XMOC3 keeps 446 mV there and the buffer's THD at 0.4 Vpp
+  moves from -54.3 to -53.7 dB (buffer block bench).
 
 ## Benches
 
@@ -111,8 +153,5 @@ channel input.
   capacitor at 0 V, which charges through 50 Ohm in 5 us and made the reset look broken. The
   power-up benches give the reference its initial condition, since the board's reference is up
   before the channel's supply.
-- **Trapezoidal ringing.** In the bias block bench, trapezoidal integration rang in the diode-load
-  currents and gave a false 5.5 us settle time at ss_cold; `method=gear` removed it there.
-- **THD step.** In the TGC block bench a 0.25 ns step read -52.7 dB against -56.1 dB at 0.05 ns.
-  In the channel's thd bench, 0.25 ns and 0.05 ns gave the same figure to 0.01 dB at tt and
-  ss_hot, so the bench keeps 0.25 ns.
+- **THD step.** In the channel's thd bench, 0.25 ns and 0.05 ns steps gave the same figure to
+  0.01 dB at tt and ss_hot, so the bench keeps 0.25 ns.
