@@ -33,14 +33,15 @@ XM13 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 
 XM14 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pmos cascode bias: vcp = vdd - 0.70 V (tt) splits the 0.51 V above the near echo's top at 1.62 V
-* between the folding sources and the cascodes, at least 41 mV each from ss_cold to ff_hot.
+* between the folding sources and the cascodes, at least 28 mV each over the crossings.
 * Its sink copies the vcn diode rather than nb, so the tail mirror's noise stays off the cascode gates.
-XM15 vcp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM15 vcp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM16 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
-* nmos cascode bias: vcn 1.13 V puts the mirror at vds 0.44 V
+* nmos cascode bias: vcn 1.01 V (tt) puts the mirror at vds 0.34 V. A narrower diode let vcn
+* outgrow xb at the bias current of low-corner resistors and put XM9 in triode at ss, 85 C.
 XM17 vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM18 vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM18 vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * feedback capacitor: 0.330 pF, top plate on inn; Cs/Cf = 3.34/0.33 = 20.1 dB, which with the mos
 * feedback resistor's +0.2 dB centres the channel at 40 dB between the mim corners
