@@ -48,6 +48,7 @@ JOBS ?= 2
 crossings:
 	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner tt -j $(JOBS) --out $(CROSSINGS_OUT)/tt
 	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --at vdd=1.62,1.98 -j $(JOBS) --out $(CROSSINGS_OUT)/supplies
+	$(PYTHON) benches/block/crossings_table.py $(CROSSINGS_OUT)/tt $(CROSSINGS_OUT)/supplies --config $(CROSSINGS) --doc doc/crossings.md
 
 # gm/ID tables (committed; regenerate after a model change)
 sizing:
