@@ -29,6 +29,17 @@ XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd
 XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 .ends
 
+* miller switch driver: fast turn-on, turn-off by a current from the bias so the switch's charge
+* reaches nz as a current the loop can follow; length sets that current in proportion to the switch
+.subckt tgc_slow_buffer a y bias vdd vss length=1
+XMp x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMn x a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpw z x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.18 uA at l 1 from the 10 uA bias diode
+XMps y bias z vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnw y x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+.ends
+
 .subckt tgc in out vref code0 code1 code2 ib vdd vss
 
 * bias
@@ -42,39 +53,42 @@ XMb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=1 nf=1 ad=1.827 as=1.827 pd=1
 * first stage
 * tail: 8 units, 160 uA at gm/ID 12; vds 0.33 V over vdsat 0.14 V at ss_cold
 XMt tail nb vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=1 nf=8 ad=14.616 as=14.616 pd=105.44 ps=105.44
-* input pair: gm 1.33 mS each at gm/ID 17 (78 uA), 4.5 nV/rtHz each; L 0.5 keeps cgg at 77 fF on the tap pole
-XM1 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=33 l=0.5 nf=6 ad=9.57 as=9.57 pd=69.48 ps=69.48
-XM2 n1 in tail vss sky130_fd_pr__nfet_01v8_lvt w=33 l=0.5 nf=6 ad=9.57 as=9.57 pd=69.48 ps=69.48
-* lvt loads: gm/ID 8, L 1 for gm/gds 67; vsg 0.82 V at ss_cold leaves the pair 0.47 V of vds
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-XM4 n1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+* input pair: gm 1.34 mS each at gm/ID 17 (78 uA), 4.5 nV/rtHz each; 5x the area of w 33 l 0.5
+* for offset, 1.1 mV of vth sigma per device, cgg 0.39 pF on the tap pole
+XM1 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=74 l=1.12 nf=12 ad=21.46 as=21.46 pd=154.96 ps=154.96
+XM2 n1 in tail vss sky130_fd_pr__nfet_01v8_lvt w=74 l=1.12 nf=12 ad=21.46 as=21.46 pd=154.96 ps=154.96
+* lvt loads: gm/ID 8; 3x the area of w 48 l 1 for offset, 0.9 mV of vth sigma per device;
+* vsg 0.72 V at tt; mirror pole near 70 MHz
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.73 nf=14 ad=24.36 as=24.36 pd=176.12 ps=176.12
+XM4 n1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.73 nf=14 ad=24.36 as=24.36 pd=176.12 ps=176.12
 
 * second stage
-* common source: gm 3.0 mS at gm/ID 8 (372 uA); L and current density of the loads, so no systematic offset
+* common source: gm 3.0 mS at gm/ID 8 (372 uA); current density of the loads, n1 within 15 mV of d1
 XM5 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=228 l=1 nf=38 ad=66.12 as=66.12 pd=478.04 ps=478.04
 * sink: 18 units, 372 uA at gm/ID 12
 XM6 out nb vss vss sky130_fd_pr__nfet_01v8 w=113.4 l=1 nf=18 ad=32.886 as=32.886 pd=237.24 ps=237.24
 
-* nulling resistor: 0.8 kOhm, about 2.4/gm2, zero in the left half plane
-XRz n1 nz vss sky130_fd_pr__res_high_po w=1 l=1.3
-* miller capacitor in proportion to beta: 38 fF a half ladder unit of rg, beta.GBW 30 to 34 MHz at every code
-* code 7 part: 15 half units, 0.57 pF
-XCc7 nz out sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
-* unit j joins for code <= j; switch width follows its capacitor, Ron.C about 0.2 ns
-XMc0 nc0 swb0 nz vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-XCc0 nc0 out sky130_fd_pr__cap_mim_m3_1 w=17.29 l=17.29
-XMc1 nc1 cb1 nz vdd sky130_fd_pr__pfet_01v8_lvt w=19.5 l=0.35 nf=3 ad=5.655 as=5.655 pd=40.74 ps=40.74
-XCc1 nc1 out sky130_fd_pr__cap_mim_m3_1 w=15.57 l=15.57
-XMc2 nc2 cb2 nz vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
-XCc2 nc2 out sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
-XMc3 nc3 c2t nz vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XCc3 nc3 out sky130_fd_pr__cap_mim_m3_1 w=12.18 l=12.18
-XMc4 nc4 cb4 nz vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
-XCc4 nc4 out sky130_fd_pr__cap_mim_m3_1 w=10.53 l=10.53
-XMc5 nc5 cb5 nz vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XCc5 nc5 out sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-XMc6 nc6 cb6 nz vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCc6 nc6 out sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+* nulling resistor: 1.0 kOhm, about 3/gm2, zero in the left half plane; lead for the mirror pole
+XRz n1 nz vss sky130_fd_pr__res_high_po w=1 l=2.0
+* miller capacitor in proportion to beta: 61 fF a half ladder unit of rg; beta.GBW held equal at every code,
+* lowered for the larger pair and mirror pole
+* code 7 part: 15 half units, 0.91 pF
+XCc7 nz out sky130_fd_pr__cap_mim_m3_1 w=21.16 l=21.16
+* unit j joins for code <= j; switch width follows its capacitor, Ron.C about 0.3 ns
+XMc0 nc0 miller0 nz vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XCc0 nc0 out sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+XMc1 nc1 miller1 nz vdd sky130_fd_pr__pfet_01v8_lvt w=19.5 l=0.35 nf=3 ad=5.655 as=5.655 pd=40.74 ps=40.74
+XCc1 nc1 out sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
+XMc2 nc2 miller2 nz vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
+XCc2 nc2 out sky130_fd_pr__cap_mim_m3_1 w=17.24 l=17.24
+XMc3 nc3 miller3 nz vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XCc3 nc3 out sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
+XMc4 nc4 miller4 nz vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
+XCc4 nc4 out sky130_fd_pr__cap_mim_m3_1 w=13.32 l=13.32
+XMc5 nc5 miller5 nz vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XCc5 nc5 out sky130_fd_pr__cap_mim_m3_1 w=12.14 l=12.14
+XMc6 nc6 miller6 nz vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCc6 nc6 out sky130_fd_pr__cap_mim_m3_1 w=10.84 l=10.84
 
 * feedback ladder: 75 units of 213 Ohm (16.0 kOhm), taps at 7.5 9.5 12 15 19 24 30.5 38.5 units from vref
 * for 5.79 to 20.00 dB; a half unit is two units in parallel
@@ -204,6 +218,15 @@ Xg4 c2b y4 cb4 vdd vss tgc_nor2
 Xg5a c2t c1t x5 vdd vss tgc_nand2
 Xg5 x5 cb5 vdd vss tgc_inv
 Xg6 swb7 cb6 vdd vss tgc_inv
+
+* miller switch gates: turn-off in 15 to 30 ns at tt, current in proportion to switch width
+Xmiller0 swb0 miller0 ib vdd vss tgc_slow_buffer length=0.35
+Xmiller1 cb1 miller1 ib vdd vss tgc_slow_buffer length=0.43
+Xmiller2 cb2 miller2 ib vdd vss tgc_slow_buffer length=0.56
+Xmiller3 c2t miller3 ib vdd vss tgc_slow_buffer length=0.7
+Xmiller4 cb4 miller4 ib vdd vss tgc_slow_buffer length=0.92
+Xmiller5 cb5 miller5 ib vdd vss tgc_slow_buffer length=1.1
+Xmiller6 cb6 miller6 ib vdd vss tgc_slow_buffer length=1.4
 
 * wire load estimate
 Cw_inm inm vss 5f

@@ -202,3 +202,43 @@ def test_echo_code_pins_in_the_wrong_order_fail():
     time, out, reference, bits = synthetic_echoes([0.01] * 8, swap_bits=True)
     with pytest.raises(measure.MeasureError):
         measure.echo_amplitudes(time, out, reference, bits, 0.9, 0.3e-6, 0.05e-6)
+
+
+# code-step glitches
+
+def stepped_record(step_size, spike, spike_at=2e-9, undershoot=0.0):
+    """A 0.45 V level that steps by step_size at 1 us (30 ns settling, or abrupt with an
+    undershoot that decays in 30 ns), with a 1 ns wide spike spike_at after the step."""
+    time = np.arange(0, 2e-6, 0.5e-9)
+    value = np.full(time.size, 0.45)
+    later = time >= 1e-6
+    since = time[later] - 1e-6
+    if undershoot:
+        value[later] += step_size + undershoot * np.exp(-since / 30e-9)
+    else:
+        value[later] += step_size * (1 - np.exp(-since / 30e-9))
+    value += spike * np.exp(-0.5 * ((time - 1e-6 - spike_at) / 1e-9) ** 2)
+    return time, value
+
+
+def test_glitch_of_a_known_spike_either_sign():
+    for spike in (8e-3, -8e-3):
+        time, value = stepped_record(0.0, spike)
+        assert measure.step_glitch(time, value, 1e-6, 0.2e-6, 0.1e-6) == pytest.approx(8e-3, rel=0.01)
+
+
+def test_glitch_ignores_a_settled_step_and_counts_an_overshoot():
+    for size in (0.02, -0.02):
+        time, value = stepped_record(size, 0.0)
+        assert measure.step_glitch(time, value, 1e-6, 0.2e-6, 0.1e-6) < 1e-5
+    # an abrupt 20 mV step down that lands 5 mV past its new level
+    time, value = stepped_record(-0.02, 0.0, undershoot=-0.005)
+    assert measure.step_glitch(time, value, 1e-6, 0.2e-6, 0.1e-6) == pytest.approx(5e-3, rel=0.02)
+
+
+def test_glitch_near_the_end_of_the_record_fails():
+    time, value = stepped_record(0.0, 8e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.step_glitch(time, value, 1.9e-6, 0.2e-6, 0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_glitch(time[::400], value[::400], 1e-6, 0.2e-6, 0.1e-6)

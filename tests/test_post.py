@@ -108,11 +108,17 @@ class EchoArguments:
     margin = 0.05e-6
     overload_delay = 0.4e-6
     tolerance = 0.010
+    glitch_window = 0.2e-6
+    glitch_quiet = 0.1e-6
 
 
-def write_echo(folder, recovery_tau):
+def write_echo(folder, recovery_tau, glitches=None):
     amplitudes = [0.01 * 10 ** (k / 10) for k in range(8)]
     time, out, reference, bits = synthetic_echoes(amplitudes)
+    # a 1 ns wide spike 3 ns after the step to code k, at 1.0 + 1.5 k us
+    for step, height in (glitches or {}).items():
+        at = 1.0e-6 + step * 1.5e-6 + 3e-9
+        out += height * np.exp(-0.5 * ((time - at) / 1e-9) ** 2)
     time = np.concatenate([time, np.arange(time[-1] + 0.5e-9, 20e-6, 0.5e-9)])
     extra = time.size - out.size
     out = np.concatenate([out, np.full(extra, out[-1])])
@@ -139,6 +145,23 @@ def test_echo_gain_steps_and_recovery(tmp_path, capsys):
     assert printed["step_max_db"] == pytest.approx(2.0, abs=0.05)
     # 0.1 V decaying to 10 mV: ln(10) tau
     assert printed["recovery_us"] == pytest.approx(np.log(10) * 0.5, abs=0.01)
+
+
+def beyond_band(height):
+    # the synthetic level 3 ns into its 20 mV, 30 ns step down, against the band 0.51 to 0.53 V
+    level = 0.53 - 0.02 * (1 - np.exp(-0.1))
+    return 1e3 * max(level + height - 0.53, 0.51 - level - height)
+
+
+@pytest.mark.parametrize("glitches", [{2: 0.025, 5: -0.030}, {2: -0.030, 5: 0.025}])
+def test_echo_glitch_picks_the_largest_step_in_either_order(tmp_path, capsys, glitches):
+    write_echo(tmp_path, 0.5e-6, glitches)
+    echo.main(str(tmp_path), EchoArguments)
+    printed = figures(capsys)
+    assert printed["glitch_mv"] == pytest.approx(beyond_band(0.025), abs=0.2)
+    assert printed["glitch2_mv"] == pytest.approx(beyond_band(glitches[2]), abs=0.2)
+    assert printed["glitch5_mv"] == pytest.approx(beyond_band(glitches[5]), abs=0.2)
+    assert printed["glitch1_mv"] < 0.05
 
 
 def test_echo_without_recovery_fails(tmp_path):

@@ -1,4 +1,5 @@
-"""Echo gain at code 7, the seven echo-to-echo steps, and recovery after an overload echo."""
+"""Echo gain at code 7, the seven echo-to-echo steps, the glitch at each code step, and recovery
+after an overload echo."""
 
 import argparse
 import math
@@ -29,6 +30,12 @@ def main(folder, args):
     measure.report("step_min_db", min(steps))
     measure.report("step_max_db", max(steps))
 
+    glitches = [measure.step_glitch(time, out, start, args.glitch_window, args.glitch_quiet)
+                for start in starts[1:8]]
+    for index, glitch in enumerate(glitches, start=1):
+        measure.report(f"glitch{index}_mv", glitch * 1e3)
+    measure.report("glitch_mv", max(glitches) * 1e3)
+
     burst_start = starts[8] + args.overload_delay
     burst_end = burst_start + 3 / F0
     baseline = measure.baseline(time, out, starts[8], burst_start)
@@ -44,5 +51,7 @@ if __name__ == "__main__":
     parser.add_argument("--margin", type=float, default=0.05e-6)
     parser.add_argument("--overload-delay", type=float, default=0.4e-6)
     parser.add_argument("--tolerance", type=float, default=0.010)
+    parser.add_argument("--glitch-window", type=float, default=0.2e-6)
+    parser.add_argument("--glitch-quiet", type=float, default=0.1e-6)
     arguments = parser.parse_args()
     measure.run(lambda folder: main(folder, arguments))

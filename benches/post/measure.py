@@ -262,6 +262,28 @@ def baseline(time, value, start, stop):
     return float(np.median(np.asarray(value)[inside]))
 
 
+def step_glitch(time, value, step, window, quiet):
+    """Largest excursion of value outside its levels before and after a step at time step.
+
+    The level before is the median over quiet up to the step, the level after the median over
+    quiet from window after it; the excursion is taken inside [step, step + window] beyond the
+    band between the two levels, so a step that settles inside the window does not count.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if step - quiet < time[0] or step + window + quiet > time[-1]:
+        raise MeasureError(f"step at {step:g} s too close to the ends of the record")
+    before = baseline(time, value, step - quiet, step)
+    after = baseline(time, value, step + window, step + window + quiet)
+    inside = (time >= step) & (time <= step + window)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"glitch window at {step:g} s holds too few points")
+    window_values = value[inside]
+    high = float(window_values.max()) - max(before, after)
+    low = min(before, after) - float(window_values.min())
+    return max(high, low, 0.0)
+
+
 def run(main):
     """Run a post script's main on $SIGNOFF_DIR (or the current folder); fail on any error."""
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -107,11 +107,18 @@ to the channel input.
   bias, 0.5 uA for the largest switch and in proportion to width for the others. The charge
   then arrives over 15 to 30 ns as a current that the loop follows. A first try, with a long
   always-on PMOS as the pull-up, pulled the switch gate 0.5 V below ground while its own channel
-  formed, which turned the switch harder on and made a -13 mV kick. Result: 3.9 mV at tt, largest
-  at code 7 (run build/tgc_work/echo_tt). A step down, at a new fire, still turns a Miller switch
-  on fast; it is outside the echo windows.
+  formed, which turned the switch harder on and made a -13 mV kick. Result: 3.9 mV at tt,
+  3.2 mV at ss_cold, 5.3 mV at ss_hot and 5.8 mV at ff_hot against the 10 mV of the own row
+  `echo_glitch` (runs build/tgc_work/echo_CORNER). A step down, at a new fire, still turns a
+  Miller switch on fast; it falls outside the echo windows and no bench measures it.
+- **Cost of the lower beta.GBW.** Against the former TGC on the same extracted LNA core, code 7
+  reads 38.74 instead of 38.88 dB at ss_cold and the range 14.67 instead of 14.35 dB (ac,
+  ss_cold, runs build/tgc_work/ac_ss_cold and orig_ac_ss_cold); noise at ss_hot is 6.196
+  against 6.194 nV/rtHz (noise_ss_hot and orig_noise_ss_hot).
 - **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
-  channel figure at 0.4 Vpp is -45.6 dB at its worst corner against the -40 dB limit.
+  channel figure at 0.4 Vpp is -44.9 dB at its worst corner, ss_hot, against the -40 dB limit
+  (run build/tgc_work/thd_ss_hot), and -45.9 dB at worst over 10 mismatch samples at tt (run
+  build/tgc_work/thd_mc).
 
 ## Bias and buffer
 
