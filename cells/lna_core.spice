@@ -43,9 +43,9 @@ XM16 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.
 XM17 vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM18 vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* feedback capacitor: 0.330 pF, top plate on inn; Cs/Cf = 3.34/0.33 = 20.1 dB, which with the mos
-* feedback resistor's +0.2 dB centres the channel at 40 dB between the mim corners
-XC1 inn out sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+* feedback capacitor: 0.317 pF, top plate on inn; Cs/Cf = 3.34/0.317 = 20.4 dB, which with the mos
+* feedback resistor's +0.2 dB and the tgc's loop loss centres the channel between the mim corners
+XC1 inn out sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 
 * feedback resistor: 2.1 MOhm in triode (1.6 at ff_hot, 3.0 at ss_cold); high-pass 0.26 MHz with cf
 XM19 out vss inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -36,17 +36,18 @@ XMp x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3
 XMn x a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMpw z x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 0.18 uA at l 1 from the 10 uA bias diode
-XMps y bias z vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMps y bias z vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l={length} nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMnw y x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 .ends
 
 .subckt tgc in out vref code0 code1 code2 ib vdd vss
 
 * bias
-* ib diode: 10 uA at gm/ID 14, vsg 1.09 V (1.15 V at ss_cold)
-XMb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* ib diode: 10 uA at gm/ID 14; lvt, because a standard pfet's vsg left the bias block's
+* ib_tgc cascode 18.6 mV from triode at ss, 85 C, 1.62 V with low-corner resistors (15 uA)
+XMb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 * mirror: 20 uA into the nmos diode
-XMb1 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMb1 nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 * nmos diode: 20 uA at gm/ID 12; tail and sink are whole multiples
 XMb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=1 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
 

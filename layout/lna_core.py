@@ -14,7 +14,7 @@ SIZE = {
     "XM16": (1.8, 0.5, 1), "XM17": (10, 2, 1), "XM18": (0.6, 2, 1), "XM19": (0.42, RFB_L, 1),
     "XM20": (1, 0.15, 1), "XM21": (0.42, 0.15, 1), "XM22": (0.42, 0.5, 1),
 }
-CF_SIDE = 12.7
+CF_SIDE = 12.4
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
