@@ -1,10 +1,11 @@
 Design review
 =============
 
-Two reviews read the requirements and the plan, before any circuit existed, and reported only
-faults that they could show with a failing case. Nothing was simulated in either review, except a
-check of the tap-switch resistances in R1. The state of each finding and the run that shows it
-are in doc/review.md.
+Each review reported only faults that it could show with a failing case. The first two read the
+requirements and the plan before any circuit existed, and nothing was simulated in them except a
+check of the tap-switch resistances in R1. The third read the landed channel, and the fourth the
+plan for the drawn core. The state of each finding and the run that shows it are in
+doc/review.md.
 
 First review
 ------------
@@ -51,4 +52,50 @@ S3 fire held high for 1 us, or rising at a clock edge:    high     fire through 
    read as a level the schedule is late, read by a plain           synchronised rising edge; pulse width and
    edge detector the fire can be lost, leaving code 7 on           latency stated; long pulses and random phases
    the near echo                                                   in the sequencer's bench
+== ===================================================== ======== ==============================================
+
+Review of the first landing
+---------------------------
+
+Held on the landed channel by reading its netlists and the echo waveform at tt, and by running
+benches at supply crossings inside the corners.
+
+== ===================================================== ======== ==============================================
+#  failing case                                           severity fix
+== ===================================================== ======== ==============================================
+L1 ff, 85 C, 1.62 V: the headroom bench reads -40.9 mV    high     PMOS cascodes at W/L 90/0.35 and a wider vcp
+   (LNA output cascode XM6 in triode with the near echo            diode, so the 0.51 V above the echo's top is
+   at code 0), thd -41.4 dB at code 7                              shared by the folding sources and cascodes at
+                                                                   every corner; headroom and THD rows at both
+                                                                   supplies
+L2 echo at tt: a 17 to 28 mV spike, a few ns wide, on     medium   the Miller switch that opens at a step up
+   the output at each code step                                    releases its channel charge onto the output;
+                                                                   its gate now rises through a small current,
+                                                                   so the loop absorbs the charge; the largest
+                                                                   step glitch is an echo figure and own row
+L3 100 us supply ramp at ss_cold: por falls at vdd =      medium   a supply detector holds the por timer cleared
+   0.76 V                                                          until vdd passes about 1.1 to 1.5 V; own row
+                                                                   on a 100 us ramp at every corner
+L4 the design notes cite block-bench figures whose decks  low      block benches committed under benches/block/;
+   are not in the repository                                       each figure names its bench and run
+== ===================================================== ======== ==============================================
+
+Review of the plan for the drawn core
+-------------------------------------
+
+One reviewer read the specification and the plan with its layout and model sections against the
+kit's files and the landed design. Nothing was simulated.
+
+== ===================================================== ======== ==============================================
+#  failing case                                           severity fix
+== ===================================================== ======== ==============================================
+T1 once the core is extracted its devices are renumbered, high     the headroom bench finds each stacked device
+   so device probes drop out and the headroom minimum is           by the labelled nets on its drain, gate and
+   taken over the other blocks alone                               source, and fails when one matches nothing
+T2 a fault patched into cells/lna_core.spice alone moves  medium   the LNA fault is planted in `lna`, which stays
+   no figure once every bench simulates the extraction             schematic
+T3 kit mismatch puts the output offset near 72 mV at 3    medium   TGC input pair at five times and its loads at
+   sigma at code 7, over the 60 mV budget                          three times their area, Miller capacitors
+                                                                   scaled to hold the phase margin; own offset
+                                                                   row over 30 fixed seeds and THD over 10
 == ===================================================== ======== ==============================================

@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 import measure
-from startup import CURRENT_SHARE, OUTPUT_TOLERANCE
+from startup import settle_times
 
 
 def release_supply(time, por, supply):
@@ -25,16 +25,11 @@ def main(folder):
     op = measure.read_wrdata(os.path.join(folder, "startup_op.txt"), minimum_rows=1)
     data = measure.read_wrdata(os.path.join(folder, "startup_slow.txt"))
     time = measure.column(data, "time")
-    iref_final = float(measure.column(op, "iref_op")[0])
-    lna_final = float(measure.column(op, "lna_op")[0])
     ramp_end = float(measure.column(op, "ramp_end")[0])
-    if iref_final <= 0:
-        raise measure.MeasureError("reference current of the operating point is not positive")
     if not time[0] < ramp_end < time[-1]:
         raise measure.MeasureError(f"ramp end {ramp_end:g} s outside the record")
     measure.report("por_vdd_v", release_supply(time, measure.column(data, "por"), measure.column(data, "supply")))
-    t_ref = measure.settle_time(time, measure.column(data, "iref"), iref_final, CURRENT_SHARE * iref_final)
-    t_lna = measure.settle_time(time, measure.column(data, "lna_out"), lna_final, OUTPUT_TOLERANCE)
+    t_ref, t_lna = settle_times(op, data)
     measure.report("ref_us", max(t_ref - ramp_end, 0.0) * 1e6)
     measure.report("lna_us", max(t_lna - ramp_end, 0.0) * 1e6)
     measure.report("settle_us", max(t_ref - ramp_end, t_lna - ramp_end, 0.0) * 1e6)

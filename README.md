@@ -28,36 +28,52 @@ SystemVerilog sequencer `tgc_seq` steps the gain code during an echo.
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (`signoff run signoff/rousonic.toml`) on
-2026-12-21, on the schematic with estimated wire loads: the LNA core is not drawn yet, so no
-figure is from an extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C),
-ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their high
-corner with ss and their low corner with ff. Noise is a `.noise` result.
+Every channel figure below comes from one run of `make signoff` (`signoff run
+signoff/rousonic.toml`) on 2026-12-21. Each channel bench simulates the LNA core extracted from
+its layout (capacitance only) with the TGC, buffer and bias block on their schematics; signoff's
+own tables call such a figure schematic, since three listed blocks have no layout. The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C),
+with resistors and capacitors at their high corner with ss and their low corner with ff. Noise is
+a `.noise` result.
 
-| figure | limit | tt | worst (corner) | source |
-|---|---|---|---|---|
-| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 5.08 | 6.14 (ss_hot) | schematic |
-| gain at 7.58 MHz, code 7 | 38 to 42 dB | 39.98 | 39.14 (ss_cold), 40.76 (ff_hot) | schematic |
-| smallest, largest gain step | 1.6 to 2.4 dB | 1.94, 2.10 | 1.93 (ff_hot), 2.11 (ss_cold) | schematic |
-| gain range, code 7 over code 0 | at least 13.5 dB | 14.24 | 14.20 (ff_hot) | schematic |
-| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 48.6 MHz | 0.34 (ff_hot), 36.1 MHz (ss_hot) | schematic |
-| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -48.2 | -45.6 (ss_hot) | schematic |
-| idle supply current, from a transient | at most 2.5 mA at tt | 1.67 | | schematic |
-| echo gain through the PMUT model, code 7 | 38 to 42 dB | 39.92 | 39.07 (ss_cold), 40.69 (ff_hot) | schematic |
-| echo-to-echo steps (own row) | 1.6 to 2.4 dB | 1.94 to 2.10 | 1.93 (ff_hot), 2.11 (ss_cold) | schematic |
-| recovery after a 10x overload echo (own row) | at most 3 us | 1.54 | 2.22 (ss_cold) | schematic |
-| LNA loop phase margin | at least 60 deg | 65.9 | 64.7 (ss_cold) | schematic |
-| TGC loop phase margin, worst code | at least 60 deg | 68.5 | 64.9 (ff_hot) | schematic |
-| start-up after a 1 us supply ramp | at most 10 us | 1.49 | 1.76 (ss_cold) | schematic |
-| least saturation margin, near echo at code 0 (own row) | at least 20 mV | 84.9 | 39.5 (ff_hot) | schematic |
-| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 39.93 to 40.09 | | schematic |
-| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.92, 2.11 | | schematic |
-| sequencer bench: failed checks, unknown outputs | 0, 0 | 0, 0 | | RTL (Icarus) |
-| noise, stretch goal | at most 6 nV/rtHz | 5.08 | 6.14 (ss_hot), missed | schematic |
+| figure | limit | tt | worst (corner) |
+|---|---|---|---|
+| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 5.05 | 6.15 (ss_hot) |
+| gain at 7.58 MHz, code 7 | 38 to 42 dB | 40.15 | 39.18 (ss_hot), 40.95 (ff_hot) |
+| smallest, largest gain step | 1.6 to 2.4 dB | 1.95, 2.14 | 1.94 (ff_hot), 2.17 (ss_hot) |
+| gain range, code 7 over code 0 | at least 13.5 dB | 14.42 | 14.31 (ff_hot) |
+| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.4 MHz | 0.35 (ff_hot), 25.3 MHz (ss_hot) |
+| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -47.2 | -45.0 (ss_hot) |
+| idle supply current, from a transient | at most 2.5 mA at tt | 1.76 | |
+| echo gain through the PMUT model, code 7 | 38 to 42 dB | 40.08 | 39.11 (ss_hot), 40.87 (ff_hot) |
+| echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.95 to 2.14 | 1.94 (ff_hot), 2.17 (ss_hot) |
+| recovery after a 10x overload echo (own row) | at most 3 us | 1.54 | 2.21 (ss_cold) |
+| largest output glitch at a code step (own row) | at most 10 mV | 4.98 | 7.44 (ff_hot) |
+| LNA loop phase margin | at least 60 deg | 74.0 | 72.7 (ss_cold) |
+| TGC loop phase margin, worst code | at least 60 deg | 66.2 | 61.9 (ff_hot) |
+| start-up after a 1 us supply ramp | at most 10 us | 1.50 | 1.78 (ss_cold) |
+| start-up after a 100 us supply ramp, from its end (own row) | at most 10 us | 0 | 0 |
+| least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 57.2 | 37.2 (ff_hot, 1.62 V) |
+| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -45.7 | -41.0 (ff_hot, 1.62 V) |
+| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -53.2 to +44.9 | |
+| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -47.9 to -46.3 | |
+| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 40.11 to 40.22 | |
+| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.94, 2.17 | |
+| sequencer bench: failed checks, unknown outputs | 0, 0 | 0, 0 | (RTL in Icarus) |
+| noise, stretch goal | at most 6 nV/rtHz | 5.05 | 6.15 (ss_hot), missed |
 
-The Verilog-A model, the sequencer's flow, the LNA core's layout and the planted faults are not
-built yet; `signoff/pending` lists them, and the noise and passband rows, which the specification
-binds on the extracted LNA core, stand on the schematic until the layout exists.
+The LNA core's layout (layout/lna_core.py, picture in doc/img/lna_core_layout.png) is 64.3 x
+100.9 um (6484 um2). `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: no DRC error in the
+KLayout deck or Magic's full rules, an LVS match, and the LNA's own noise through C0 on the
+extracted core, 4.65 to 5.98 nV/rtHz over the corners (benches/block/lna_alone.sp, at most
+6.5). The extraction puts 26 fF of wiring on inn and 59 fF on out.
+
+The crossings of supply, temperature and passives were run once outside CI (`make crossings`);
+doc/crossings.md holds their tables and names the run. Every specification row holds at every
+crossing there; the stretch noise row is missed at the hot crossings.
+
+The Verilog-A model, the sequencer's flow and two of the four planted faults are not built yet;
+`signoff/pending` lists them.
 
 ## Commands
 
@@ -69,16 +85,18 @@ The tests of the project's own measurement code:
 
     make test
 
-CI (`.ci/run`) installs what it uses, builds the sequencer, runs `make test`, then
-`make signoff`, which runs `signoff run` on each configuration in `signoff/` (the sequencer's
-self-checking bench among its benches), and prints `signoff/pending`. One bench at one
-corner is `make sim-ac CORNER=ss_cold`; `make sizing` sweeps the gm/ID tables again.
+CI (`.ci/run`) installs what it uses, builds the sequencer and the LNA core's GDS, runs
+`make test`, then `make signoff`, which runs `signoff run` on each configuration in `signoff/`
+(the channel in rousonic.toml, the drawn LNA core in lna_core.toml), and prints
+`signoff/pending`. One bench at one corner is `make sim-ac CORNER=ss_cold`; `make crossings`
+runs the block and channel benches at the crossings and writes doc/crossings.md; `make sizing`
+sweeps the gm/ID tables again.
 
 ## Tools
 
 ngspice 45 with XSPICE's `d_cosim` and Icarus Verilog 13 (`ivlng`), the SKY130 kit under
-`$PDK_ROOT` (sky130A, `libs.tech/combined` models), Python 3 with numpy and pytest, GNU make, and
-the sign-off command `signoff`. `signoff` is the project's sign-off: the last line of
+`$PDK_ROOT` (sky130A, `libs.tech/combined` models), Magic, Netgen and KLayout for the drawn core,
+Python 3 with numpy, pytest and gdstk, GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off: the last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that fails is on the pending list.
 
@@ -115,9 +133,10 @@ when the sweep starts. Outputs are registered.
 | path | contents |
 |---|---|
 | cells/ | one block a file: lna_core, lna, tgc, buf, bias, rx_channel |
-| benches/ | ngspice decks, one a figure group; lib/ holds the PMUT model and the bench supplies; post/ the measurement code |
+| benches/ | ngspice decks, one a figure group; lib/ holds the PMUT model, the bench supplies and the channel's fixture; post/ the measurement code; block/ the block benches and the crossings configuration |
+| layout/ | lna_core.py, the gdstk script that draws the LNA core, and plot.py, which draws its picture |
 | rtl/, tb/ | the sequencer and its self-checking bench |
 | sizing/ | gm/ID tables swept from ngspice and the script that sweeps them |
-| signoff/ | configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | design notes, the review table and the design review |
+| signoff/ | configurations of the channel and the drawn LNA core, the locked limits and the pending list |
+| tests/ | tests of the measurement code; cases/ their inputs; faults/ the planted faults' patches |
+| doc/ | design notes, the crossings, the review table, the design review and img/ |

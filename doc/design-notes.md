@@ -1,41 +1,46 @@
 # Design notes
 
-Each entry is a design failure met while the first cut was built, with its cause and its fix.
-Block figures come from the decks in benches/block/ (lna.sp, tgc.sp, buf.sp, bias.sp) in the run
-of `make crossings` recorded in doc/crossings.md, on the schematic at the corner named; channel figures
-come from `make signoff` on the schematic unless a run is named.
+Each entry is a design failure met while the channel was built, with its cause and its fix.
+Block figures come from the decks in benches/block/ at the corner named; channel figures come from
+`make signoff` of 2026-12-21 (the extracted LNA core, the other blocks on their schematics) unless
+another run is named. Figures of an earlier state of the design say so and name the command that
+gave them; its runs are not kept.
 
-## Headroom at ss_cold with the near echo at code 0
+## Headroom with the near echo at code 0
 
 The headroom bench (`make sim-headroom CORNER=ss_cold`) drives the channel at code 0 with the near
 echo, 0.22 Vpp at the LNA output, and records |VDS| - |VDSAT| of every stacked device over the last
-cycles. Its least figure is an own row of the configuration (at least 20 mV at every corner).
-Least margins at ss_cold (1.62 V, 0 C), schematic:
+cycles. It finds each device by the nets on its drain, gate and source, so it reads the extracted
+LNA core as well as a schematic. Its least figure is an own row (at least 20 mV at both supplies of
+every corner). Least margins at ss_cold, 1.62 V:
 
 | block | device | role | margin (mV) |
 |---|---|---|---|
-| lna_core | XM1, XM2 | input pair, nfet_01v8_lvt | 933, 925 |
+| lna_core | XM1, XM2 | input pair, nfet_01v8_lvt | 943, 931 |
 | lna_core | XM3 | tail | 226 |
-| lna_core | XM4, XM5 | folding sources, pfet_01v8 | 64, 77 |
-| lna_core | XM6, XM7 | PMOS cascodes, pfet_01v8_lvt | 175, 536 |
-| lna_core | XM8, XM9 | NMOS cascodes | 365, 210 |
-| lna_core | XM10, XM11 | mirror | 228, 225 |
-| tgc | XMt | tail | 109 |
-| tgc | XM1, XM2 | input pair, nfet_01v8_lvt | 327, 310 |
-| tgc | XM4 | load, pfet_01v8_lvt | 575 |
-| tgc | XM5, XM6 | second stage, source and sink | 250, 643 |
-| buf | XMF, XMS | follower and sink | 958, 113 |
+| lna_core | XM4, XM5 | folding sources, pfet_01v8 | 49, 71 |
+| lna_core | XM6, XM7 | PMOS cascodes, pfet_01v8_lvt | 218, 563 |
+| lna_core | XM8, XM9 | NMOS cascodes | 478, 326 |
+| lna_core | XM10, XM11 | mirror | 110, 108 |
+| tgc | XMt | tail | 141 |
+| tgc | XM1, XM2 | input pair, nfet_01v8_lvt | 285, 270 |
+| tgc | XM4 | load, pfet_01v8_lvt | 558 |
+| tgc | XM5, XM6 | second stage, source and sink | 255, 652 |
+| buf | XMF, XMS | follower and sink | 970, 121 |
 | bias | XMO1 | ib_lna sink | 206 |
-| bias | XMOC2, XMOC3 | ib_tgc, ib_buf sink cascodes | 152, 134 |
+| bias | XMO2, XMO3 | ib_tgc, ib_buf sinks | 132, 132 |
+| bias | XMOC2, XMOC3 | ib_tgc, ib_buf sink cascodes | 607, 587 |
 
-The least margin over the four corners is 39 mV, at ff_hot (LNA NMOS cascode XM9).
+The least margin over the four corners at both supplies is 37.2 mV, at ff_hot and 1.62 V (LNA
+PMOS cascode XM6).
 
 ## TGC tap switches
 
 The tap switches are pfet_01v8_lvt, W/L 16/0.35 in four fingers, because a standard nfet with its
 source at 1.0 V is nearly off at ss_cold. On-resistance of the selected switch at the operating
-point (headroom bench, `ron_tap_ohm`): 679 Ohm at tt, 848 Ohm at ss_cold, 810 Ohm at ss_hot and
-598 Ohm at ff_hot. With the 0.39 pF of the input pair's gate it puts a pole near 600 MHz at tt. Its thermal
+point (headroom bench, `ron_tap_ohm`, at 1.62 V): 656 Ohm at tt, 848 Ohm at ss_cold, 811 Ohm at
+ss_hot and 574 Ohm at ff_hot; at 1.98 V the switch's n-well sits higher and Ron is 5 to 13 % more
+(961 Ohm at ss_cold). With the 0.39 pF of the input pair's gate it puts a pole near 600 MHz at tt. Its thermal
 noise, sqrt(4kTR) at 679 Ohm, is 3.3 nV/rtHz at the TGC input at tt, about 0.3 nV/rtHz referred
 to the channel input.
 
@@ -59,14 +64,37 @@ to the channel input.
   n-well into vdd and sagged 24 mV at ff_hot for about 5 us. That switch's n-well is tied to vref.
 - **Cascode out of saturation at ss_hot.** The headroom bench showed the output PMOS cascode XM6
   8.7 mV into triode at the top of the near echo at ss_hot. The vcp diode went from W = 0.55 to
-  0.75 um, which lifts vcp by about 60 mV; XM6 keeps 56 mV at ss_hot and the folding sources still
-  keep 64 mV at ss_cold.
+  0.75 um, which lifts vcp by about 60 mV.
+- **Cascode out of saturation at ff, 85 C, 1.62 V.** At that crossing the headroom bench read
+  -40.9 mV (XM6 in triode at the near echo's top) and thd -41.4 dB. The bias current there is 1.8
+  times that of ss_cold, so the folding sources' and cascodes' VDSAT add up to 0.43 V of the
+  0.51 V left above the echo's top, and the vcp diode, a small device at high overdrive, did not
+  share it. A shorter cascode (W/L 90/0.35 for the gate area of 60/0.5) brings its VDSAT near its
+  floor, and a 1.8 um vcp diode moves 120 mV from the folding sources to the cascodes. A sweep of
+  the diode's width (0.75 to 3 um, headroom bench at ss_cold, ss_hot, tt and ff_hot at 1.62 V)
+  chose 1.8 um: XM4 keeps 49 mV at ss_cold and XM6 37 mV at ff_hot and 1.62 V. The headroom and
+  THD figures are now own rows at 1.62 and 1.98 V at every corner.
+- **NMOS cascode out of saturation with low-corner resistors.** At ss, 85 C with resistors and
+  capacitors at their low corner (crossings run) the bias current is 15.3 uA and XM9 was 66.6 mV
+  into triode at 1.98 V. The 0.42/2 vcn diode runs at high overdrive, so vcn outgrew the mirror's
+  gate voltage xb. The diode and the vcp sink that copies it (XM18, XM15) are now 0.6/2, which
+  lowers vcn to 1.01 V at tt; the mirror keeps 108 mV at ss_cold.
 - **Gain off centre.** With Cf = 0.30 pF the channel read 40.85 dB at tt and 41.63 dB at ff_hot,
   0.37 dB from the limit. The MOS feedback resistor's channel capacitance adds about 0.2 dB over
-  Cs/Cf, and the MIM low corner adds 0.69 dB while C0 stays fixed. Cf is now 0.33 pF, which puts
-  the channel at 39.1 to 40.8 dB over the corners.
-- **Open.** The MOS Rfb is the LNA's main distortion at 0.22 Vpp and shifts its output DC under a
-  continuous signal. No committed bench measures the LNA's own THD yet.
+  Cs/Cf, and the MIM low corner adds 0.69 dB while C0 stays fixed. Cf went to 0.33 pF. After the
+  TGC's loop bandwidth was lowered (TGC section) code 7 read 38.73 to 40.53 dB over the corners
+  (`signoff sim signoff/rousonic.toml ac`, with Cf at 0.33 pF), and Cf is now 0.317 pF: 39.18 to
+  40.95 dB.
+- **Feedback capacitor's top plate in the layout.** A whole met4 sheet over the MIM made Magic
+  extract 14.4 fF from inn to out, 4 % of Cf, through the capm plate's shield. The top plate is
+  reached by two met4 stripes instead.
+- **Open: the MOS feedback resistor's distortion.** At ff, 85 C, 1.62 V the channel's THD at
+  0.4 Vpp is -40.97 dB, 1 dB inside the limit. Harmonics taken at each node of that thd run (ten
+  cycles at the end of the record) give -45.5 dB at the LNA output, which carries only 40 mVpp,
+  and -40.8 dB at the TGC output. With XM19 replaced by an ideal 1.6 MOhm resistor in the same
+  deck the LNA output reads -59.8 dB and the channel -46.0 dB, so the MOS resistor is the main
+  source. Tying its n-well to vref or to out lowers its resistance and made it worse in the same
+  test. No committed bench measures the LNA's own THD yet.
 
 ## TGC
 
@@ -83,42 +111,50 @@ to the channel input.
   69.5 deg. 0.8 kOhm (about 2.4/gm2) gives losses of 0.16 and 0.12 dB at codes 0 and 7.
 - **Offset under mismatch.** The offset bench (benches/offset.sp, 30 fixed-seed mismatch samples
   at tt, TGC output against vref at code 7) read -65.0 to +79.3 mV for the mean +/- 3 sigma with
-  the pair at 33/0.5 and the loads at 48/1, on the LNA core's schematic (run
-  build/tgc_work/offset_before). The TGC's share was 20 mV of sigma at the output, the LNA's
+  the pair at 33/0.5 and the loads at 48/1, on the LNA core's schematic (`signoff sim
+  signoff/rousonic.toml offset --corner tt --samples 30` on that earlier design). The TGC's share was 20 mV of sigma at the output, the LNA's
   10.5 mV. At 3x the area of both (57/0.87 and 84/1.73) the bench read -44.6 to +55.7 mV, inside
   the 60 mV row but not inside 48 mV, which leaves 20 % for the spread of a 30-sample estimate.
   The pair is now 74/1.12 (5x) and the loads 84/1.73 (3x), at the same gm/ID and currents:
-  -47.2 to +39.3 mV with the extracted LNA core (run build/tgc_work/offset_tt).
+  -47.2 to +39.3 mV with the extracted LNA core in the same command, and -53.2 to +44.9 mV in
+  `make signoff` after the later LNA and TGC bias changes, which redraw the samples. That is
+  inside the 60 mV row but leaves 11 % rather than 20 % for the spread of a 30-sample estimate.
+  In that run the LNA output's offset has a sigma of 0.83 mV (8.3 mV at the TGC output) and the
+  TGC's own part 12.3 mV at its output. Loads at twice their area again (119/2.45) read -50.0 mV
+  and took tgc_pm at ff_hot to 56.3 deg, so they were not kept.
 - **Phase margin with the larger pair.** The pair's gate went from 77 to 388 fF on the tap pole and
   the mirror pole from about 220 to 70 MHz, and tgc_pm at ff_hot fell from 64.9 to 46.8 deg
-  (tgc_loop at ff_hot, run build/tgc_work/loopB). The Miller capacitors are 1.6 times larger,
+  (`signoff sim signoff/rousonic.toml tgc_loop --corner ff_hot` on that step). The Miller capacitors are 1.6 times larger,
   which lowers beta.GBW at every code alike (crossover 19 to 22 MHz at tt), and Rz went from 0.8
-  to 1.0 kOhm: 62.8 deg at ff_hot, code 7 (run build/tgc_work/tgc_loop_ff_hot). A resistor in series with
+  to 1.0 kOhm: 61.9 deg at ff_hot, code 7. A resistor in series with
   each Miller unit, sized for one zero at every code, lost margin at code 0, because it forms a
   pole near 60 MHz with the 1.07 pF gate of the second stage.
 - **Glitch at each code step.** The echo bench showed a spike of 17.8 to 28.0 mV on the output
   within 3 ns of every step at tt, and up to 50.6 mV at ff_hot (`glitch_mv`, measured on the echo
-  results of `make signoff` before the change). A step bench with the code pins driven directly
-  and no echo separated the causes. Each step up turns one Miller switch off, and its channel
+  results of `make signoff` before the change). Simulations with the code pins driven directly
+  and no echo, which are not kept as a bench, separated the causes. Each step up turns one Miller switch off, and its channel
   charge (10 to 25 fC) reaches nz and, through the floating unit capacitor, out in under 1 ns.
-  With the Miller switches held on the spike fell to 4 mV. The tap switches, one turning on and
+  With the Miller switches held on most of the spike went away. The tap switches, one turning on and
   one off, mostly cancel each other's charge. Each Miller switch gate is now driven by
   `tgc_slow_buffer`, which turns the switch on fast and off with a current mirrored from the
   bias, 0.5 uA for the largest switch and in proportion to width for the others. The charge
   then arrives over 15 to 30 ns as a current that the loop follows. A first try, with a long
   always-on PMOS as the pull-up, pulled the switch gate 0.5 V below ground while its own channel
-  formed, which turned the switch harder on and made a -13 mV kick. Result: 3.9 mV at tt,
-  3.2 mV at ss_cold, 5.3 mV at ss_hot and 5.8 mV at ff_hot against the 10 mV of the own row
-  `echo_glitch` (runs build/tgc_work/echo_CORNER). A step down, at a new fire, still turns a
+  formed, which turned the switch harder on and kicked the output the other way. Result: 5.0 mV
+  at tt, 3.9 mV at ss_cold, 6.6 mV at ss_hot and 7.4 mV at ff_hot against the 10 mV of the own row
+  `echo_glitch`. A step down, at a new fire, still turns a
   Miller switch on fast; it falls outside the echo windows and no bench measures it.
 - **Cost of the lower beta.GBW.** Against the former TGC on the same extracted LNA core, code 7
-  reads 38.74 instead of 38.88 dB at ss_cold and the range 14.67 instead of 14.35 dB (ac,
-  ss_cold, runs build/tgc_work/ac_ss_cold and orig_ac_ss_cold); noise at ss_hot is 6.196
-  against 6.194 nV/rtHz (noise_ss_hot and orig_noise_ss_hot).
+  read 38.74 instead of 38.88 dB at ss_cold and the range 14.67 instead of 14.35 dB (`signoff sim
+  signoff/rousonic.toml ac --corner ss_cold` on both), which the smaller Cf then recentred (LNA
+  section).
+- **Bias diode.** With low-corner resistors at ss, 85 C the bias current is 15.3 uA, and the
+  TGC's pfet_01v8 bias diode left the bias block's ib_tgc cascode XMOC2 18.6 mV from triode at
+  1.62 V (headroom bench at that crossing). The diode, its mirror and the current sources of the
+  Miller switch drivers are pfet_01v8_lvt of the same sizes, so their ratios hold.
 - **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
-  channel figure at 0.4 Vpp is -44.9 dB at its worst corner, ss_hot, against the -40 dB limit
-  (run build/tgc_work/thd_ss_hot), and -45.9 dB at worst over 10 mismatch samples at tt (run
-  build/tgc_work/thd_mc).
+  channel figure at 0.4 Vpp is -44.95 dB at its worst corner, ss_hot, and -46.3 dB at worst over
+  10 mismatch samples at tt.
 
 ## Bias and buffer
 
