@@ -120,8 +120,13 @@ to the channel input.
   `make signoff` after the later LNA and TGC bias changes, which redraw the samples. That is
   inside the 60 mV row but leaves 11 % rather than 20 % for the spread of a 30-sample estimate.
   In that run the LNA output's offset has a sigma of 0.83 mV (8.3 mV at the TGC output) and the
-  TGC's own part 12.3 mV at its output. Loads at twice their area again (119/2.45) read -50.0 mV
-  and took tgc_pm at ff_hot to 56.3 deg, so they were not kept.
+  TGC's own part 12.3 mV at its output. With the pair's mismatch taken out (mult=1e6 on XM1 and
+  XM2, which in the kit's models divides only the mismatch term) the TGC's part falls to 4.8 mV,
+  and with the loads' taken out to 9.4 mV, so the pair and the loads carry about 11 and 8 mV of
+  it, near twice what the pair's Vth constant alone predicts. Loads at twice their area again
+  (119/2.45) read -50.0 mV and took tgc_pm at ff_hot to 56.3 deg, so they were not kept. Each of
+  these is `signoff sim signoff/rousonic.toml offset --corner tt --samples 30` on a copy with
+  that change.
 - **Phase margin with the larger pair.** The pair's gate went from 77 to 388 fF on the tap pole and
   the mirror pole from about 220 to 70 MHz, and tgc_pm at ff_hot fell from 64.9 to 46.8 deg
   (`signoff sim signoff/rousonic.toml tgc_loop --corner ff_hot` on that step). The Miller capacitors are 1.6 times larger,
