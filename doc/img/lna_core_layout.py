@@ -4,7 +4,7 @@ import sys
 
 import klayout.lay as lay
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 gds = ROOT / "build" / "gds" / "lna_core.gds"
 png = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "doc" / "img" / "lna_core_layout.png"
 

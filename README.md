@@ -69,11 +69,14 @@ extracted core, 4.65 to 5.98 nV/rtHz over the corners (benches/block/lna_alone.s
 6.5). The extraction puts 26 fF of wiring on inn and 59 fF on out.
 
 The crossings of supply, temperature and passives were run once outside CI (`make crossings`);
-doc/crossings.md holds their tables and names the run. Every specification row holds at every
-crossing there; the stretch noise row is missed at the hot crossings.
+doc/crossings.md holds their tables and names the run. Every specification row run there holds
+at every crossing. The stretch noise row is missed at the hot crossings, and the TGC block's upper
+-3 dB point misses its 30 MHz budget at the slow ones (20.8 MHz at worst), which
+`signoff/pending` lists.
 
-The Verilog-A model, the sequencer's flow and two of the four planted faults are not built yet;
-`signoff/pending` lists them.
+The Verilog-A model, the sequencer's flow and two of the four planted faults (fault_tgc,
+fault_logic) are not built yet; `signoff/pending` lists them. The two that exist, fault_lna in
+rousonic.toml and fault_layout in lna_core.toml, are caught by signoff's faults check.
 
 ## Commands
 
@@ -134,9 +137,9 @@ when the sweep starts. Outputs are registered.
 |---|---|
 | cells/ | one block a file: lna_core, lna, tgc, buf, bias, rx_channel |
 | benches/ | ngspice decks, one a figure group; lib/ holds the PMUT model, the bench supplies and the channel's fixture; post/ the measurement code; block/ the block benches and the crossings configuration |
-| layout/ | lna_core.py, the gdstk script that draws the LNA core, and plot.py, which draws its picture |
+| layout/ | lna_core.py, the gdstk script that draws the LNA core |
 | rtl/, tb/ | the sequencer and its self-checking bench |
 | sizing/ | gm/ID tables swept from ngspice and the script that sweeps them |
 | signoff/ | configurations of the channel and the drawn LNA core, the locked limits and the pending list |
 | tests/ | tests of the measurement code; cases/ their inputs; faults/ the planted faults' patches |
-| doc/ | design notes, the crossings, the review table, the design review and img/ |
+| doc/ | design notes, the crossings, the review table, the design review; img/ the layout's picture and lna_core_layout.py, which draws it from the built GDS (`$PYTHON_EXE doc/img/lna_core_layout.py`) |
