@@ -30,43 +30,48 @@ SystemVerilog sequencer `tgc_seq` steps the gain code during an echo.
 
 Every channel figure below comes from one run of `make signoff` (`signoff run
 signoff/rousonic.toml`) on 2026-12-21. Each channel bench simulates the LNA core extracted from
-its layout (capacitance only) with the TGC, buffer and bias block on their schematics; signoff's
-own tables call such a figure schematic, since three listed blocks have no layout. The corners
+its layout (capacitance only) with the TGC, buffer and bias block on their schematics, which the
+source column calls "extracted LNA core"; signoff's own tables call such a figure schematic,
+since three listed blocks have no layout. The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C),
 with resistors and capacitors at their high corner with ss and their low corner with ff. Noise is
 a `.noise` result.
 
-| figure | limit | tt | worst (corner) |
-|---|---|---|---|
-| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 5.05 | 6.15 (ss_hot) |
-| gain at 7.58 MHz, code 7 | 38 to 42 dB | 40.15 | 39.18 (ss_hot), 40.95 (ff_hot) |
-| smallest, largest gain step | 1.6 to 2.4 dB | 1.95, 2.14 | 1.94 (ff_hot), 2.17 (ss_hot) |
-| gain range, code 7 over code 0 | at least 13.5 dB | 14.42 | 14.31 (ff_hot) |
-| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.4 MHz | 0.35 (ff_hot), 25.3 MHz (ss_hot) |
-| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -47.2 | -45.0 (ss_hot) |
-| idle supply current, from a transient | at most 2.5 mA at tt | 1.76 | |
-| echo gain through the PMUT model, code 7 | 38 to 42 dB | 40.08 | 39.11 (ss_hot), 40.87 (ff_hot) |
-| echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.95 to 2.14 | 1.94 (ff_hot), 2.17 (ss_hot) |
-| recovery after a 10x overload echo (own row) | at most 3 us | 1.54 | 2.21 (ss_cold) |
-| largest output glitch at a code step (own row) | at most 10 mV | 4.98 | 7.44 (ff_hot) |
-| LNA loop phase margin | at least 60 deg | 74.0 | 72.7 (ss_cold) |
-| TGC loop phase margin, worst code | at least 60 deg | 66.2 | 61.9 (ff_hot) |
-| start-up after a 1 us supply ramp | at most 10 us | 1.50 | 1.78 (ss_cold) |
-| start-up after a 100 us supply ramp, from its end (own row) | at most 10 us | 0 | 0 |
-| least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 57.2 | 37.2 (ff_hot, 1.62 V) |
-| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -45.7 | -41.0 (ff_hot, 1.62 V) |
-| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -53.2 to +44.9 | |
-| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -47.9 to -46.3 | |
-| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 40.11 to 40.22 | |
-| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.94, 2.17 | |
-| sequencer bench: failed checks, unknown outputs | 0, 0 | 0, 0 | (RTL in Icarus) |
-| noise, stretch goal | at most 6 nV/rtHz | 5.05 | 6.15 (ss_hot), missed |
+| figure | limit | tt | worst (corner) | source |
+|---|---|---|---|---|
+| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 5.05 | 6.15 (ss_hot) | extracted LNA core |
+| gain at 7.58 MHz, code 7 | 38 to 42 dB | 40.15 | 39.18 (ss_hot), 40.95 (ff_hot) | extracted LNA core |
+| smallest, largest gain step | 1.6 to 2.4 dB | 1.95, 2.14 | 1.94 (ff_hot), 2.17 (ss_hot) | extracted LNA core |
+| gain range, code 7 over code 0 | at least 13.5 dB | 14.42 | 14.31 (ff_hot) | extracted LNA core |
+| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.4 MHz | 0.35 (ff_hot), 25.3 MHz (ss_hot) | extracted LNA core |
+| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -47.2 | -45.0 (ss_hot) | extracted LNA core |
+| idle supply current, from a transient | at most 2.5 mA at tt | 1.76 | | extracted LNA core |
+| echo gain through the PMUT model, code 7 | 38 to 42 dB | 40.08 | 39.11 (ss_hot), 40.87 (ff_hot) | extracted LNA core |
+| echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.95 to 2.14 | 1.94 (ff_hot), 2.17 (ss_hot) | extracted LNA core |
+| recovery after a 10x overload echo (own row) | at most 3 us | 1.54 | 2.21 (ss_cold) | extracted LNA core |
+| largest output glitch at a code step (own row) | at most 10 mV | 4.98 | 7.44 (ff_hot) | extracted LNA core |
+| LNA loop phase margin | at least 60 deg | 74.0 | 72.7 (ss_cold) | extracted LNA core |
+| TGC loop phase margin, worst code | at least 60 deg | 66.2 | 61.9 (ff_hot) | extracted LNA core |
+| start-up after a 1 us supply ramp | at most 10 us | 1.50 | 1.78 (ss_cold) | extracted LNA core |
+| start-up after a 100 us supply ramp, from its end (own row) | at most 10 us | 0 | 0 | extracted LNA core |
+| least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 57.2 | 37.2 (ff_hot, 1.62 V) | extracted LNA core |
+| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -45.7 | -41.0 (ff_hot, 1.62 V) | extracted LNA core |
+| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -53.2 to +44.9 | | extracted LNA core |
+| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -47.9 to -46.3 | | extracted LNA core |
+| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 40.11 to 40.22 | | extracted LNA core |
+| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.94, 2.17 | | extracted LNA core |
+| sequencer bench: failed checks, unknown outputs | 0, 0 | 0, 0 | | RTL in Icarus |
+| noise, stretch goal | at most 6 nV/rtHz | 5.05 | 6.15 (ss_hot), missed | extracted LNA core |
 
 The LNA core's layout (layout/lna_core.py, picture in doc/img/lna_core_layout.png) is 64.3 x
 100.9 um (6484 um2). `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: no DRC error in the
 KLayout deck or Magic's full rules, an LVS match, and the LNA's own noise through C0 on the
 extracted core, 4.65 to 5.98 nV/rtHz over the corners (benches/block/lna_alone.sp, at most
-6.5). The extraction puts 26 fF of wiring on inn and 59 fF on out.
+6.5). The extraction puts 26 fF of wiring on inn and 59 fF on out. At ss_hot the channel's
+noise reads 6.15 nV/rtHz on the extracted core against 6.07 on the core's schematic without
+wiring (`signoff sim signoff/rousonic.toml noise --corner ss_hot --schematic`), so the layout
+adds 0.08 nV/rtHz to the stretch row's 0.15 nV/rtHz miss; the first landing's schematic, with a
+20 fF wiring estimate on inn, read 6.14.
 
 The crossings of supply, temperature and passives were run once outside CI (`make crossings`);
 doc/crossings.md holds their tables and names the run. Every specification row run there holds
