@@ -48,13 +48,14 @@ to the channel input.
 
 - **Loop loss.** The folding sources at 0.28 V of VSD had a gm/gds of 30, so the OTA's DC gain and
   the closed-loop gain at 7.58 MHz fell short. The vcp diode was resized to hold them at 0.36 V,
-  which raised the OTA's DC gain. The LNA block bench reads 20.19 dB at 7.58 MHz through C0 at tt.
+  which raised the OTA's DC gain. The LNA block bench reads 20.53 dB at 7.58 MHz through C0 at tt
+  (Cf 0.317 pF; crossings run, run.log of the lna bench).
 - **Phase margin.** An L = 2 um mirror put a pole-zero doublet near 150 MHz. The mirror went to
-  L = 1 um, W = 5 um. The LNA block bench, loaded by the TGC, reads 68.3 deg at tt.
+  L = 1 um, W = 5 um. The LNA block bench, loaded by the TGC, reads 74.0 deg at tt (crossings run).
 - **Noise.** The first sizing gave 5.6 nV/rtHz: the pair current was low, and the tail mirror's
   noise reached the output through the tail and the cascode gates. The pair went to 0.27 mA a
   side, the cascode branches from 66 to 44 uA, the tail mirror's diode to 20 uA, and the vcp sink
-  now copies the vcn diode. The LNA block bench reads 4.95 nV/rtHz at tt.
+  now copies the vcn diode. The LNA block bench reads 4.97 nV/rtHz at tt (crossings run).
 - **Tail filter.** A MOS-resistor RC on the tail gate added 2.75 nV/rtHz at 1 MHz from its own
   thermal noise above its corner frequency. It was removed.
 - **Reset at ss_cold.** A 1/0.35 input reset switch let `in` settle slowly, and the current
@@ -101,11 +102,12 @@ to the channel input.
 - **DC gain.** The first second stage, a pfet common source at L = 0.5 um (gm/gds 22) loaded by the
   16 kOhm ladder, gave 56 dB open loop, and code 7 read 19.71 dB. At L = 1 um with the loads'
   current density (gm/gds 71) the open loop is 62 dB and code 7 reads 19.88 dB (TGC block bench,
-  tt: 19.89 dB). Code 7's phase margin is 68.6 deg at tt in the channel's tgc_loop bench.
+  tt, crossings run). Code 7's phase margin is 66.2 deg at tt in the channel's tgc_loop bench.
 - **Input-pair noise.** At 70 uA and gm/ID 16 the models give about 1.7 times the long-channel
   thermal noise, which put the TGC over 10 nV/rtHz at its input. A 160 uA tail and a W = 33 um
-  pair (gm 1.33 mS) bring it to 9.54 nV/rtHz (TGC block bench, code 7, tt); the Miller capacitors
-  were scaled to hold beta.GBW near 30 MHz.
+  pair (gm 1.33 mS) brought it under 10 nV/rtHz; the Miller capacitors were scaled to hold beta.GBW
+  near 30 MHz. With today's 74/1.12 pair the TGC block bench reads 9.24 nV/rtHz at code 7, tt
+  (crossings run).
 - **Nulling resistor.** With 2.9 pF of Miller capacitance at code 0 the zero lands near the
   crossover: 1.6 kOhm cost 0.37 dB at code 0 and widened the range to 14.42 dB, 0.4 kOhm left
   69.5 deg. 0.8 kOhm (about 2.4/gm2) gives losses of 0.16 and 0.12 dB at codes 0 and 7.
