@@ -10,5 +10,12 @@ noise v(out) vsrc lin 2 7.58e6 7.59e6
 setplot noise1
 let vn = inoise_spectrum[0] * 1e9
 echo "vn_in_nv = $&vn"
+
+* spectrum for the datasheet, after the figure so that the figure's run is unchanged
+set wr_singlescale
+set wr_vecnames
+noise v(out) vsrc dec 20 100k 100meg
+setplot noise3
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -98,4 +98,13 @@ T3 kit mismatch puts the output offset near 72 mV at 3    medium   TGC input pai
    sigma at code 7, over the 60 mV budget                          three times their area, Miller capacitors
                                                                    scaled to hold the phase margin; own offset
                                                                    row over 30 fixed seeds and THD over 10
+T4 the model's gain drifts with the MIM corner: gain     medium   the LNA's block run is driven through C0 and
+   follows Cs/Cf with C0 fixed, so a drawn Cin held                the fit reads Cin and Cf at each corner from
+   fixed gives +0.44 dB at cap low and -0.38 dB at cap             its gain and its input admittance; model_gain
+   high, and a current-driven LNA run misreads the                 at every corner
+   loop's pole
+T5 a ladder slip at the low codes escapes every row: t0   medium   the planted TGC fault is at the code-7 tap
+   at 39.5 or 37.5 units, or t1 at 31.5, gives steps               (8.5 units instead of 7.5: code 7 down about
+   of 1.74 to 2.36 dB and a range of at least 13.98 dB             1 dB, a 1 dB step), caught by an own row on
+                                                                   the model's smallest step
 == ===================================================== ======== ==============================================

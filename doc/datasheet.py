@@ -1,0 +1,1046 @@
+"""The datasheet of rx_channel (doc/datasheet.md) and its curves (doc/img/), from sign-off runs.
+
+Each run folder is what `signoff run signoff/NAME.toml` leaves: report.json, spec/values.csv and
+each bench's outputs in spec/BENCH/CORNER/. The configuration is signoff/NAME.toml, NAME being
+the report's name, with the limits that it includes. Any input that is missing, garbled or at odds
+with another stops the script.
+"""
+
+import argparse
+import csv
+import datetime
+import itertools
+import json
+import math
+import os
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import measure  # noqa: E402
+
+SCRIPT = "doc/datasheet.py"
+DEFAULT_RUNS = ["build/signoff/rousonic", "build/signoff/lna_core"]
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+F0 = 7.58e6
+CODES = range(8)
+
+# what a bench simulates, where the cells it holds do not tell
+BENCH_SOURCES = {
+    "seq_tb": "RTL in Icarus",
+    "seq_flow": "routed sequencer, stock flow",
+}
+MODEL_BENCH = "model"
+MODEL_AGAINST_TRANSISTORS = {"gain_err_db"}
+
+CELL_NAMES = {"lna_core": "LNA core", "tgc": "TGC", "buf": "buffer", "bias": "bias"}
+
+# least decimals shown, by unit
+DECIMALS = {"dB": 2, "deg": 1, "mV": 1}
+
+PINS = [
+    ("in", "analog in", "1.0 V DC", "PMUT electrode, held at vref by Rin, and by a switch while por is high"),
+    ("out", "analog out", "0.45 V DC at tt", "to the ADC input (2 pF)"),
+    ("vref", "supply", "1.0 V", "reference from the board, 100 nF to ground at the pin"),
+    ("code0", "digital in", "0 / vdd", "TGC code, least significant bit"),
+    ("code1", "digital in", "0 / vdd", "TGC code"),
+    ("code2", "digital in", "0 / vdd", "TGC code, most significant bit"),
+    ("vdd", "supply", "1.62 to 1.98 V", "supply"),
+    ("vss", "supply", "0 V", "ground"),
+]
+
+SEQUENCER_PINS = [
+    ("clk", "in", "clock (40 MHz in the echo bench)"),
+    ("rst_n", "in", "asynchronous reset, active low"),
+    ("fire", "in", "starts a sweep on its rising edge"),
+    ("n_step[7:0]", "in", "clock cycles a step, 0 counts as 256"),
+    ("code[2:0]", "out", "TGC code, registered"),
+]
+
+CONDITIONS = [
+    ("supply vdd", "1.62 to 1.98 V"),
+    ("temperature", "0 to 85 C"),
+    ("reference vref", "1.0 V from the board through 50 Ohm, 100 nF at the pin"),
+    ("load on out", "2 pF (ADC input)"),
+    ("source", "PMUT, Butterworth-Van Dyke: C0 5.72 pF, motional branch at 7.58 MHz, -6 dB bandwidth 4.55 MHz"),
+    ("gain code", "0 to 7, 6 to 20 dB in the TGC in 2 dB steps"),
+    ("sequencer clock", "40 MHz in the echo bench, a code step every 60 clocks (1.5 us)"),
+]
+
+
+class DatasheetError(Exception):
+    """An input that is missing, garbled or inconsistent with the configuration."""
+
+
+# configuration
+
+@dataclass
+class Config:
+    name: str
+    path: Path
+    kind: str
+    rows: dict = field(default_factory=dict)
+    corners: dict = field(default_factory=dict)
+    benches: dict = field(default_factory=dict)
+    cells: dict = field(default_factory=dict)
+    library: list = field(default_factory=list)
+
+
+def load_config(path, root=ROOT):
+    """Rows (each marked as the specification's or the project's own), corners, benches, cells."""
+    config = Config(name=Path(path).stem, path=Path(path), kind="")
+
+    def visit(file, origin):
+        try:
+            with open(file, "rb") as handle:
+                data = tomllib.load(handle)
+        except OSError as error:
+            raise DatasheetError(f"cannot read configuration {file}: {error.strerror}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{file}: {error}") from None
+        included = data.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            visit(Path(root) / name, "specification")
+        config.kind = data.get("kind", config.kind)
+        for corner in data.get("corner", []):
+            if not {"name", "process", "vdd"} <= corner.keys():
+                raise DatasheetError(f"{file}: corner {corner.get('name')!r} lacks a name, process or vdd")
+            config.corners[corner["name"]] = corner
+        for bench in data.get("bench", []):
+            config.benches[bench["name"]] = bench
+        for cell in data.get("cell", []):
+            config.cells[cell["name"]] = cell
+        config.library += data.get("library", {}).get("cells", [])
+        for spec in data.get("spec", []):
+            if "name" not in spec or "." not in spec.get("figure", ""):
+                raise DatasheetError(f"{file}: row {spec.get('name')!r} has no name or no figure BENCH.NAME")
+            if spec["name"] in config.rows:
+                raise DatasheetError(f"{file}: row {spec['name']} is given twice")
+            config.rows[spec["name"]] = dict(spec, origin=origin)
+
+    visit(Path(path), "project")
+    if not config.corners:
+        raise DatasheetError(f"{path}: no [[corner]]")
+    return config
+
+
+# values.csv
+
+@dataclass
+class Entry:
+    where: str
+    value: float
+    netlist: str
+    corner: str
+    settings: tuple
+    sample: int | None
+    statistic: str | None
+
+
+STATISTIC_WHERE = re.compile(r"^(?P<base>.+), (?P<statistic>\S+) of (?P<count>\d+) samples$")
+SAMPLE_WHERE = re.compile(r"^(?P<base>.+) sample (?P<sample>\d+)$")
+
+
+def setting_value(text):
+    try:
+        return repr(float(text))
+    except ValueError:
+        return str(text)
+
+
+def parse_where(where, corners, origin):
+    """Corner, settings, sample and statistic of a where field."""
+    statistic = sample = None
+    base = where
+    if match := STATISTIC_WHERE.match(where):
+        base, statistic = match["base"], match["statistic"]
+    elif match := SAMPLE_WHERE.match(where):
+        base, sample = match["base"], int(match["sample"])
+    words = base.split()
+    if not words or words[0] not in corners:
+        raise DatasheetError(f"{origin}: corner of {where!r} is not in the configuration")
+    settings = []
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not name or not value:
+            raise DatasheetError(f"{origin}: where {where!r} is not CORNER [NAME=VALUE ...]")
+        settings.append((name, setting_value(value)))
+    return words[0], tuple(sorted(settings)), sample, statistic
+
+
+def read_values(path, config):
+    """Entries of each row of values.csv, in the file's order."""
+    values = {}
+    try:
+        handle = open(path, newline="")
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    with handle:
+        reader = csv.reader(handle, strict=True)
+        try:
+            header = next(reader, None)
+            if header != COLUMNS:
+                raise DatasheetError(f"{path}:1: header {header}, expected {','.join(COLUMNS)}")
+            for record in reader:
+                origin = f"{path}:{reader.line_num}"
+                if not record:
+                    continue
+                if len(record) != len(COLUMNS):
+                    raise DatasheetError(f"{origin}: {len(record)} fields, expected {len(COLUMNS)}")
+                name, where, text, unit, netlist = (item.strip() for item in record)
+                if name not in config.rows:
+                    raise DatasheetError(f"{origin}: row {name!r} is not in {config.path}")
+                row = config.rows[name]
+                if unit != row.get("unit", ""):
+                    raise DatasheetError(f"{origin}: row {name} in {unit!r}, the configuration has {row.get('unit', '')!r}")
+                try:
+                    value = float(text)
+                except ValueError:
+                    raise DatasheetError(f"{origin}: value {text!r} of row {name} is not a number") from None
+                if not math.isfinite(value):
+                    raise DatasheetError(f"{origin}: value {text!r} of row {name} is not finite")
+                if netlist not in ("schematic", "layout", "configured"):
+                    raise DatasheetError(f"{origin}: netlist {netlist!r} is not schematic, layout or configured")
+                corner, settings, sample, stat = parse_where(where, config.corners, origin)
+                values.setdefault(name, []).append(Entry(where, value, netlist, corner, settings, sample, stat))
+        except csv.Error as error:
+            raise DatasheetError(f"{path}:{reader.line_num}: {error}") from None
+    return values
+
+
+def expected_places(row, config):
+    """(corner, settings, sample, statistic) of every value that a row must have."""
+    samples = row.get("samples")
+    statistic = row.get("statistic", "worst")
+    corners = row.get("corners") or (["tt"] if samples else list(config.corners))
+    for corner in corners:
+        if corner not in config.corners:
+            raise DatasheetError(f"row {row['name']}: corner {corner} is not in the configuration")
+    at = row.get("at", {})
+    names = sorted(at)
+    choices = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    places = set()
+    for corner in corners:
+        for combination in itertools.product(*choices):
+            settings = tuple(sorted(zip(names, map(setting_value, combination))))
+            if not samples:
+                places.add((corner, settings, None, None))
+            elif statistic == "worst":
+                places |= {(corner, settings, sample, None) for sample in range(1, samples + 1)}
+            else:
+                places.add((corner, settings, None, statistic))
+    return places
+
+
+def check_places(row, entries, config):
+    wanted = expected_places(row, config)
+    found = {(entry.corner, entry.settings, entry.sample, entry.statistic) for entry in entries}
+    if missing := wanted - found:
+        shown = ", ".join(sorted(describe_place(*place) for place in missing))
+        raise DatasheetError(f"row {row['name']}: no value at {shown}")
+    if extra := found - wanted:
+        shown = ", ".join(sorted(describe_place(*place) for place in extra))
+        raise DatasheetError(f"row {row['name']}: values at {shown}, which the configuration does not ask for")
+
+
+def describe_settings(settings):
+    words = []
+    for name, value in settings:
+        try:
+            number = float(value)
+            words.append(f"{number:g} V" if name == "vdd" else f"{name} {number:g}")
+        except ValueError:
+            words.append(f"{name} {value}")
+    return ", ".join(words)
+
+
+def describe_place(corner, settings, sample=None, statistic=None):
+    words = [corner] + ([describe_settings(settings)] if settings else [])
+    if sample is not None:
+        words.append(f"sample {sample}")
+    if statistic:
+        words.append(statistic)
+    return ", ".join(words)
+
+
+# summary of a row
+
+@dataclass
+class Summary:
+    low: tuple | None       # (value, place)
+    high: tuple | None
+    typical: list           # [(value, label)]
+    count: int
+    mismatch: str = ""      # how the mismatch values were taken
+
+
+def summarise(row, entries):
+    """Least and greatest value with their places, and the typical value(s)."""
+    if not entries:
+        raise DatasheetError(f"row {row['name']}: no values")
+    samples = row.get("samples")
+    statistic = row.get("statistic", "worst")
+    values = [entry.value for entry in entries]
+    if samples and statistic != "worst":
+        if statistic == "3sigma":
+            if len(entries) != 2:
+                raise DatasheetError(f"row {row['name']}: a 3sigma row needs two values, mean -/+ 3 sigma, not {len(entries)}")
+            low, high = min(values), max(values)
+            return Summary((low, "mean - 3 sigma"), (high, "mean + 3 sigma"), [((low + high) / 2, "mean")], samples,
+                           f"mean -/+ 3 sigma over {samples} samples")
+        if len(entries) != 1:
+            raise DatasheetError(f"row {row['name']}: a {statistic} row needs one value, not {len(entries)}")
+        return Summary(None, None, [(values[0], statistic)], samples, f"{statistic} over {samples} samples")
+
+    low = min(entries, key=lambda entry: entry.value)
+    high = max(entries, key=lambda entry: entry.value)
+    if samples:
+        ends = [f"sample {low.sample}", f"sample {high.sample}"]
+        typical = [(statistics.fmean(values), "mean")]
+        mismatch = f"least and greatest of {samples} samples"
+    else:
+        if len({(entry.corner, entry.settings) for entry in entries}) == 1:
+            entry = entries[0]
+            label = describe_settings(entry.settings) if entry.corner == "tt" else describe_place(entry.corner, entry.settings)
+            return Summary(None, None, [(entry.value, label)], 1)
+        ends = [describe_place(low.corner, low.settings), describe_place(high.corner, high.settings)]
+        typical = [(entry.value, describe_settings(entry.settings)) for entry in entries if entry.corner == "tt"]
+        mismatch = ""
+    if low.value == high.value:
+        ends = ["every sample" if samples else "every corner"] * 2
+    return Summary((low.value, ends[0]), (high.value, ends[1]), typical, len(entries), mismatch)
+
+
+# the runs
+
+@dataclass
+class Run:
+    folder: Path
+    config: Config
+    report: dict
+    date: str
+    values: dict
+    status: dict
+    extra: dict = field(default_factory=dict)     # bench -> folder of a separate run of it
+
+    @property
+    def label(self):
+        return f"{self.config.name}, {self.date}"
+
+    def bench_folder(self, bench, corner):
+        base = self.extra.get(bench, self.folder)
+        folder = base / "spec" / bench / corner
+        if not folder.is_dir():
+            raise DatasheetError(f"no folder {folder}: bench {bench} did not run at {corner} in {base}")
+        return folder
+
+
+def read_report(folder):
+    path = Path(folder) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    for key in ("name", "verdict", "checks", "figures"):
+        if key not in report:
+            raise DatasheetError(f"{path}: no {key}")
+    if report["verdict"] not in ("PASS", "OPEN", "FAIL"):
+        raise DatasheetError(f"{path}: verdict {report['verdict']}: a datasheet needs a whole run")
+    if "spec" not in report["checks"]:
+        raise DatasheetError(f"{path}: no spec check")
+    return report
+
+
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), (.+?): ")
+
+
+def row_status(report, config, origin):
+    """Each row's status as the run judged it: met, missed or not measured, and any pending reason."""
+    spec = report["checks"]["spec"]
+    judged = {}
+    for item in spec.get("items", []):
+        name = item.get("name", "")
+        base, _, part = name.partition("/")
+        if base == "corners" and base not in config.rows:
+            continue
+        judged.setdefault(base, []).append((part, item))
+    status = {}
+    for base, parts in judged.items():
+        items = dict(parts)
+        item = items.get("schematic", items.get(""))
+        word = "met" if item["status"] == "pass" else "missed"
+        if "schematic" in items:
+            word += " on the schematic, no layout"
+        status[base] = {"word": word, "pending": item.get("pending", "") or items.get("", {}).get("pending", ""),
+                        "text": item.get("text", "")}
+    for note in spec.get("notes", []):
+        if match := STRETCH_NOTE.match(note):
+            word = match[2]
+            word = "missed" if word.startswith("missed") else "met" if word.startswith("met") else word
+            status[match[1]] = {"word": word, "pending": "", "text": note}
+    if unknown := set(status) - set(config.rows):
+        raise DatasheetError(f"{origin}: rows {', '.join(sorted(unknown))} are not in {config.path}: the run and the configuration differ")
+    if absent := set(config.rows) - set(status):
+        raise DatasheetError(f"{origin}: rows {', '.join(sorted(absent))} of {config.path} were not judged: "
+                             "the run is older than the configuration")
+    return status
+
+
+def open_run(folder, root=ROOT):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"no run folder {folder}")
+    report = read_report(folder)
+    config = load_config(Path(root) / "signoff" / f"{report['name']}.toml", root)
+    values = read_values(folder / "spec" / "values.csv", config)
+    status = row_status(report, config, folder / "report.json")
+    for name, row in config.rows.items():
+        if name in values:
+            check_places(row, values[name], config)
+        elif status[name]["word"] != "missed":
+            raise DatasheetError(f"row {name}: {status[name]['word']} in {folder / 'report.json'}, "
+                                 f"and no value in {folder / 'spec' / 'values.csv'}")
+    stamp = (folder / "report.json").stat().st_mtime
+    date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+    return Run(folder, config, report, date, values, status)
+
+
+def attach_bench_run(run, bench, folder):
+    """Take a bench's outputs from a separate `signoff sim` run whose figures equal the run's."""
+    folder = Path(folder)
+    values = read_values(folder / "spec" / "values.csv", run.config)
+    rows = [name for name, row in run.config.rows.items() if row["figure"].split(".")[0] == bench]
+    if not rows:
+        raise DatasheetError(f"{folder}: no row of {run.config.path} uses bench {bench}")
+    for name in rows:
+        theirs = {entry.where: entry.value for entry in values.get(name, [])}
+        ours = {entry.where: entry.value for entry in run.values.get(name, []) if entry.sample is None}
+        if missing := set(ours) - set(theirs):
+            raise DatasheetError(f"{folder}: row {name} has no value at {', '.join(sorted(missing))}")
+        for where, value in ours.items():
+            if abs(theirs[where] - value) > 1e-5 * max(abs(value), abs(theirs[where])):
+                raise DatasheetError(f"{folder}: row {name} at {where} is {theirs[where]:g}, the sign-off run's is {value:g}")
+    run.extra[bench] = folder
+    return values
+
+
+# what a figure comes from
+
+EXTRACTED_HEADER = re.compile(r"^\* (\w+), extracted by Magic\s*$")
+SCHEMATIC_HEADER = re.compile(r"^\* (\w+)\s*$")
+
+
+def simulated_cells(path, library):
+    """{cell: 'extracted' or 'schematic'} from a bench run's cells.spice."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or not lines[0].startswith("* The cells of bench"):
+        raise DatasheetError(f"{path}: not a cells file of a bench run")
+    held = {}
+    for line in lines[1:]:
+        if match := EXTRACTED_HEADER.match(line):
+            held[match[1]] = "extracted"
+        elif (match := SCHEMATIC_HEADER.match(line)) and match[1] in library:
+            held[match[1]] = "schematic"
+    return held
+
+
+def cell_list(cells):
+    names = [CELL_NAMES.get(cell, cell) for cell in cells]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def mark_cells(held):
+    extracted = [cell for cell, how in held.items() if how == "extracted"]
+    if not held:
+        return ""
+    if not extracted:
+        return "schematic"
+    if len(extracted) == len(held):
+        return f"extracted {cell_list(extracted)}"
+    others = "other blocks" if len(held) - len(extracted) > 1 else cell_list([c for c in held if c not in extracted])
+    return f"extracted {cell_list(extracted)}, {others} schematic"
+
+
+def first_bench_folder(run, bench):
+    base = run.extra.get(bench, run.folder) / "spec" / bench
+    folders = sorted(base.glob("*/cells.spice")) if base.is_dir() else []
+    if not folders:
+        raise DatasheetError(f"no run of bench {bench} in {base}")
+    if (base / "tt" / "cells.spice").is_file():
+        return base / "tt" / "cells.spice"
+    return folders[0]
+
+
+def source(run, name):
+    """What a row's figure was simulated on: model, schematic, extracted, RTL or the routed block."""
+    row = run.config.rows[name]
+    bench, figure = row["figure"].split(".", 1)
+    if bench in run.config.cells and bench not in run.config.benches:
+        return "layout"
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench]
+    if bench == MODEL_BENCH and figure not in MODEL_AGAINST_TRANSISTORS:
+        return "model"
+    held = simulated_cells(first_bench_folder(run, bench), run.config.library) if name in run.values else {}
+    mark = mark_cells(held)
+    netlists = {entry.netlist for entry in run.values.get(name, [])}
+    if "schematic" in netlists and held and all(how == "extracted" for how in held.values()):
+        raise DatasheetError(f"row {name}: values.csv says schematic, and bench {bench} ran every cell extracted")
+    if "layout" in netlists and any(how == "schematic" for how in held.values()):
+        raise DatasheetError(f"row {name}: values.csv says layout, and bench {bench} ran a schematic")
+    if bench == MODEL_BENCH:
+        return f"model against transistors ({mark})" if mark else "model against transistors"
+    if not mark:
+        return "not simulated"
+    return mark
+
+
+# numbers
+
+def number(value, unit):
+    if unit == "" and float(value).is_integer():
+        return f"{value:.0f}"
+    if unit in DECIMALS:
+        decimals = DECIMALS[unit]
+    elif value == 0:
+        return "0"
+    else:
+        decimals = max(0, 2 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    return f"at most {high:g}"
+
+
+def cell(text):
+    return str(text).replace("|", r"\|")
+
+
+def table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(cell(item) for item in line) + " |" for line in lines]
+    return out
+
+
+# curves
+
+def read_table(path, names):
+    data = measure.read_wrdata(str(path))
+    return [np.real(measure.column(data, name)) for name in names]
+
+
+def gains(run, corner):
+    """Gain in dB against frequency at each code from the ac bench's files."""
+    folder = run.bench_folder("ac", corner)
+    curves = []
+    for code in CODES:
+        data = measure.read_wrdata(str(folder / f"ac_code{code}.txt"))
+        freq = np.real(measure.column(data, "frequency"))
+        curves.append((freq, measure.db(measure.column(data, "v(out)") / measure.column(data, "v(src)"))))
+    return curves
+
+
+def code_gains(run):
+    """{corner: [gain at F0 for each code]} over the configuration's corners."""
+    return {corner: [measure.value_at(freq, gain, F0) for freq, gain in gains(run, corner)]
+            for corner in run.config.corners}
+
+
+def noise_spectra(run):
+    """{corner: (frequency, input-referred noise in nV/rtHz)}; each agrees with the printed figure."""
+    printed = {entry.corner: entry.value for name, row in run.config.rows.items()
+               if row["figure"] == "noise.vn_in_nv" for entry in run.values.get(name, [])}
+    spectra = {}
+    for corner in run.config.corners:
+        path = run.bench_folder("noise", corner) / "noise_spectrum.txt"
+        if not path.is_file():
+            raise DatasheetError(f"no {path}: the noise bench of this run wrote no spectrum")
+        freq, density = read_table(path, ["frequency", "inoise_spectrum"])
+        density = density * 1e9
+        at_f0 = 10 ** measure.value_at(freq, np.log10(density), F0)
+        if corner in printed and abs(at_f0 / printed[corner] - 1) > 0.03:
+            raise DatasheetError(f"{path}: {at_f0:.3g} nV/rtHz at 7.58 MHz, the bench printed {printed[corner]:.3g}")
+        spectra[corner] = (freq, density)
+    return spectra
+
+
+def echo_record(run):
+    data = measure.read_wrdata(str(run.bench_folder("echo", "tt") / "echo.txt"))
+    time = np.real(measure.column(data, "time"))
+    bits = [np.real(measure.column(data, f"v(code{bit})")) for bit in range(3)]
+    high = max(float(bit.max()) for bit in bits)
+    if high < 1.0:
+        raise DatasheetError(f"echo.txt: code pins never rise above {high:.3g} V")
+    return time, np.real(measure.column(data, "v(out)")), measure.code_word(bits, high / 2)
+
+
+def model_table(run):
+    """Frequency, model gain at each code and the transistors' gain at code 7, from model_ac.txt."""
+    path = run.bench_folder(MODEL_BENCH, "tt") / "model_ac.txt"
+    if not path.is_file():
+        raise DatasheetError(f"no {path}: the model bench must write model_ac.txt")
+    names = ["frequency"] + [f"model_code{code}" for code in CODES] + ["channel_code7"]
+    try:
+        columns = read_table(path, names)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    return columns[0], columns[1:9], columns[9]
+
+
+def model_error(freq, model, channel):
+    """Model gain at code 7 minus the transistors', at F0, in dB."""
+    return measure.value_at(freq, model[7], F0) - measure.value_at(freq, channel, F0)
+
+
+def layout_size(run, cell):
+    """Width and height in um of a cell's GDS as the run checked it, and its area figure."""
+    import gdstk
+
+    path = run.folder / "cells" / cell / "flat.gds"
+    if not path.is_file():
+        raise DatasheetError(f"no {path}: the run did not check {cell}'s layout")
+    try:
+        library = gdstk.read_gds(str(path))
+    except Exception as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    tops = library.top_level()
+    if len(tops) != 1 or tops[0].bounding_box() is None:
+        raise DatasheetError(f"{path}: not one drawn top cell")
+    (x0, y0), (x1, y1) = tops[0].bounding_box()
+    area = run.report["figures"].get(f"{cell}.area_um2")
+    if area is None:
+        raise DatasheetError(f"{run.folder / 'report.json'}: no figure {cell}.area_um2")
+    return x1 - x0, y1 - y0, float(area)
+
+
+def plots():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    pyplot.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.0})
+    return pyplot
+
+
+def save(pyplot, figure, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def draw_gain(pyplot, run, path):
+    colours = pyplot.get_cmap("viridis")(np.linspace(0, 0.9, len(CODES)))
+    typical = gains(run, "tt")
+    spread = {corner: gains(run, corner) for corner in run.config.corners if corner != "tt"}
+    figure, axes = pyplot.subplots(figsize=(6, 4), layout="constrained")
+    for code, (freq, gain) in enumerate(typical):
+        axes.semilogx(freq, gain, color=colours[code], label=f"code {code}")
+    for code in (0, 7):
+        stack = np.array([np.interp(typical[code][0], curve[code][0], curve[code][1]) for curve in spread.values()]
+                         + [typical[code][1]])
+        axes.fill_between(typical[code][0], stack.min(axis=0), stack.max(axis=0), color=colours[code], alpha=0.2,
+                          linewidth=0)
+    axes.axvline(F0, color="grey", linestyle=":")
+    top = max(float(gain.max()) for _, gain in typical)
+    axes.set_xlim(1e5, 3e8)
+    axes.set_ylim(math.floor(top / 5) * 5 - 35, math.ceil(top / 5) * 5 + 3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title(f"gain at each code, tt; band: codes 0 and 7 over {', '.join(run.config.corners)}")
+    axes.legend(ncol=4, loc="lower center")
+    save(pyplot, figure, path)
+
+
+def draw_noise(pyplot, run, spectra, path):
+    from matplotlib import ticker
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), layout="constrained")
+    for corner, (freq, density) in spectra.items():
+        axes.loglog(freq, density, label=corner, linewidth=1.6 if corner == "tt" else 0.9)
+    for name, row in run.config.rows.items():
+        if row["figure"] == "noise.vn_in_nv" and "max" in row:
+            axes.axhline(row["max"], color="grey", linestyle="--" if row.get("stretch") else "-", linewidth=0.8)
+            axes.annotate(f"{row['max']:g} ({'stretch' if row.get('stretch') else 'limit'})", (1.2e5, row["max"]),
+                          textcoords="offset points", xytext=(0, 2))
+    axes.axvline(F0, color="grey", linestyle=":")
+    axes.yaxis.set_major_locator(ticker.FixedLocator([2, 3, 5, 10, 20, 30, 50, 100]))
+    axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(ticker.NullFormatter())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_title("input-referred noise, code 7 (.noise)")
+    axes.legend()
+    save(pyplot, figure, path)
+
+
+def draw_echo(pyplot, time, out, code, path):
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 4), sharex=True, layout="constrained",
+                                             gridspec_kw={"height_ratios": [3, 1]})
+    upper.plot(time * 1e6, out, linewidth=0.6)
+    upper.set_ylabel("out (V)")
+    upper.set_title("echo through the PMUT model, tt")
+    lower.step(time * 1e6, code, where="post", color="C1")
+    lower.set_yticks(range(0, 8, 2))
+    lower.set_ylabel("code")
+    lower.set_xlabel("time (us)")
+    save(pyplot, figure, path)
+
+
+def draw_model(pyplot, freq, model, channel, path):
+    colours = pyplot.get_cmap("viridis")(np.linspace(0, 0.9, len(CODES)))
+    figure, axes = pyplot.subplots(figsize=(6, 4), layout="constrained")
+    for code in CODES:
+        axes.semilogx(freq, model[code], color=colours[code], label=f"model, code {code}")
+    axes.semilogx(freq, channel, color="black", linestyle="--", label="transistors, code 7")
+    axes.axvline(F0, color="grey", linestyle=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Verilog-A model against the transistors")
+    axes.legend(ncol=3, fontsize=6, loc="lower center")
+    save(pyplot, figure, path)
+
+
+# the document
+
+INTRODUCTION = """\
+rx_channel is a low-noise receive channel for a monolithic PMUT-on-CMOS ultrasound imager on
+SKY130. One channel serves one column of a pulse-echo array imaging through 1 to 5 mm of liquid.
+It amplifies the PMUT's echo at 7.58 MHz with 26 to 40 dB of gain, stepped in 2 dB steps by the
+sequencer tgc_seq while the echo comes back, and drives a 2 pF ADC input.
+
+The signal path is a capacitive-feedback transimpedance LNA on a single-stage folded-cascode OTA,
+whose DC point is set by a long-channel MOS feedback resistor, then a non-inverting TGC amplifier
+with a res_high_po ladder, then an nfet_01v8_lvt source follower. A beta-multiplier reference with
+start-up biases the three."""
+
+SOURCES_TEXT = """\
+The source column says what each figure was simulated on. The channel benches simulate the LNA
+core extracted from its layout (capacitance only) with the TGC, the buffer and the bias block on
+their schematics, shown as "extracted LNA core, other blocks schematic". Sign-off's own tables
+call such a figure schematic, because three of the blocks have no layout. "model" is the
+Verilog-A model, "RTL in Icarus" the sequencer's RTL, "routed sequencer, stock flow" its routed
+netlist from the stock flow, and "layout" the drawn GDS."""
+
+READING_TEXT = """\
+Minimum and maximum are taken over the corners, with the corner (and the supply, where a row
+sets it) in parentheses, and typical is the tt corner. A row over mismatch samples is run at tt
+alone. Its minimum and maximum are the least and greatest sample, or mean -/+ 3 sigma where the
+row says so, and its typical value is the samples' mean. A row measured at one corner alone gives
+only its typical value. A stretch row gates nothing. A row that the run could not measure is
+printed as not measured, with the reason from the pending list."""
+
+
+def status_text(run, name):
+    entry = run.status[name]
+    word = entry["word"]
+    if name not in run.values:
+        word = "not measured"
+    if run.config.rows[name].get("stretch"):
+        word = f"stretch, {word}"
+    if entry["pending"]:
+        word += f" (pending: {entry['pending']})"
+    return word
+
+
+def row_line(run, name):
+    row = run.config.rows[name]
+    unit = row.get("unit", "")
+    about = row.get("about", name)
+    low = typical = high = ""
+    if name in run.values:
+        summary = summarise(row, run.values[name])
+        low, high = (f"{number(end[0], unit)} ({end[1]})" if end else "" for end in (summary.low, summary.high))
+        typical = ", ".join(number(value, unit) + (f" ({label})" if label else "") for value, label in summary.typical)
+        if summary.mismatch:
+            about = f"{about} [{summary.mismatch}, tt]"
+    return [f"`{name}`", about, limit_text(row), low, typical, high, unit,
+            source(run, name), status_text(run, name), run.label]
+
+
+ROW_HEADER = ["row", "figure", "limit", "min", "typ (tt)", "max", "unit", "source", "status", "run"]
+
+
+def rows_of(runs, origin):
+    return [(run, name) for run in runs for name, row in run.config.rows.items() if row["origin"] == origin]
+
+
+def rows_using(run, bench):
+    return [name for name, row in run.config.rows.items() if row["figure"].split(".")[0] == bench]
+
+
+def write(runs, doc, images, bench_runs=()):
+    """doc/datasheet.md and the PNGs; returns the number of rows in the characteristics tables."""
+    channel = [run for run in runs if "ac" in run.config.benches]
+    cores = [run for run in runs if run.config.kind == "analog"]
+    if len(channel) != 1:
+        raise DatasheetError("exactly one run must be of the channel (a configuration with the ac bench)")
+    channel = channel[0]
+    for run in cores:
+        if not set(run.config.cells) & {"lna_core"}:
+            raise DatasheetError(f"{run.folder}: an analog run without the lna_core cell")
+    for bench, folder in bench_runs:
+        attach_bench_run(channel, bench, folder)
+    images = Path(images)
+    doc = Path(doc)
+
+    def picture(name):
+        return os.path.relpath(images / name, doc.parent)
+
+    check_pins()
+    layout_png = images / "lna_core_layout.png"
+    if not layout_png.is_file():
+        raise DatasheetError(f"no {layout_png}: draw it with doc/img/lna_core_layout.py")
+
+    # numbers and curves first, so that a bad input stops before anything is written
+    per_code = code_gains(channel)
+    spectra = noise_spectra(channel)
+    time, out, code = echo_record(channel)
+    model = model_table(channel) if MODEL_BENCH in channel.config.benches else None
+    sizes = [(run, layout_size(run, "lna_core")) for run in cores]
+    specification = rows_of(runs, "specification")
+    own = rows_of(runs, "project")
+    lines_spec = [row_line(run, name) for run, name in specification]
+    lines_own = [row_line(run, name) for run, name in own]
+
+    pyplot = plots()
+    draw_gain(pyplot, channel, images / "gain.png")
+    draw_noise(pyplot, channel, spectra, images / "noise.png")
+    draw_echo(pyplot, time, out, code, images / "echo.png")
+    if model:
+        draw_model(pyplot, *model, images / "model.png")
+
+    text = []
+    say = text.append
+    runs_named = " and ".join(f"`signoff run {run.config.path.relative_to(run.config.path.parents[1])}` on {run.date}"
+                           for run in runs)
+    say("# rx_channel datasheet\n")
+    separate = "".join(f", with the {bench} bench's curves from `signoff sim` of that bench alone"
+                       for bench in channel.extra)
+    say(f"Generated by {SCRIPT} (`make datasheet`) from {runs_named}{separate}; edit the script, not this file.\n")
+    say(INTRODUCTION + "\n")
+
+    say("## Pins\n")
+    say("\n".join(table(["pin", "direction", "level", "function"], PINS)) + "\n")
+
+    say("## Operating conditions\n")
+    say("\n".join(table(["condition", "range"], CONDITIONS)) + "\n")
+    say("The figures below are simulated at the corners of the channel's configuration:\n")
+    corner_lines = [(name, corner["process"], f"{corner['vdd']:g} V", f"{corner.get('temp', 27):g} C",
+                     corner.get("res", "typical"), corner.get("cap", "typical"),
+                     ", ".join(f"{key} = {value:g}" for key, value in corner.get("params", {}).items()))
+                    for name, corner in channel.config.corners.items()]
+    say("\n".join(table(["corner", "process", "vdd", "temperature", "resistors", "capacitors", "parameters"],
+                        corner_lines)) + "\n")
+
+    say("## Electrical characteristics\n")
+    say(READING_TEXT + "\n")
+    say(SOURCES_TEXT + "\n")
+    say("### Rows of the specification\n")
+    say("\n".join(table(ROW_HEADER, lines_spec)) + "\n")
+    say("### The project's own rows\n")
+    say("\n".join(table(ROW_HEADER, lines_own)) + "\n")
+
+    mark = source_of_bench(channel, "ac")
+    say("## Gain\n")
+    code_lines = []
+    for index in CODES:
+        low = min(channel.config.corners, key=lambda corner: per_code[corner][index])
+        high = max(channel.config.corners, key=lambda corner: per_code[corner][index])
+        code_lines.append((str(index), f"{per_code['tt'][index]:.2f}", f"{per_code[low][index]:.2f} ({low})",
+                           f"{per_code[high][index]:.2f} ({high})"))
+    say(f"Gain at 7.58 MHz from the source in series with C0 to out, with the motional branch open, at each code "
+        f"(ac bench, {mark}, run {channel.label}):\n")
+    say("\n".join(table(["code", "typ (tt), dB", "min, dB", "max, dB"], code_lines)) + "\n")
+    say(f"![gain against frequency at each code]({picture('gain.png')})\n")
+    say(f"Gain against frequency at every code at tt, with the spread of codes 0 and 7 over the corners shaded "
+        f"(ac bench, {mark}, run {channel.label}).\n")
+
+    say("## Noise\n")
+    noise_mark = source_of_bench(channel, "noise")
+    say("The input-referred noise is a .noise result: ngspice's small-signal noise analysis at a fixed code (code 7), "
+        "referred to the source in series with C0 with the motional branch open. ngspice has no periodic noise "
+        "analysis, so noise of the sequencer's clocked steps is not in it.\n")
+    say(figure_paragraph(channel, "noise", "Input-referred noise at 7.58 MHz"))
+    say(f"![input-referred noise against frequency]({picture('noise.png')})\n")
+    say(f"Input-referred noise against frequency at each corner, code 7 (.noise, {noise_mark}, "
+        f"{curve_run(channel, 'noise')}).\n")
+
+    say("## Offset, supply rejection and supply current\n")
+    say(figure_paragraph(channel, "offset", "Output DC offset at code 7 without trim, the TGC output against vref"))
+    psrr_rows = rows_using(channel, "psrr")
+    if psrr_rows:
+        say(figure_paragraph(channel, "psrr", "Supply rejection"))
+    elif "psrr" in channel.config.benches:
+        say("The psrr bench is in the configuration, but no row uses it, so the run did not simulate it.\n")
+    else:
+        say("No supply-rejection bench was in the run's configuration.\n")
+    say(power_paragraph(channel))
+
+    say("## Echo\n")
+    say(f"![echo and code steps]({picture('echo.png')})\n")
+    say(f"Eight equal 3-cycle 7.58 MHz echoes through the PMUT model while tgc_seq steps the code every 1.5 us, then "
+        f"a 10x overload echo at code 7: the output and the code against time at tt (echo bench, "
+        f"{source_of_bench(channel, 'echo')}, with the sequencer's RTL in Icarus through d_cosim, run "
+        f"{channel.label}).\n")
+
+    say("## Model against transistors\n")
+    if model:
+        error = model_error(*model)
+        say(f"![model against transistors]({picture('model.png')})\n")
+        say(f"Gain of the Verilog-A model at each code against the transistor channel at code 7 (model bench, "
+            f"run {channel.label}). At 7.58 MHz and code 7 the model reads {error:+.2f} dB against the transistors.\n")
+    else:
+        say("The Verilog-A model is not built yet, so the run has no model bench and this curve is missing.\n")
+
+    say("## Layout of the LNA core\n")
+    for run, (width, height, area) in sizes:
+        say(f"The LNA core is {width:.1f} x {height:.1f} um ({area:.0f} um2 as sign-off measures it), from the GDS "
+            f"checked in run {run.label} (SIGNOFF {run.report['verdict']}). The other blocks are not laid out yet.\n")
+    say(f"![LNA core layout]({picture('lna_core_layout.png')})\n")
+
+    say("## Sequencer tgc_seq\n")
+    say("tgc_seq steps the code 0, 1, ... 7 every n_step clock cycles after a rising edge on fire, then holds 7. "
+        "A new rising edge of fire during a sweep restarts it at code 0, and rst_n low gives code 0.\n")
+    say("\n".join(table(["port", "direction", "function"], SEQUENCER_PINS)) + "\n")
+    say("fire has no timing relation to clk. It passes through two flip-flops before the edge detect, so it must "
+        "be high for at least two clock periods and low for two between fires. The code goes to 0 on the third or "
+        "fourth rising clock edge after fire rises, and code k follows k n_step periods later. n_step is sampled "
+        "when the sweep starts.\n")
+    seq = [name for name in channel.config.rows if channel.config.rows[name]["figure"].split(".")[0].startswith("seq_")]
+    seq_lines = [(f"`{name}`", channel.config.rows[name].get("about", name), limit_text(channel.config.rows[name]),
+                  ", ".join(number(e.value, channel.config.rows[name].get("unit", "")) for e in channel.values.get(name, []))
+                  or "", source(channel, name), status_text(channel, name)) for name in seq]
+    if seq_lines:
+        say("\n".join(table(["row", "figure", "limit", "value", "source", "status"], seq_lines)) + "\n")
+
+    say("## Runs\n")
+    run_lines = [(f"`signoff run {run.config.path.parent.name}/{run.config.path.name}`", run.date,
+                  f"signoff {run.report.get('version', '?')}", f"SIGNOFF {run.report['verdict']}",
+                  str(len(run.config.rows))) for run in runs]
+    say("\n".join(table(["run", "date", "tool", "verdict", "rows"], run_lines)) + "\n")
+    unmeasured = [(run, name) for run in runs for name in run.config.rows if name not in run.values]
+    if unmeasured:
+        say("Not measured in these runs: " + ", ".join(f"`{name}` ({run.status[name]['pending'] or run.status[name]['text']})"
+                                                       for run, name in unmeasured) + ".\n")
+
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text("\n".join(text))
+    return len(lines_spec) + len(lines_own)
+
+
+def curve_run(run, bench):
+    """The run that a bench's curve comes from."""
+    if bench not in run.extra:
+        return f"run {run.label}"
+    return (f"from `signoff sim {run.config.path.parent.name}/{run.config.path.name} {bench}` at every corner on "
+            f"{date_of(run.extra[bench] / 'spec' / 'values.csv')}, whose figures equal those of run {run.label}, "
+            f"which kept no {bench} curve")
+
+
+def date_of(path):
+    stamp = Path(path).stat().st_mtime
+    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+
+
+def source_of_bench(run, bench):
+    rows = [name for name in rows_using(run, bench) if name in run.values]
+    if not rows:
+        raise DatasheetError(f"no row of bench {bench} has a value in {run.folder}")
+    return source(run, rows[0])
+
+
+def figure_paragraph(run, bench, title):
+    rows = rows_using(run, bench)
+    if not rows:
+        return f"{title}: no row of the configuration uses the {bench} bench.\n"
+    parts = []
+    for name in rows:
+        row = run.config.rows[name]
+        unit = row.get("unit", "")
+        if name not in run.values:
+            parts.append(f"`{name}` is not measured")
+            continue
+        summary = summarise(row, run.values[name])
+        if summary.low and summary.high:
+            span = f"{number(summary.low[0], unit)} ({summary.low[1]}) to {number(summary.high[0], unit)} ({summary.high[1]})"
+        else:
+            span = ", ".join(number(value, unit) for value, _ in summary.typical)
+        context = f", {summary.mismatch} at tt" if summary.mismatch else ""
+        parts.append(f"`{name}` {span} {unit} against {limit_text(row)}{context} ({status_text(run, name)})")
+    return f"{title} ({source_of_bench(run, bench)}, run {run.label}): " + "; ".join(parts) + ".\n"
+
+
+def power_paragraph(run):
+    rows = [name for name in rows_using(run, "idd") if name in run.values]
+    if not rows:
+        raise DatasheetError(f"no supply current row has a value in {run.folder}")
+    lines = []
+    for entry in run.values[rows[0]]:
+        settings = dict(entry.settings)
+        vdd = float(settings.get("vdd", run.config.corners[entry.corner]["vdd"]))
+        lines.append((describe_place(entry.corner, entry.settings), f"{vdd:g}", number(entry.value, "mA"),
+                      number(entry.value * vdd, "mW")))
+    return (f"Idle supply current, from a transient after power-up, and the power it draws (idd times vdd; "
+            f"{source_of_bench(run, 'idd')}, run {run.label}):\n\n"
+            + "\n".join(table(["corner", "vdd, V", "idd, mA", "power, mW"], lines)) + "\n")
+
+
+def check_pins(root=ROOT):
+    """The pin table against the .subckt line of cells/rx_channel.spice."""
+    path = Path(root) / "cells" / "rx_channel.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    match = re.search(r"^\.subckt\s+rx_channel\s+(.+)$", text, re.M | re.I)
+    if not match or match[1].split() != [pin for pin, *_ in PINS]:
+        raise DatasheetError(f"{path}: the ports of rx_channel are not those of the pin table")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the datasheet of rx_channel from sign-off runs")
+    parser.add_argument("runs", nargs="*", default=DEFAULT_RUNS, help="run folders of signoff run")
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--images", default=str(ROOT / "doc" / "img"))
+    parser.add_argument("--root", default=str(ROOT), help="the project, whose signoff/NAME.toml made each run")
+    parser.add_argument("--bench-run", action="append", default=[], metavar="BENCH=FOLDER",
+                        help="take a bench's outputs from a `signoff sim` folder whose figures equal the run's")
+    args = parser.parse_args(argv)
+    try:
+        bench_runs = []
+        for item in args.bench_run:
+            bench, equals, folder = item.partition("=")
+            if not equals or not bench or not folder:
+                raise DatasheetError(f"--bench-run {item!r} is not BENCH=FOLDER")
+            bench_runs.append((bench, folder))
+        runs = [open_run(folder, args.root) for folder in args.runs]
+        count = write(runs, args.doc, args.images, bench_runs)
+    except (DatasheetError, measure.MeasureError) as error:
+        sys.stderr.write(f"datasheet: {error}\n")
+        return 1
+    print(f"{args.doc}: {count} rows from {', '.join(str(run.folder) for run in runs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
