@@ -5,14 +5,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/rousonic.toml
 CORNER ?= tt
 
-BENCHES := ac noise thd idd lna_loop tgc_loop startup echo headroom seq_tb
+BENCHES := ac noise thd idd lna_loop tgc_loop startup startup_slow echo offset psrr headroom model seq_tb seq_flow
 
 .PHONY: all build test signoff ci echo sizing clean $(addprefix sim-,$(BENCHES))
 
 all: build
 
 # sequencer elaborated from source (the echo bench compiles its own copy in its run folder)
-build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds
+build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds build/model/rx_channel.osdi
 
 build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
 	mkdir -p build/rtl
@@ -21,6 +21,11 @@ build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
 # the lna core's layout, drawn by its gdstk script
 build/gds/lna_core.gds: layout/lna_core.py cells/lna_core.spice
 	$(PYTHON) layout/lna_core.py
+
+# the channel's verilog-a model
+build/model/rx_channel.osdi: model/rx_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +54,27 @@ crossings:
 	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner tt -j $(JOBS) --out $(CROSSINGS_OUT)/tt
 	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --at vdd=1.62,1.98 -j $(JOBS) --out $(CROSSINGS_OUT)/supplies
 	$(PYTHON) benches/block/crossings_table.py $(CROSSINGS_OUT)/tt $(CROSSINGS_OUT)/supplies --config $(CROSSINGS) --doc doc/crossings.md
+
+# the datasheet and its curves from the last sign-off runs of both configurations
+DATASHEET_RUNS ?= build/signoff/rousonic build/signoff/lna_core
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet.py $(DATASHEET_RUNS)
+
+# the sequencer through the stock OpenROAD flow (sky130hd, slow and fast corners)
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
+# long records on the model with parameters fitted at tt (outside CI): echoes from 1 to 5 mm
+# with the sequencer, and the output spectrum at code 7; draws doc/img/model_*.png
+RECORDS_OUT ?= build/records
+
+.PHONY: records
+records: build
+	signoff sim $(CONFIG) model --corner tt --out $(RECORDS_OUT)/fit
+	$(PYTHON) benches/model/records.py $(RECORDS_OUT)/fit/spec/model/tt/rx_channel_fit.spice $(RECORDS_OUT) --img doc/img
 
 # gm/ID tables (committed; regenerate after a model change)
 sizing:

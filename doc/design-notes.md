@@ -159,6 +159,32 @@ to the channel input.
   TGC's pfet_01v8 bias diode left the bias block's ib_tgc cascode XMOC2 18.6 mV from triode at
   1.62 V (headroom bench at that crossing). The diode, its mirror and the current sources of the
   Miller switch drivers are pfet_01v8_lvt of the same sizes, so their ratios hold.
+- **Block bandwidth against the 30 MHz budget: three attempts, none adopted.** The TGC block
+  bench reads its upper -3 dB point, lowest of the eight codes, at 20.8 MHz at ss_cold (code 0) and
+  48.2 MHz at ff_hot, against the architecture's 30 MHz at every code. The spread is the bias's:
+  the constant-gm reference makes gm follow 1/R of res_high_po and the Miller capacitors are MIM,
+  so beta.GBW moves with 1/(RC), while the phase margin at ff_hot (61.9 deg at code 7) leaves no
+  room to raise it there. Each attempt below was run on a scratch copy of the cell with the TGC
+  block bench and the channel's tgc_loop (`signoff sim` of a scratch configuration that names the
+  copy, corners ss_cold and ff_hot, and for the third also ss, 85 C, RC low and ff, 0 C, RC high):
+  1. Miller capacitance cut at the low codes, where the phase margin was 75 to 89 deg (1.45 times
+     less at code 0, down to none at code 7): code 0 went to 42 MHz at ss_cold, but code 7 stayed
+     at 26.5 MHz, and the ff_hot margin fell to 58.5 deg at code 2. Limited by code 7.
+  2. The second stage's pfet at L = 0.5 um (W/L kept, a quarter of the gate capacitance on n1) at
+     1.5 times the current (558 uA, sink widened with it), with the Miller capacitance cut 1.23
+     times at code 7 to 1.57 times at code 0: 30.6 MHz at ss_cold and 32.6 MHz at ff, 0 C, RC high,
+     with the least margin 61.7 deg. The channel held every specification row at the four corners
+     (f_high 29.9 MHz or more, THD -44.3 dB at worst, idd 1.96 mA at tt), but the own row
+     `echo_glitch` read 10.3 mV at ss_hot and 10.9 mV at ff_hot against 10 mV. Taking the two
+     changes apart at ff_hot, the second stage alone raised the glitch from 7.4 to 10.3 mV and the
+     capacitors alone to 8.2 mV.
+  3. The glitch of attempt 2 mended at the Miller switches: their widths scaled with their smaller
+     capacitors (charge in proportion), then their drivers' turn-off slowed 2.5 times. Neither moved
+     the glitch (10.3 and 10.7 mV at ff_hot), so it is the faster loop following the tap switches'
+     charge at each step, not the Miller switches'.
+  The design stays as it was: 20.8 MHz at ss_cold is the best figure that keeps every met row. The
+  budget's purposes are held by the specification's rows (the channel's f_high at least 25.3 MHz,
+  steps 1.94 to 2.17 dB, range at least 14.31 dB), and signoff/pending keeps the miss.
 - **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
   channel figure at 0.4 Vpp is -44.95 dB at its worst corner, ss_hot, and -46.3 dB at worst over
   10 mismatch samples at tt.
@@ -196,6 +222,53 @@ to the channel input.
   bench in the crossings run, doc/crossings.md). The buffer's diode and mirror are now
   pfet_01v8_lvt of the same size; XMOC3 keeps 446 mV there and the buffer's THD at 0.4 Vpp
   moves from -54.3 to -53.7 dB (buffer block bench).
+
+## Supply rejection
+
+- **Where the ripple comes in.** The psrr bench (benches/psrr.sp: 1 V AC on the supply source
+  behind its 0.5 Ohm, input and reference quiet) reads the supply pin's gain to the output at
+  +2.7 dB at code 7 and -8.5 dB at code 0 at tt, which is 37.4 and 34.2 dB of rejection referred
+  to the input (`signoff sim signoff/rousonic.toml psrr --corner tt`, extracted LNA core). Moving
+  each block's supply in turn onto a quiet copy on the LNA core's schematic put the LNA's output at
+  -18.5 dB from the supply, against -51 dB with only the TGC's or only the bias block's supply
+  rippling, so the LNA is the way in, and the TGC then amplifies it. Inside the LNA no single
+  device dominates: taking the n-wells of the feedback resistor, of Rin or of the output cascodes
+  off the ripple took 1.7, 0.6 and 1.5 dB respectively. Taking the bias diodes or the folding
+  sources alone off it made it worse, since their gates track the supply. The own rows
+  `psrr_code7` and `psrr_code0` hold the rejection at 30 dB or more at every corner; no change to
+  the circuit was made for it.
+
+## Model
+
+- **Noise read as zero.** `.noise` on the model read nothing while the noise source's node fed a
+  `ddt` directly; e_n now passes through a resistive internal node (`cin`) first.
+- **3 dB taken as a power ratio of 2.** The first fit placed the band's poles at a gain ratio of 2
+  where 3.0 dB is 10^0.3, 0.24 to 0.3 % off; tests/test_model_fit.py caught it.
+- **Edges against the peak.** The LNA peaks by about 0.4 dB near 25 MHz, so -3 dB points read
+  against the peak put the model's f_low 9 % high; they are read against the gain at 7.58 MHz,
+  which leaves f_low within 3 % at every corner.
+- **Input admittance.** The LNA's input turns inductive above about 200 MHz, so the fit reads Cin
+  from the admittance near 7.58 MHz only.
+
+- **tanh clipping overstated THD.** With the tanh limiter's ends at the output's real range, the
+  model compressed from small swings on: -35.5 dB THD at 0.4 Vpp at code 7, against -47.2 dB on
+  transistors. The limiter is now x/(1 + x^(2n))^(1/(2n)) with its knee n fitted from the
+  buffer's DC sweep (4.39 at tt), which leaves -86.9 dB there: the model clips like the buffer and
+  has no distortion below clipping (doc/model.md).
+- **Record step too coarse for the sharper knee.** At 0.5 ns the overdriven spectrum record read
+  even harmonics up to -78.6 dBc, which were time-step error; at 0.125 ns they fall below
+  -132 dBc.
+
+## Sequencer flow
+
+- **fire's input delay.** Counted from the registers' mean clock arrival, fire's input delay took
+  on 0.6 ns of clock latency even with -ignore_clock_latency on its max delay. fire has no timing
+  relation to clk, so it takes a plain `-clock clk` input delay and a 2 ns bound on its wire to the
+  first synchroniser flop, with no hold check; its slack went from 0.79 to 1.38 ns at the slow
+  corner (`make flow`).
+- **Per-corner slack.** This OpenROAD's report_worst_slack has no -corner option; the flow's
+  corner report (flow/tgc_seq/corner_report.tcl) reads each corner's worst slack through
+  sta::find_scene and sta::worst_slack_scene.
 
 ## Benches
 

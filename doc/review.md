@@ -1,12 +1,12 @@
 # Review table
 
-One row for each finding of the design reviews (R1 to R7, S1 to S3, L1 to L4, T1 to T3), with the
+One row for each finding of the design reviews (R1 to R7, S1 to S3, L1 to L4, T1 to T5), with the
 test or run that shows it closed. Channel figures are from `make signoff` (`signoff run
 signoff/rousonic.toml`) of 2026-12-21 at the four corners, with the extracted LNA core and the
 TGC, buffer and bias block on their schematics, unless another run is named. Crossing figures are
-from `make crossings` of the same day, recorded in doc/crossings.md. The findings themselves, with
-their failing cases, are in doc/design_review.rst. T4 and T5 belong to the model, which is not
-built yet.
+from `make crossings` of the same day, recorded in doc/crossings.md. Model figures are from the
+`model` bench in the same run. The findings themselves, with their failing cases, are in
+doc/design_review.rst.
 
 | # | finding | test or run | figure | state |
 |---|---|---|---|---|
@@ -27,3 +27,5 @@ built yet.
 | T1 | headroom blind to the extracted core | benches/post/headroom.py finds each stacked device by the labelled nets on its drain, gate and source in the netlist that is simulated, and fails when one matches nothing; tests/test_headroom.py (a device or cell missing fails) | LNA core margins read on the extraction at every corner and supply, least 37.2 mV | closed |
 | T2 | an LNA fault in cells/lna_core.spice alone moves no figure | fault_lna patches `lna` (schematic): the input reset switch driven by por instead of porb; caught by the gain row in signoff's faults check | caught | closed |
 | T3 | offset budget understated | TGC pair at five times and loads at three times their area; own row `offset` (30 fixed seeds at tt, 3 sigma about the mean, at most 60 mV) and `thd_mc` (10 samples) | -53.2 to +44.9 mV; THD at worst -46.3 dB over the samples | met; the estimate leaves 11 % to the row's 60 mV, short of the 20 % allowed for the spread of a 30-sample estimate (doc/design-notes.md) |
+| T4 | the model's gain drifts with the MIM corner | the `model` bench drives the LNA's block run through C0 and fits Cin and Cf at each corner from its gain and input admittance (model/fit.py); tests/test_model_fit.py, `test_lna_reads_c_in_and_c_f_at_each_cap_corner` and `test_lna_cap_low_is_not_read_as_nominal`; row model_gain at every corner | MODEL_GAIN_ERR | closed |
+| T5 | a ladder slip at the low codes escapes every row | fault_tgc (tests/faults/fault_tgc.patch): the code-7 tap switch on the node one unit above t7; fails the own row `model_step_min` (the model's smallest step, fitted from the patched TGC's block run) in signoff's faults check | FAULT_TGC | closed |
