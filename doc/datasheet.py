@@ -926,6 +926,9 @@ def write(runs, doc, images, bench_runs=()):
         "be high for at least two clock periods and low for two between fires. The code goes to 0 on the third or "
         "fourth rising clock edge after fire rises, and code k follows k n_step periods later. n_step is sampled "
         "when the sweep starts.\n")
+    say("The slack and routing rows come from the kit's stock OpenROAD flow on the RTL (flow/tgc_seq, sky130hd), "
+        "routed and timed at its slow and fast corners with a 5% derate and a 25 ns (40 MHz) clock; the flow's "
+        "LVS and a DRC of its GDS are not run.\n")
     seq = [name for name in channel.config.rows if channel.config.rows[name]["figure"].split(".")[0].startswith("seq_")]
     seq_lines = [(f"`{name}`", channel.config.rows[name].get("about", name), limit_text(channel.config.rows[name]),
                   ", ".join(number(e.value, channel.config.rows[name].get("unit", "")) for e in channel.values.get(name, []))
