@@ -7,7 +7,6 @@ with another stops the script.
 """
 
 import argparse
-import csv
 import datetime
 import itertools
 import json
@@ -29,7 +28,6 @@ import measure  # noqa: E402
 
 SCRIPT = "doc/datasheet.py"
 DEFAULT_RUNS = ["build/signoff/rousonic", "build/signoff/lna_core"]
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 F0 = 7.58e6
 CODES = range(8)
 
@@ -180,39 +178,24 @@ def read_values(path, config):
     """Entries of each row of values.csv, in the file's order."""
     values = {}
     try:
-        handle = open(path, newline="")
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    with handle:
-        reader = csv.reader(handle, strict=True)
-        try:
-            header = next(reader, None)
-            if header != COLUMNS:
-                raise DatasheetError(f"{path}:1: header {header}, expected {','.join(COLUMNS)}")
-            for record in reader:
-                origin = f"{path}:{reader.line_num}"
-                if not record:
-                    continue
-                if len(record) != len(COLUMNS):
-                    raise DatasheetError(f"{origin}: {len(record)} fields, expected {len(COLUMNS)}")
-                name, where, text, unit, netlist = (item.strip() for item in record)
-                if name not in config.rows:
-                    raise DatasheetError(f"{origin}: row {name!r} is not in {config.path}")
-                row = config.rows[name]
-                if unit != row.get("unit", ""):
-                    raise DatasheetError(f"{origin}: row {name} in {unit!r}, the configuration has {row.get('unit', '')!r}")
-                try:
-                    value = float(text)
-                except ValueError:
-                    raise DatasheetError(f"{origin}: value {text!r} of row {name} is not a number") from None
-                if not math.isfinite(value):
-                    raise DatasheetError(f"{origin}: value {text!r} of row {name} is not finite")
-                if netlist not in ("schematic", "layout", "configured"):
-                    raise DatasheetError(f"{origin}: netlist {netlist!r} is not schematic, layout or configured")
-                corner, settings, sample, stat = parse_where(where, config.corners, origin)
-                values.setdefault(name, []).append(Entry(where, value, netlist, corner, settings, sample, stat))
-        except csv.Error as error:
-            raise DatasheetError(f"{path}:{reader.line_num}: {error}") from None
+        for origin, name, where, text, unit, netlist in measure.values_records(path):
+            if name not in config.rows:
+                raise DatasheetError(f"{origin}: row {name!r} is not in {config.path}")
+            row = config.rows[name]
+            if unit != row.get("unit", ""):
+                raise DatasheetError(f"{origin}: row {name} in {unit!r}, the configuration has {row.get('unit', '')!r}")
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{origin}: value {text!r} of row {name} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{origin}: value {text!r} of row {name} is not finite")
+            if netlist not in ("schematic", "layout", "configured"):
+                raise DatasheetError(f"{origin}: netlist {netlist!r} is not schematic, layout or configured")
+            corner, settings, sample, stat = parse_where(where, config.corners, origin)
+            values.setdefault(name, []).append(Entry(where, value, netlist, corner, settings, sample, stat))
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
     return values
 
 

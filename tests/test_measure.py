@@ -242,3 +242,30 @@ def test_glitch_near_the_end_of_the_record_fails():
         measure.step_glitch(time, value, 1.9e-6, 0.2e-6, 0.1e-6)
     with pytest.raises(measure.MeasureError):
         measure.step_glitch(time[::400], value[::400], 1e-6, 0.2e-6, 0.1e-6)
+
+
+def test_values_records_read_back_in_order(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,40.1,dB,schematic\n\n"
+                    "gain,ss_cold, 39.2 ,dB,schematic\n")
+    records = list(measure.values_records(path))
+    assert [r[1:] for r in records] == [("gain", "tt", "40.1", "dB", "schematic"),
+                                         ("gain", "ss_cold", "39.2", "dB", "schematic")]
+    assert records[1][0].endswith("values.csv:4")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value,unit\ngain,tt,40.1,dB\n", "header"),
+    ("row,where,value,unit,netlist\ngain,tt,40.1,dB\n", "4 fields, expected 5"),
+    ("row,where,value,unit,netlist\ngain,tt,\"40.1,dB,schematic\n", "values.csv"),
+])
+def test_values_records_garbled_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        list(measure.values_records(path))
+
+
+def test_values_records_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        list(measure.values_records(tmp_path / "values.csv"))

@@ -9,16 +9,18 @@ headings (## LNA ..., ## Channel), and each group's first table is taken as the 
 """
 
 import argparse
-import csv
 import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "post"))
+
+import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = "benches/block/crossings_table.py"
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # bench -> table, as the document groups them
 GROUPS = {
@@ -117,45 +119,30 @@ def read_values(path, rows, corners):
     """(row, crossing) -> value or None (a run without a value); crossings; netlists seen."""
     values, crossings, netlists = {}, set(), set()
     try:
-        handle = open(path, newline="")
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}") from None
-    with handle:
-        reader = csv.reader(handle, strict=True)
-        try:
-            header = next(reader, None)
-            if header != COLUMNS:
-                raise TableError(f"{path}:1: header {header}, expected {','.join(COLUMNS)}")
-            for record in reader:
-                origin = f"{path}:{reader.line_num}"
-                if not record:
-                    continue
-                if len(record) != len(COLUMNS):
-                    raise TableError(f"{origin}: {len(record)} fields, expected {len(COLUMNS)}")
-                row, where, text, unit, netlist = (field.strip() for field in record)
-                if row not in rows:
-                    raise TableError(f"{origin}: row {row!r} is not in the configuration")
-                spec = rows[row]
-                if unit != spec.get("unit", ""):
-                    expected = spec.get("unit", "")
-                    raise TableError(f"{origin}: row {row} in {unit!r}, the configuration has {expected!r}")
-                try:
-                    value = float(text) if text else None
-                except ValueError:
-                    raise TableError(f"{origin}: value {text!r} of row {row} is not a number") from None
-                if value is not None and math.isnan(value):
-                    value = None
-                if "samples" in spec:
-                    continue
-                crossing = parse_where(where, corners, origin)
-                if (row, crossing) in values:
-                    raise TableError(f"{origin}: row {row} at {where!r} twice")
-                values[row, crossing] = value
-                crossings.add(crossing)
-                if netlist:
-                    netlists.add(netlist)
-        except csv.Error as error:
-            raise TableError(f"{path}:{reader.line_num}: {error}") from None
+        for origin, row, where, text, unit, netlist in measure.values_records(path):
+            if row not in rows:
+                raise TableError(f"{origin}: row {row!r} is not in the configuration")
+            spec = rows[row]
+            if unit != spec.get("unit", ""):
+                expected = spec.get("unit", "")
+                raise TableError(f"{origin}: row {row} in {unit!r}, the configuration has {expected!r}")
+            try:
+                value = float(text) if text else None
+            except ValueError:
+                raise TableError(f"{origin}: value {text!r} of row {row} is not a number") from None
+            if value is not None and math.isnan(value):
+                value = None
+            if "samples" in spec:
+                continue
+            crossing = parse_where(where, corners, origin)
+            if (row, crossing) in values:
+                raise TableError(f"{origin}: row {row} at {where!r} twice")
+            values[row, crossing] = value
+            crossings.add(crossing)
+            if netlist:
+                netlists.add(netlist)
+    except measure.MeasureError as error:
+        raise TableError(str(error)) from None
     return values, crossings, netlists
 
 

@@ -47,11 +47,8 @@ def echoes(folder):
     time = measure.column(data, "time")
     out = measure.column(data, "v(out)")
     oc = measure.column(data, "v(oc)")
-    bits = [measure.column(data, f"v(code{bit})") for bit in range(3)]
-    high = float(max(bit.max() for bit in bits))
-    if high < 1.0:
-        raise measure.MeasureError(f"code pins never rise above {high:.3g} V")
-    word = measure.code_word(bits, high / 2)
+    bits, threshold = measure.code_pins(data)
+    word = measure.code_word(bits, threshold)
     rows = []
     for depth in depths():
         start = 2 * depth / SOUND

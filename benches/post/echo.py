@@ -14,11 +14,7 @@ def main(folder, args):
     data = measure.read_wrdata(os.path.join(folder, "echo.txt"))
     time = measure.column(data, "time")
     out = measure.column(data, "v(out)")
-    bits = [measure.column(data, f"v(code{bit})") for bit in range(3)]
-    high = float(max(b.max() for b in bits))
-    if high < 1.0:
-        raise measure.MeasureError(f"code pins never rise above {high:.3g} V")
-    threshold = 0.5 * high
+    bits, threshold = measure.code_pins(data)
     echoes, starts = measure.echo_amplitudes(time, out, measure.column(data, "v(oc)"),
                                              bits, threshold, args.settle, args.margin)
     gains = [20 * math.log10(a_out / a_ref) for a_out, a_ref in echoes]

@@ -1,5 +1,6 @@
 """Measurements on ngspice results: gains, corners, distortion, loop margin, settling, echoes."""
 
+import csv
 import math
 import os
 import sys
@@ -194,6 +195,16 @@ def edges(time, value, threshold):
     return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
+def code_pins(columns):
+    """The three code pins' traces, lowest bit first, and their threshold, half their high
+    level; fails where the pins never rise to a logic level."""
+    bits = [column(columns, f"v(code{bit})") for bit in range(3)]
+    high = float(max(bit.max() for bit in bits))
+    if high < 1.0:
+        raise MeasureError(f"code pins never rise above {high:.3g} V")
+    return bits, 0.5 * high
+
+
 def code_word(bits, threshold):
     """Code from the bit waveforms, least significant first."""
     word = np.zeros(len(bits[0]), dtype=int)
@@ -316,3 +327,31 @@ def saturation_margins(columns, start):
     if not margins:
         raise MeasureError("no [vds] and [vdsat] vectors in the result")
     return margins
+
+
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+def values_records(path):
+    """Records of a sign-off run's spec/values.csv: (origin, row, where, value text, unit,
+    netlist), each field stripped, with the header and the field count checked; blank lines are
+    passed over. Whether a record makes sense is the caller's to judge."""
+    try:
+        handle = open(path, newline="")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    with handle:
+        reader = csv.reader(handle, strict=True)
+        try:
+            header = next(reader, None)
+            if header != VALUES_COLUMNS:
+                raise MeasureError(f"{path}:1: header {header}, expected {','.join(VALUES_COLUMNS)}")
+            for record in reader:
+                origin = f"{path}:{reader.line_num}"
+                if not record:
+                    continue
+                if len(record) != len(VALUES_COLUMNS):
+                    raise MeasureError(f"{origin}: {len(record)} fields, expected {len(VALUES_COLUMNS)}")
+                yield (origin, *(item.strip() for item in record))
+        except csv.Error as error:
+            raise MeasureError(f"{path}:{reader.line_num}: {error}") from None
