@@ -60,7 +60,7 @@ DATASHEET_RUNS ?= build/signoff/rousonic build/signoff/lna_core
 
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) doc/datasheet.py $(DATASHEET_RUNS)
+	$(PYTHON) doc/img/datasheet.py $(DATASHEET_RUNS)
 
 # the sequencer through the stock OpenROAD flow (sky130hd, slow and fast corners)
 .PHONY: flow
@@ -74,7 +74,8 @@ RECORDS_OUT ?= build/records
 .PHONY: records
 records: build
 	signoff sim $(CONFIG) model --corner tt --out $(RECORDS_OUT)/fit
-	$(PYTHON) benches/model/records.py $(RECORDS_OUT)/fit/spec/model/tt/rx_channel_fit.spice $(RECORDS_OUT) --img doc/img
+	$(PYTHON) benches/model/records.py $(RECORDS_OUT)/fit/spec/model/tt/rx_channel_fit.spice $(RECORDS_OUT)
+	$(PYTHON) doc/img/model_records.py $(RECORDS_OUT)
 
 # gm/ID tables (committed; regenerate after a model change)
 sizing:

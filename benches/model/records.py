@@ -1,9 +1,9 @@
 """Long records on the channel's Verilog-A model: echoes across depth and the output spectrum.
 
-Usage: records.py CARD FOLDER [--img DIR]. CARD is the model card (rx_channel_fit.spice)
-of a model bench run; the header.spice beside it gives that run's supply, reference and
-temperature. Runs benches/model/records_echo.sp and records_spectrum.sp in FOLDER, prints
-their tables and figures, and draws model_echo_depth.png and model_spectrum.png into DIR.
+Usage: records.py CARD FOLDER. CARD is the model card (rx_channel_fit.spice) of a model bench
+run; the header.spice beside it gives that run's supply, reference and temperature. Runs
+benches/model/records_echo.sp and records_spectrum.sp in FOLDER and prints their tables and
+figures; doc/img/model_records.py draws them from FOLDER.
 """
 
 import argparse
@@ -28,6 +28,10 @@ ECHO_WINDOW = 0.5e-6
 PERIODS = 1000
 POINTS_PER_PERIOD = 256
 HARMONICS = 9
+
+# the two spectrum records: label, file, tag of their figures
+SPECTRA = [("0.4 Vpp by small-signal gain", "records_spectrum_04.txt", "04"),
+           ("10 dB more drive", "records_spectrum_over.txt", "over")]
 
 
 def bench_module():
@@ -88,52 +92,10 @@ def spectrum(folder, name):
     return freq, bins, harmonics, float(out[time >= start].max() - out[time >= start].min())
 
 
-def draw(img, echo_rows, echo_trace, spectra):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    time, out, word = echo_trace
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6))
-    top.plot(time * 1e6, out, linewidth=0.6, color="tab:blue")
-    top.set_xlabel("time after transmit (us)")
-    top.set_ylabel("output (V)")
-    code_axis = top.twinx()
-    code_axis.step(time * 1e6, word, where="post", color="tab:orange", linewidth=0.8)
-    code_axis.set_ylabel("code", color="tab:orange")
-    code_axis.set_ylim(-0.5, 7.5)
-    top.set_title("Echoes from 1 to 5 mm, tgc_seq stepping the code (model, tt)", fontsize=9)
-    depth = [row["depth_mm"] for row in echo_rows]
-    bottom.plot(depth, [row["oc_db"] for row in echo_rows], "o-", label="echo at the PMUT, open circuit")
-    bottom.plot(depth, [row["out_db"] for row in echo_rows], "s-", label="channel output")
-    bottom.set_xlabel("depth (mm)")
-    bottom.set_ylabel("amplitude against the near echo (dB)")
-    bottom.grid(True, linewidth=0.3)
-    bottom.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(img, "model_echo_depth.png"), dpi=90)
-    plt.close(figure)
-
-    figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    for (label, (freq, bins)), color in zip(reversed(list(spectra.items())), ["tab:orange", "tab:blue"]):
-        axis.plot(freq / 1e6, 20 * np.log10(np.maximum(bins, 1e-12)), linewidth=0.7, color=color, label=label)
-    axis.set_xlim(0, 80)
-    axis.set_ylim(-160, 0)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("output amplitude (dBV)")
-    axis.set_title("Output spectrum at code 7, 1000 periods (model, tt)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(img, "model_spectrum.png"), dpi=90)
-    plt.close(figure)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("card")
     parser.add_argument("folder")
-    parser.add_argument("--img")
     args = parser.parse_args()
 
     header = os.path.join(os.path.dirname(os.path.abspath(args.card)), "header.spice")
@@ -149,7 +111,7 @@ def main():
     bench.simulate(folder, "records_echo", [header])
     lines = bench.simulate(folder, "records_spectrum", [header])
 
-    rows, trace = echoes(folder)
+    rows, _ = echoes(folder)
     print("| depth (mm) | round trip (us) | code | echo at the PMUT (mV) | output (mV) | gain (dB) | PMUT echo against the near one (dB) | output against the near one (dB) |")
     print("|---|---|---|---|---|---|---|---|")
     for row in rows:
@@ -163,21 +125,15 @@ def main():
     measure.report("echo_out_min_db", min(outputs))
     measure.report("echo_out_max_db", max(outputs))
 
-    spectra = {}
     drive = bench.printed(lines, "drive_04_mv")
     measure.report("drive_04_mv", drive)
-    for label, name, tag in [("0.4 Vpp by small-signal gain", "records_spectrum_04.txt", "04"),
-                             ("10 dB more drive", "records_spectrum_over.txt", "over")]:
-        freq, bins, harmonics, peak_to_peak = spectrum(folder, name)
-        spectra[label] = (freq, bins)
+    for _, name, tag in SPECTRA:
+        _, _, harmonics, peak_to_peak = spectrum(folder, name)
         measure.report(f"vpp_{tag}", peak_to_peak)
         for order in (2, 3, 5, 7):
             measure.report(f"hd{order}_{tag}_dbc", 20 * math.log10(max(harmonics[order - 1], 1e-15) / harmonics[0]))
         rest = math.sqrt(sum(a * a for a in harmonics[1:]))
         measure.report(f"thd_{tag}_db", 20 * math.log10(rest / harmonics[0]))
-
-    if args.img:
-        draw(args.img, rows, trace, spectra)
 
 
 if __name__ == "__main__":

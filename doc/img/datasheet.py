@@ -1,4 +1,5 @@
-"""The datasheet of rx_channel (doc/datasheet.md) and its curves (doc/img/), from sign-off runs.
+"""The datasheet of rx_channel (doc/datasheet.md) and its curves (beside this script, doc/img/),
+from sign-off runs.
 
 Each run folder is what `signoff run signoff/NAME.toml` leaves: report.json, spec/values.csv and
 each bench's outputs in spec/BENCH/CORNER/. The configuration is signoff/NAME.toml, NAME being
@@ -21,12 +22,12 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import measure  # noqa: E402
 
-SCRIPT = "doc/datasheet.py"
+SCRIPT = "doc/img/datasheet.py"
 DEFAULT_RUNS = ["build/signoff/rousonic", "build/signoff/lna_core"]
 F0 = 7.58e6
 CODES = range(8)

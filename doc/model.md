@@ -192,14 +192,17 @@ corners, and the fault was not run again with it.
 On transistors code 7 falls by 1.01 dB at tt (40.148 to 39.138 dB) rather than the ladder's
 1.09 dB, and the model follows within its usual 0.07 dB. The model's smallest-step row catches
 the fault at every corner, and its range row at tt and ff_hot. The entry in
-signoff/rousonic.toml names `spec:model_step_min`. The faults check of `signoff run` itself was not run here.
+signoff/rousonic.toml names `spec:model_step_min`. In the faults check of `make signoff` of
+2026-12-21, on the model with the limiter, the row caught it at all four corners: the model's
+smallest step read 1.00 to 1.15 dB.
 
 ## Records on the model
 
 `make records` fits the model at tt (`signoff sim ... model --corner tt`) and runs
-benches/model/records.py with that fit's card. The figures below are from
+benches/model/records.py with that fit's card; doc/img/model_records.py then draws the two
+pictures beside itself from the records' folder. The figures below are from
 `make records RECORDS_OUT=build/clip_work/records` of 2026-12-21, on the model with the limiter
-(n_clip = 4.39; source: model, tt parameters), and both pictures in doc/img/ were drawn by that
+(n_clip = 4.39; source: model, tt parameters), and both pictures in doc/img/ are drawn from that
 run. The tanh figures quoted for comparison are from `make records
 RECORDS_OUT=build/model_work/records` of the same day, on the model with tanh clipping.
 
