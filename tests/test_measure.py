@@ -269,3 +269,19 @@ def test_values_records_garbled_fail(tmp_path, text, message):
 def test_values_records_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="cannot read"):
         list(measure.values_records(tmp_path / "values.csv"))
+
+
+def test_config_files_read_included_files_first(tmp_path):
+    (tmp_path / "limits.toml").write_text('kind = "models"\n')
+    (tmp_path / "chan.toml").write_text('include = "limits.toml"\nname = "chan"\n')
+    files = list(measure.config_files(tmp_path / "chan.toml", tmp_path))
+    assert [(file.name, included) for file, _, included in files] == [("limits.toml", True), ("chan.toml", False)]
+    assert files[0][1]["kind"] == "models" and files[1][1]["name"] == "chan"
+
+
+@pytest.mark.parametrize("text, message", [('include = "nothing.toml"\n', "cannot read"),
+                                           ("kind = \n", "chan.toml")])
+def test_config_files_missing_or_garbled_fail(tmp_path, text, message):
+    (tmp_path / "chan.toml").write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        list(measure.config_files(tmp_path / "chan.toml", tmp_path))

@@ -12,7 +12,6 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "post"))
@@ -60,17 +59,11 @@ def load_config(path, root=ROOT):
     """Rows, corners (locked: from an included file) and bench commands of a crossings file."""
     rows, corners, benches = {}, {}, {}
 
-    def visit(file, locked):
-        try:
-            with open(file, "rb") as handle:
-                data = tomllib.load(handle)
-        except OSError as error:
-            raise TableError(f"cannot read configuration {file}: {error.strerror}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise TableError(f"{file}: {error}") from None
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            visit(root / name, True)
+    try:
+        files = list(measure.config_files(path, root))
+    except measure.MeasureError as error:
+        raise TableError(str(error)) from None
+    for file, data, locked in files:
         for corner in data.get("corner", []):
             if not {"name", "process", "vdd"} <= corner.keys():
                 raise TableError(f"{file}: corner {corner.get('name')!r} lacks a name, process or vdd")
@@ -81,8 +74,6 @@ def load_config(path, root=ROOT):
             if "name" not in spec or "." not in spec.get("figure", ""):
                 raise TableError(f"{file}: row {spec.get('name')!r} has no name or no figure BENCH.NAME")
             rows[spec["name"]] = spec
-
-    visit(Path(path), False)
     return rows, corners, benches
 
 

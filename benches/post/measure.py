@@ -4,6 +4,8 @@ import csv
 import math
 import os
 import sys
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -355,3 +357,23 @@ def values_records(path):
                 yield (origin, *(item.strip() for item in record))
         except csv.Error as error:
             raise MeasureError(f"{path}:{reader.line_num}: {error}") from None
+
+
+def config_files(path, root):
+    """Each file of a sign-off configuration, the files it includes (paths from root) first:
+    (file, its TOML data, whether it was included)."""
+
+    def visit(file, included):
+        try:
+            with open(file, "rb") as handle:
+                data = tomllib.load(handle)
+        except OSError as error:
+            raise MeasureError(f"cannot read configuration {file}: {error.strerror}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"{file}: {error}") from None
+        names = data.get("include", [])
+        for name in [names] if isinstance(names, str) else names:
+            yield from visit(Path(root) / name, True)
+        yield file, data, included
+
+    yield from visit(Path(path), False)

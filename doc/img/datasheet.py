@@ -16,7 +16,6 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -97,17 +96,12 @@ def load_config(path, root=ROOT):
     """Rows (each marked as the specification's or the project's own), corners, benches, cells."""
     config = Config(name=Path(path).stem, path=Path(path), kind="")
 
-    def visit(file, origin):
-        try:
-            with open(file, "rb") as handle:
-                data = tomllib.load(handle)
-        except OSError as error:
-            raise DatasheetError(f"cannot read configuration {file}: {error.strerror}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{file}: {error}") from None
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            visit(Path(root) / name, "specification")
+    try:
+        files = list(measure.config_files(path, root))
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    for file, data, included in files:
+        origin = "specification" if included else "project"
         config.kind = data.get("kind", config.kind)
         for corner in data.get("corner", []):
             if not {"name", "process", "vdd"} <= corner.keys():
@@ -125,7 +119,6 @@ def load_config(path, root=ROOT):
                 raise DatasheetError(f"{file}: row {spec['name']} is given twice")
             config.rows[spec["name"]] = dict(spec, origin=origin)
 
-    visit(Path(path), "project")
     if not config.corners:
         raise DatasheetError(f"{path}: no [[corner]]")
     return config
