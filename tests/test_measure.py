@@ -285,3 +285,37 @@ def test_config_files_missing_or_garbled_fail(tmp_path, text, message):
     (tmp_path / "chan.toml").write_text(text)
     with pytest.raises(measure.MeasureError, match=message):
         list(measure.config_files(tmp_path / "chan.toml", tmp_path))
+
+
+def test_environment_unset_or_empty_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    assert measure.environment("SIGNOFF_DIR") == "/tmp/run"
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_DIR is not set"):
+        measure.environment("SIGNOFF_DIR")
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_DIR is not set"):
+        measure.environment("SIGNOFF_DIR")
+
+
+def test_ngspice_returns_the_log_of_a_good_deck(tmp_path):
+    (tmp_path / "ok.sp").write_text("divider\nV1 a 0 dc 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\n"
+                                    "let half = v(b)\necho \"half = $&half\"\n.endc\n.end\n")
+    lines = measure.ngspice(tmp_path, "ok.sp")
+    assert "half = 1" in lines
+    assert (tmp_path / "ok.log").is_file()
+
+
+def test_ngspice_garbled_deck_fails(tmp_path):
+    (tmp_path / "bad.sp").write_text("garbled\nR1 a 0 1k\nXnothing a b no_such_cell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(measure.MeasureError, match="bad.sp"):
+        measure.ngspice(tmp_path, "bad.sp")
+
+
+def test_command_exits_1_on_a_measure_error(capsys):
+    def main():
+        raise measure.MeasureError("no record")
+    with pytest.raises(SystemExit) as stop:
+        measure.command("bench", main)
+    assert stop.value.code == 1
+    assert capsys.readouterr().err == "bench: no record\n"

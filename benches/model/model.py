@@ -6,7 +6,6 @@ beside the transistor channel's at code 7, into $SIGNOFF_DIR.
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -26,13 +25,6 @@ OSDI = os.path.join("build", "model", "rx_channel.osdi")
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set")
-    return value
-
-
 def deck(text, includes):
     """A bench deck with $ROOT put in and the given files included after its title."""
     title, _, body = text.replace("$ROOT", ROOT).partition("\n")
@@ -45,17 +37,7 @@ def simulate(folder, name, includes):
         text = deck(handle.read(), includes)
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        lines = [line.strip() for line in log]
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited with {result.returncode} on {name}.sp, see {name}.log")
-    errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
-    if errors:
-        raise measure.MeasureError(f"ngspice on {name}.sp: {errors[0]}")
-    return lines
+    return measure.ngspice(folder, f"{name}.sp")
 
 
 def response(folder, file_name, output, source):
@@ -79,7 +61,7 @@ def fit_corner(folder, c0):
 
     freq, gain = response(folder, "buf_ac.txt", "v(out)", "v(src)")
     sweep = measure.read_wrdata(os.path.join(folder, "buf_dc.txt"))
-    v_ref = float(environment("SIGNOFF_VREF"))
+    v_ref = float(measure.environment("SIGNOFF_VREF"))
     parameters.update(fit.buffer(freq, gain, measure.column(sweep, "vin").real,
                                  measure.column(sweep, "v(out)").real, v_ref, C_ADC))
 
@@ -108,9 +90,9 @@ def write_table(folder, freq, model_db, channel_db):
 
 
 def main():
-    folder = environment("SIGNOFF_DIR")
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    folder = measure.environment("SIGNOFF_DIR")
+    header = measure.environment("SIGNOFF_HEADER")
+    netlist = measure.environment("SIGNOFF_NETLIST")
     osdi = os.path.join(ROOT, OSDI)
     if not os.path.isfile(osdi):
         raise measure.MeasureError(f"no {OSDI}: run make build")
@@ -176,8 +158,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError) as error:
-        sys.stderr.write(f"model: {error}\n")
-        sys.exit(1)
+    measure.command("model", main)

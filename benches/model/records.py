@@ -137,8 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError) as error:
-        sys.stderr.write(f"records: {error}\n")
-        sys.exit(1)
+    measure.command("records", main)

@@ -8,8 +8,6 @@ device that matches nothing fails the run.
 
 import os
 import re
-import subprocess
-import sys
 
 import measure
 
@@ -147,42 +145,22 @@ def report(folder, found):
     measure.report("headroom_mv", min(least.values()) * 1e3)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set")
-    return value
-
-
 def main():
     root = os.getcwd()
-    folder = environment("SIGNOFF_DIR")
-    netlist = environment("SIGNOFF_NETLIST")
-    header = environment("SIGNOFF_HEADER")
+    folder = measure.environment("SIGNOFF_DIR")
+    netlist = measure.environment("SIGNOFF_NETLIST")
+    header = measure.environment("SIGNOFF_HEADER")
     with open(netlist) as handle:
         found = find_devices(subcircuits(handle.read()))
     with open(os.path.join(root, "benches", "headroom.sp")) as handle:
         text = deck(handle.read(), header, netlist, root, found)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited with {result.returncode}, see run.log")
-    with open(os.path.join(folder, "run.log")) as log:
-        lines = [line.strip() for line in log]
-    errors = [line for line in lines if line.lower().startswith("error")]
-    printed = [line for line in lines if FIGURE.match(line)]
-    if errors:
-        raise measure.MeasureError(f"ngspice: {errors[0].strip()}")
-    for line in printed:
+    lines = measure.ngspice(folder, "run.sp")
+    for line in [line for line in lines if FIGURE.match(line)]:
         print(line)
     report(folder, found)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError) as error:
-        sys.stderr.write(f"headroom: {error}\n")
-        sys.exit(1)
+    measure.command("headroom", main)

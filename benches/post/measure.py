@@ -3,6 +3,7 @@
 import csv
 import math
 import os
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -377,3 +378,39 @@ def config_files(path, root):
         yield file, data, included
 
     yield from visit(Path(path), False)
+
+
+# commands
+
+def environment(name):
+    """A variable that signoff sets for a command bench; fails where it is unset or empty."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def ngspice(folder, deck_name):
+    """Run ngspice in batch on folder/deck_name, its log beside it as NAME.log; the log's lines.
+    Fails on a non-zero exit, or on a log line that starts with 'error' or holds 'fatal'."""
+    name = os.path.splitext(deck_name)[0]
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as log:
+        lines = [line.strip() for line in log]
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode} on {deck_name}, see {name}.log")
+    errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
+    if errors:
+        raise MeasureError(f"ngspice on {deck_name}: {errors[0]}")
+    return lines
+
+
+def command(name, main):
+    """Run a command's main(); a measurement or file error fails it with one line on stderr."""
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        sys.stderr.write(f"{name}: {error}\n")
+        sys.exit(1)

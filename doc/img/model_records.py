@@ -74,8 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError) as error:
-        sys.stderr.write(f"model_records: {error}\n")
-        sys.exit(1)
+    measure.command("model_records", main)
