@@ -19,7 +19,7 @@ build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # the lna core's layout, drawn by its gdstk script
-build/gds/lna_core.gds: layout/lna_core.py cells/lna_core.spice
+build/gds/lna_core.gds: layout/lna_core.py layout/draw.py cells/lna_core.spice
 	$(PYTHON) layout/lna_core.py
 
 # the channel's verilog-a model

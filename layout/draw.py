@@ -1,0 +1,265 @@
+"""Drawing primitives for the gdstk layout scripts: the kit's layers and rules, multi-finger MOS
+rows, taps and contacts. Coordinates are integers in nm."""
+
+import re
+import sys
+
+import gdstk
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+
+# rules in nm
+SD = 290        # source/drain strip: 170 contact, 60 to the gate each side
+GAP = 340       # diffusion to gate bar: 130 end cap plus 210 poly space
+BAR = 350
+ENDCAP = 130
+TAP = 410       # tap strip: contact plus 120 each side
+TRACK = 600
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def snap(value):
+    return value // 5 * 5
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        number, kind = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=number, datatype=kind))
+
+    def box(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+    def label(self, metal, text, x, y, port=False):
+        number = LAYER[metal][0]
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=16 if port else 5))
+        if port:
+            self.cell.add(gdstk.rectangle(((x - 100) / 1000, (y - 100) / 1000), ((x + 100) / 1000, (y + 100) / 1000),
+                                          layer=number, datatype=16))
+
+    # vertical or horizontal wire on a metal, width w, between two points
+    def wire(self, metal, x0, y0, x1, y1, width=300):
+        h = width // 2
+        if x0 == x1:
+            self.rect(metal, x0 - h, min(y0, y1) - h, x0 + h, max(y0, y1) + h)
+        elif y0 == y1:
+            self.rect(metal, min(x0, x1) - h, y0 - h, max(x0, x1) + h, y0 + h)
+        else:
+            raise ValueError("wires run straight")
+
+    # via stack from metal lo to metal hi (1..4), with landing pads
+    def via(self, x, y, lo, hi):
+        pad = {1: 320, 2: 320, 3: 500, 4: 500}
+        for level in range(lo, hi):
+            size = 150 if level == 1 else 200
+            self.box(f"via{level}", x, y, size)
+            below = pad[level] if level != 2 else 370
+            above = pad[level + 1] if level + 1 != 2 else 370
+            self.box(f"met{level}", x, y, below)
+            self.box(f"met{level + 1}", x, y, above)
+
+
+def contacts(length, size, pitch, margin):
+    # count and first offset of a centred contact column in a span
+    count = max(1, (length - 2 * margin - size) // pitch + 1)
+    span = (count - 1) * pitch + size
+    return count, snap((length - span) // 2)
+
+
+class Mos:
+    """gates over one diffusion; u runs along the row, v across it"""
+
+    def __init__(self, lay, x, y, kind, w, l, nets, top=(), bottom=(), vertical=False, implant=True):
+        self.lay, self.x, self.y, self.w = lay, x, y, w
+        self.kind, self.nets, self.vertical = kind, nets, vertical
+        self.n = len(nets) - 1
+        self.ls = list(l) if isinstance(l, (list, tuple)) else [l] * self.n
+        self.length = sum(self.ls) + (self.n + 1) * SD
+        self.top, self.bottom = set(top), set(bottom)
+        self.strip = {}
+        self.draw(implant)
+
+    def xy(self, u, v):
+        return (self.x + v, self.y + u) if self.vertical else (self.x + u, self.y + v)
+
+    def rect(self, layer, u0, v0, u1, v1):
+        x0, y0 = self.xy(u0, v0)
+        x1, y1 = self.xy(u1, v1)
+        self.lay.rect(layer, x0, y0, x1, y1)
+
+    def gate_u(self, i):
+        return (i + 1) * SD + sum(self.ls[:i])
+
+    def strip_u(self, j):
+        return j * SD + sum(self.ls[:j]) + SD // 2
+
+    def draw(self, implant):
+        w, length = self.w, self.length
+        self.rect("diff", 0, 0, length, w)
+        if implant:
+            self.rect("nsdm" if self.kind[0] == "n" else "psdm", -125, -125, length + 125, w + 125)
+            if "lvt" in self.kind:
+                self.rect("lvtn", -180, -180, length + 180, w + 180)
+        for i in range(self.n):
+            u0 = self.gate_u(i)
+            v0 = -(GAP + BAR) if i in self.bottom else -ENDCAP
+            v1 = w + GAP + BAR if i in self.top else w + ENDCAP
+            self.rect("poly", u0, v0, u0 + self.ls[i], v1)
+        count, first = contacts(w, 170, 340, 60)
+        column = (count - 1) * 340 + 170
+        mcount = max(1, (column - 170) // 360 + 1)
+        mspan = (mcount - 1) * 360 + 170
+        mfirst = first + snap((column - mspan) // 2)
+        for j in range(self.n + 1):
+            u = self.strip_u(j)
+            for k in range(count):
+                self.rect("licon", u - 85, first + k * 340, u + 85, first + k * 340 + 170)
+            lo, hi = first - 80, first + column + 80
+            if hi - lo < 350:
+                lo, hi = (lo + hi) // 2 - 175, (lo + hi) // 2 + 175
+            self.rect("li", u - 85, lo, u + 85, hi)
+            for k in range(mcount):
+                self.rect("mcon", u - 85, mfirst + k * 360, u + 85, mfirst + k * 360 + 170)
+            lo, hi = mfirst - 60, mfirst + mspan + 60
+            if hi - lo < 370:
+                lo, hi = (lo + hi) // 2 - 185, (lo + hi) // 2 + 185
+            self.rect("met1", u - 130, lo, u + 130, hi)
+            self.strip[j] = (lo, hi)
+
+    def at(self, j, v=None):
+        # global point on strip j, at v or at its middle
+        lo, hi = self.strip[j]
+        return self.xy(self.strip_u(j), (lo + hi) // 2 if v is None else v)
+
+    def extend(self, j, v):
+        # lengthen strip j to reach v, beyond the diffusion if need be
+        lo, hi = self.strip[j]
+        u = self.strip_u(j)
+        self.rect("met1", u - 130, min(lo, v - 160), u + 130, max(hi, v + 160))
+
+    def bar(self, gates, side, tie=()):
+        """poly bar joining the gates on side top or bottom; returns its met1 strap (u0, u1, v)"""
+        u0 = min(self.gate_u(i) for i in gates)
+        u1 = max(self.gate_u(i) + self.ls[i] for i in gates)
+        if u1 - u0 < 450:
+            mid = (u0 + u1) // 2
+            u0, u1 = mid - 225, mid + 225
+        v0 = self.w + GAP if side == "top" else -(GAP + BAR)
+        vc = v0 + BAR // 2
+        self.rect("poly", u0, v0, u1, v0 + BAR)
+        count, first = contacts(u1 - u0, 170, 340, 80)
+        cu0 = u0 + first
+        cu1 = cu0 + (count - 1) * 340 + 170
+        for k in range(count):
+            self.rect("licon", cu0 + k * 340, vc - 85, cu0 + k * 340 + 170, vc + 85)
+        self.rect("npc", cu0 - 100, vc - 185, cu1 + 100, vc + 185)
+        lu0, lu1 = cu0 - 80, cu1 + 80
+        self.rect("li", lu0, vc - 115, lu1, vc + 115)
+        mcount, mfirst = contacts(lu1 - lu0, 170, 360, 0)
+        mu0 = lu0 + mfirst
+        mu1 = mu0 + (mcount - 1) * 360 + 170
+        for k in range(mcount):
+            self.rect("mcon", mu0 + k * 360, vc - 85, mu0 + k * 360 + 170, vc + 85)
+        su0, su1 = mu0 - 60, mu1 + 60
+        if su1 - su0 < 350:
+            su0, su1 = (su0 + su1) // 2 - 175, (su0 + su1) // 2 + 175
+        for j in tie:
+            u = self.strip_u(j)
+            self.extend(j, vc)
+            su0, su1 = min(su0, u - 130), max(su1, u + 130)
+        self.rect("met1", su0, vc - 145, su1, vc + 145)
+        return su0, su1, vc
+
+    def strap(self, bar, u_to):
+        # lengthen a strap along the row to u_to
+        su0, su1, vc = bar
+        self.rect("met1", min(su0, u_to - 160), vc - 145, max(su1, u_to + 160), vc + 145)
+
+    def track(self, net, v):
+        """via every strip of the net up to met2 at v; returns their x"""
+        xs = []
+        for j, name in enumerate(self.nets):
+            if name != net:
+                continue
+            lo, hi = self.strip[j]
+            if not lo + 160 <= v <= hi - 160:
+                self.extend(j, v)
+            x, y = self.at(j, v)
+            self.lay.via(x, y, 1, 2)
+            xs.append(x)
+        return xs
+
+
+def tap_strip(lay, x0, y0, x1, y1, kind):
+    lay.rect("tap", x0, y0, x1, y1)
+    lay.rect("psdm" if kind == "p" else "nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    lay.rect("li", x0, y0, x1, y1)
+    lay.rect("met1", x0, y0, x1, y1)
+    horizontal = x1 - x0 >= y1 - y0
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    for layer, pitch in (("licon", 340), ("mcon", 360)):
+        count, first = contacts(length, 170, pitch, 120)
+        for k in range(count):
+            a = first + k * pitch
+            if horizontal:
+                lay.rect(layer, x0 + a, y0 + 120, x0 + a + 170, y0 + 290)
+            else:
+                lay.rect(layer, x0 + 120, y0 + a, x0 + 290, y0 + a + 170)
+
+
+def ring(lay, x0, y0, x1, y1, kind):
+    tap_strip(lay, x0, y0, x1, y0 + TAP, kind)
+    tap_strip(lay, x0, y1 - TAP, x1, y1, kind)
+    tap_strip(lay, x0, y0 + TAP, x0 + TAP, y1 - TAP, kind)
+    tap_strip(lay, x1 - TAP, y0 + TAP, x1, y1 - TAP, kind)
+
+
+def abba(count):
+    # common-centroid order of 2 * count units
+    return ["A" if k % 4 in (0, 3) else "B" for k in range(2 * count)]
+
+
+def alternate(first, second, nf):
+    return [first if j % 2 == 0 else second for j in range(nf + 1)]
+
+
+def span(lay, metal, xs, y, width=TRACK):
+    lay.rect(metal, min(xs) - 160, y - width // 2, max(xs) + 160, y + width // 2)
+
+
+def check_sizes(script, schematic, sizes):
+    """Exit when a script's size table differs from its schematic: name -> (w, l, fingers)."""
+    text = schematic.read_text()
+    wrong = []
+    for name, (w, l, nf) in sizes.items():
+        match = re.search(rf"^{name} .* w=(\S+) l=(\S+)(?: nf=(\d+))?", text, re.M)
+        if not match:
+            wrong.append(f"{name} missing")
+            continue
+        given = (float(match.group(1)), float(match.group(2)), int(match.group(3) or 1))
+        if given != (float(w), float(l), nf):
+            wrong.append(f"{name} schematic {given} table {(w, l, nf)}")
+    if wrong:
+        sys.exit(f"{script}: sizes differ from {schematic.name}: " + "; ".join(wrong))
+
+
+def write(cell, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
