@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/rousonic.toml
 CORNER ?= tt
 
-BENCHES := ac noise thd idd lna_loop tgc_loop startup startup_slow echo offset psrr headroom model seq_tb seq_flow
+BENCHES := ac noise thd idd lna_loop tgc_loop startup startup_slow echo offset psrr headroom noise_shares model seq_tb seq_flow
 
 .PHONY: all build test signoff ci echo sizing clean $(addprefix sim-,$(BENCHES))
 

@@ -17,9 +17,10 @@ set wr_vecnames
 alterparam code = 0
 reset
 
-* tap switch on-resistance at the operating point (R1)
+* tap switch on-resistance at the operating point (R1); gds_tap, the code-0 switch's
+* conductance summed over its fingers, is put in by benches/post/headroom.py
 op
-let ron = 1 / @m.xdut.xtgc.xms0.msky130_fd_pr__pfet_01v8_lvt[gds]
+let ron = 1 / gds_tap
 echo "ron_tap_ohm = $&ron"
 
 ac lin 1 7.58e6 7.58e6

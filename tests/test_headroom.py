@@ -83,3 +83,48 @@ def test_deck_gets_header_netlist_and_saves_before_control():
 def test_deck_without_control_fails():
     with pytest.raises(measure.MeasureError):
         headroom.deck("title\n.end\n", "/h", "/n", "/r", {})
+
+
+def tap_cells(old="", new=""):
+    with open(os.path.join(CASES, "tgc_taps.spice")) as handle:
+        text = handle.read()
+    return headroom.subcircuits(text.replace(old, new) if old else text)
+
+
+def test_tap_switch_found_by_its_nets_with_every_finger():
+    model = "sky130_fd_pr__pfet_01v8_lvt"
+    assert headroom.find_tap(tap_cells()) == [("x0", model), ("x1", model), ("x3", model), ("x6", model)]
+
+
+@pytest.mark.parametrize("name", ["xd0_y", "xdec_swb0", "xdec_xd0_y"])
+def test_tap_gate_under_a_flattened_name_is_taken(name):
+    assert len(headroom.find_tap(tap_cells(" swb0 ", f" {name} "))) == 4
+
+
+@pytest.mark.parametrize("old, new", [(" swb0 ", " swb1 "), ("X3 t0 swb0", "X3 t0 a_12_34#")])
+def test_tap_gate_on_another_net_fails(old, new):
+    with pytest.raises(measure.MeasureError, match="gate"):
+        headroom.find_tap(tap_cells(old, new))
+
+
+def test_missing_tap_switch_fails():
+    with pytest.raises(measure.MeasureError, match="t0 and inm"):
+        headroom.find_tap(tap_cells(" t0 ", " t9 "))
+    with pytest.raises(measure.MeasureError, match="tgc"):
+        headroom.find_tap(cells())
+
+
+def test_tap_conductance_sums_every_finger_before_its_use():
+    tap = [("x0", "sky130_fd_pr__pfet_01v8_lvt"), ("x3", "sky130_fd_pr__pfet_01v8_lvt")]
+    bench = "title\n.control\n* reads gds_tap\nop\nlet ron = 1 / gds_tap\n.endc\n.end\n"
+    text = headroom.deck(bench, "/h", "/n", "/r", {}, tap).splitlines()
+    line = ("let gds_tap = @m.xdut.xtgc.x0.msky130_fd_pr__pfet_01v8_lvt[gds]"
+            " + @m.xdut.xtgc.x3.msky130_fd_pr__pfet_01v8_lvt[gds]")
+    assert text.index(line) == text.index("op") + 1
+    assert text.index(line) + 1 == text.index("let ron = 1 / gds_tap")
+
+
+def test_deck_that_never_reads_the_tap_fails():
+    bench = "title\n.control\nop\nlet ron = 1 / @m.xdut.xtgc.xms0.mpfet[gds]\n.endc\n.end\n"
+    with pytest.raises(measure.MeasureError, match="gds_tap"):
+        headroom.deck(bench, "/h", "/n", "/r", {}, [("x0", "pfet")])

@@ -1,9 +1,11 @@
-"""Least saturation margin of each stacked device over the last cycles of the near echo.
+"""Least saturation margin of each stacked device over the last cycles of the near echo, and
+the on-resistance of the code-0 tap switch.
 
 Runs benches/headroom.sp on the netlist that signoff hands over. A drawn block's devices
-are renumbered and split into fingers by its extraction, so each stacked device is found by
-the nets on its drain, gate and source, which the drawn core labels in its top cell. A
-device that matches nothing fails the run.
+are renumbered and split into fingers by its extraction, so each stacked device and the tap
+switch are found by the nets on their drain, gate and source, which a drawn block labels in its
+top cell; the switch's conductance is summed over its fingers. A device that matches nothing
+fails the run.
 """
 
 import os
@@ -54,6 +56,11 @@ STACKED = {
 }
 
 
+# code-0 tap switch: ladder tap t0 to inm, gate swb0 from the decoder's Xd0
+TAP = {"t0", "inm"}
+TAP_GATE = re.compile(r"(x\w*_)?(swb0|xd0_y)")
+
+
 def subcircuits(text):
     """MOS instances of each subcircuit: name -> [(instance, drain, gate, source, model)]."""
     lines = []
@@ -95,6 +102,31 @@ def find_devices(cells, stacked=STACKED):
     return found
 
 
+def find_tap(cells):
+    """Fingers of the code-0 tap switch: [(instance, model)].
+
+    Its gate is swb0, or the same net under a name that a flattened extraction gives it: one
+    level down (x1_swb0) or the decoder gate's output (xd0_y). Any other gate fails, so that a
+    renamed net is looked at rather than taken.
+    """
+    if "tgc" not in cells:
+        raise measure.MeasureError("no subcircuit tgc in the netlist")
+    fingers = [(instance, gate, model) for instance, drain, gate, source, model in cells["tgc"]
+               if {drain, source} == TAP]
+    if not fingers:
+        raise measure.MeasureError("tgc: no device between t0 and inm (the code-0 tap switch)")
+    gates = sorted({gate for _, gate, _ in fingers})
+    if len(gates) > 1 or not TAP_GATE.fullmatch(gates[0]):
+        raise measure.MeasureError(
+            f"tgc: the device between t0 and inm has its gate on {', '.join(gates)}, not on swb0 alone")
+    return [(instance, model) for instance, _, model in fingers]
+
+
+def tap_conductance(tap):
+    """The control line that sums the tap switch's gds over its fingers into gds_tap."""
+    return "let gds_tap = " + " + ".join(f"{probe('tgc', instance, model)}[gds]" for instance, model in tap)
+
+
 def probe(cell, instance, model):
     return f"@m.{PLACES[cell]}.{instance}.m{model}"
 
@@ -108,13 +140,22 @@ def saves(found):
     return lines
 
 
-def deck(bench, header, netlist, root, found):
-    """The bench deck with the corner's header, the netlist and the saves put in."""
+def deck(bench, header, netlist, root, found, tap=None):
+    """The bench deck with the corner's header, the netlist and the saves put in, and with
+    the tap switch's conductance defined before the first control line that reads gds_tap."""
     text = bench.replace("$ROOT", root)
     title, _, body = text.partition("\n")
     head, marker, control = body.partition(".control")
     if not marker:
-        raise measure.MeasureError("the headroom deck has no .control section")
+        raise measure.MeasureError("the bench deck has no .control section")
+    if tap is not None:
+        lines = control.split("\n")
+        uses = [index for index, line in enumerate(lines)
+                if "gds_tap" in line and not line.lstrip().startswith("*")]
+        if not uses:
+            raise measure.MeasureError("the headroom deck never reads gds_tap")
+        lines.insert(uses[0], tap_conductance(tap))
+        control = "\n".join(lines)
     return "\n".join([title, f".include {header}", f".include {netlist}", head.rstrip(),
                       *saves(found), "", marker + control])
 
@@ -151,9 +192,11 @@ def main():
     netlist = measure.environment("SIGNOFF_NETLIST")
     header = measure.environment("SIGNOFF_HEADER")
     with open(netlist) as handle:
-        found = find_devices(subcircuits(handle.read()))
+        cells = subcircuits(handle.read())
+    found = find_devices(cells)
+    tap = find_tap(cells)
     with open(os.path.join(root, "benches", "headroom.sp")) as handle:
-        text = deck(handle.read(), header, netlist, root, found)
+        text = deck(handle.read(), header, netlist, root, found, tap)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(text)
     lines = measure.ngspice(folder, "run.sp")
