@@ -79,6 +79,12 @@ wiring (`signoff sim signoff/rousonic.toml noise --corner ss_hot --schematic`), 
 adds 0.08 nV/rtHz to the stretch row's 0.15 nV/rtHz miss; the first landing's schematic, with a
 20 fF wiring estimate on inn, read 6.14.
 
+The noise_shares bench, which has no row, splits the output noise power at 7.58 MHz, code 7, by
+group of devices (`signoff sim signoff/rousonic.toml noise_shares --corner ss_hot`, extracted LNA
+core): at ss_hot the input pair takes 62.8 %, the folding sources 18.3 %, the NMOS mirror 6.7 %,
+the tail with its bias 6.3 % and the TGC 3.5 %; doc/design-notes.md (Noise shares) has every
+group at the four corners.
+
 The crossings of supply, temperature and passives were run once outside CI (`make crossings`);
 doc/crossings.md holds their tables and names the run. Every specification row run there holds
 at every crossing. The stretch noise row is missed at the hot crossings, and the TGC block's upper

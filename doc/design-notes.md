@@ -38,11 +38,48 @@ PMOS cascode XM6).
 
 The tap switches are pfet_01v8_lvt, W/L 16/0.35 in four fingers, because a standard nfet with its
 source at 1.0 V is nearly off at ss_cold. On-resistance of the selected switch at the operating
-point (headroom bench, `ron_tap_ohm`, at 1.62 V): 656 Ohm at tt, 848 Ohm at ss_cold, 811 Ohm at
+point (headroom bench, `ron_tap_ohm`, at 1.62 V; the code-0 switch is found by its nets, t0 to inm
+with its gate on swb0, and its conductance is summed over its fingers): 656 Ohm at tt, 848 Ohm at ss_cold, 811 Ohm at
 ss_hot and 574 Ohm at ff_hot; at 1.98 V the switch's n-well sits higher and Ron is 5 to 13 % more
 (961 Ohm at ss_cold). With the 0.39 pF of the input pair's gate it puts a pole near 600 MHz at tt. Its thermal
 noise, sqrt(4kTR) at 679 Ohm, is 3.3 nV/rtHz at the TGC input at tt, about 0.3 nV/rtHz referred
 to the channel input.
+
+## Noise shares
+
+The noise_shares bench (`make sim-noise_shares CORNER=ss_hot`) runs `.noise` at 7.58 MHz, code 7,
+from the source in series with C0, as the noise bench does, keeps every device's contribution to
+the output noise, and adds up the output noise power by group. The LNA core's devices are grouped
+by the nets on their drain, gate and source, so the groups hold on the extracted core, where
+devices are renumbered and fingers split. The TGC, the buffer and the bias block are grouped by
+the instance they sit in, and the bench's source, supply, reference and code-pin resistors with
+the PMUT's motional branch make the group "bench". The run fails when a group or one of the core's
+net patterns matches no device, when a core device of a group has no contribution, and when the
+groups miss the output noise power by more than 0.1 %. The bench has no row; signoff's spec check
+runs only the benches that a row uses, so it runs under `make sim-noise_shares` and not in `signoff
+run`.
+
+Shares of the output noise power in percent, from `signoff sim signoff/rousonic.toml noise_shares
+--corner tt,ss_cold,ss_hot,ff_hot` (extracted LNA core, the other blocks on their schematics):
+
+| group | devices | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| input pair | XM1, XM2 | 61.57 | 59.17 | 62.75 | 63.84 |
+| folding sources | XM4, XM5 | 18.76 | 19.60 | 18.32 | 17.38 |
+| tail and its bias | XM3, the nb diode XM14, the ib mirror XM13 | 7.21 | 8.23 | 6.25 | 6.20 |
+| NMOS mirror | XM10, XM11 | 6.33 | 6.89 | 6.66 | 5.92 |
+| TGC | every device | 2.98 | 3.56 | 3.52 | 2.50 |
+| feedback resistor and reset switch | XM19, XM22 | 1.05 | 0.57 | 0.62 | 1.69 |
+| bias block | every device | 0.69 | 0.67 | 0.59 | 0.78 |
+| cascode biases | XM15 to XM18 | 0.67 | 0.71 | 0.67 | 0.73 |
+| rest of the LNA | Rin, the input reset switch, both reset drivers | 0.54 | 0.34 | 0.37 | 0.73 |
+| PMOS cascodes | XM6, XM7 | 0.09 | 0.12 | 0.14 | 0.08 |
+| buffer | every device | 0.08 | 0.09 | 0.08 | 0.06 |
+| ib diode | XM12 | 0.05 | 0.04 | 0.03 | 0.07 |
+| NMOS cascodes | XM8, XM9 | 0.003 | 0.003 | 0.003 | 0.004 |
+| bench | | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| other | the core layout's dummies | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| input-referred noise (nV/rtHz) | | 5.05 | 5.14 | 6.15 | 5.23 |
 
 ## LNA
 
@@ -276,5 +313,19 @@ to the channel input.
   capacitor at 0 V, which charges through 50 Ohm in 5 us and made the reset look broken. The
   power-up benches give the reference its initial condition, since the board's reference is up
   before the channel's supply.
+- **Tap switch read by its instance name.** The headroom bench took `ron_tap_ohm` from
+  `@m.xdut.xtgc.xms0...[gds]`. The TGC's extraction renumbers that device and splits its four
+  fingers, so the probe would void the headroom row at every corner once the TGC is drawn. The
+  bench now finds the code-0 switch by its nets (t0 to inm, its gate on swb0 or on the name that a
+  flattened extraction gives that net, x1_swb0 or xd0_y) and sums gds over its fingers; a missing
+  switch, or a gate on any other net, fails the run. On cells/tgc.spice flattened by a throwaway
+  script into 389 separately numbered fingers with drain and source swapped at random (not
+  committed), the bench read 656.1 Ohm at tt and 1.62 V, as on the schematic, with swb0 under its
+  own name and under xd0_y.
+- **Per-device noise.** ngspice 45 keeps each device's contribution in the noise plot only when
+  `noise` is given its points-per-summary argument. A MOS's vector is `onoise.m.PATH`, with its
+  generators as `onoise.m.PATH.id`, `.1overf` and so on; a resistor's is `onoise_r.PATH`, with
+  `_thermal` and `_1overf`. The noise_shares bench takes a vector whose name extends another's
+  as one of its generators, and checks that the devices add up to `onoise_spectrum`.
 - **THD step.** In the channel's thd bench, 0.25 ns and 0.05 ns steps gave the same figure to
   0.01 dB at tt and ss_hot, so the bench keeps 0.25 ns.
