@@ -42,13 +42,13 @@ def write_curves(run, corners=CORNERS):
                 ["time", "v(out)", "v(oc)", "v(code0)", "v(code1)", "v(code2)"], [time, out, out / 100, *bits])
 
 
-def write_layout(run, width=10.0, height=20.0):
+def write_layout(run, width=10.0, height=20.0, cell="lna_core"):
     import gdstk
 
     library = gdstk.Library()
-    top = library.new_cell("lna_core")
+    top = library.new_cell(cell)
     top.add(gdstk.rectangle((0, 0), (width, height), layer=68, datatype=20))
-    folder = run / "cells" / "lna_core"
+    folder = run / "cells" / cell
     folder.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(folder / "flat.gds"))
 
@@ -63,6 +63,17 @@ def case(tmp_path):
     images.mkdir(parents=True)
     (images / "lna_core_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
     return root
+
+
+def draw_tgc(root):
+    """The TGC drawn too: its run's GDS and picture, a layout key in the channel, extracted in its benches."""
+    write_layout(root / "run_tgc", 15.0, 10.0, "tgc")
+    (root.parent / "doc" / "img" / "tgc_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+    config = root / "signoff" / "chan.toml"
+    config.write_text(config.read_text().replace(
+        '[[bench]]\nname = "ac"', '[[cell]]\nname = "tgc"\nlayout = "build/gds/tgc.gds"\n\n[[bench]]\nname = "ac"'))
+    for cells in (root / "run_chan" / "spec").glob("*/tt/cells.spice"):
+        cells.write_text(cells.read_text().replace("* tgc\n", "* tgc, extracted by Magic\n"))
 
 
 def chan(root):
@@ -249,9 +260,9 @@ def png_size(path):
     return struct.unpack(">II", header[16:24])
 
 
-def generate(case, *extra):
+def generate(case, *extra, runs=("run_chan", "run_core")):
     doc = case.parent / "doc" / "datasheet.md"
-    status = datasheet.main([str(case / "run_chan"), str(case / "run_core"), "--root", str(case),
+    status = datasheet.main([*(str(case / run) for run in runs), "--root", str(case),
                              "--doc", str(doc), "--images", str(doc.parent / "img"), *extra])
     return status, doc
 
@@ -272,6 +283,7 @@ def test_document(case, capsys):
     assert "reads +0.12 dB against the transistors" in text
     assert "10.0 x 20.0 um" in text
     assert "![LNA core layout](img/lna_core_layout.png)" in text
+    assert "The TGC, the buffer and the bias block are not laid out yet." in text
     for name in ("gain", "noise", "echo", "model"):
         assert png_size(doc.parent / "img" / f"{name}.png") == (600, 400)
 
@@ -307,3 +319,172 @@ def test_bench_run_must_agree_with_the_signoff_run(case, tmp_path, capsys):
     status, _ = generate(case, "--bench-run", f"noise={separate}")
     assert status == 1
     assert "the sign-off run's is 6.15" in capsys.readouterr().err
+
+
+# drawn blocks
+
+def layout_entries(text):
+    section = text[text.index("## Layout\n"):text.index("## Sequencer")]
+    return [line[4:] for line in section.splitlines() if line.startswith("### ")], section
+
+
+@pytest.mark.parametrize("runs, order", [(("run_chan", "run_core", "run_tgc"), ["LNA core", "TGC"]),
+                                         (("run_tgc", "run_chan", "run_core"), ["TGC", "LNA core"])])
+def test_two_analog_runs_give_two_layout_entries_in_order(case, runs, order):
+    draw_tgc(case)
+    status, doc = generate(case, runs=runs)
+    assert status == 0
+    text = doc.read_text()
+    entries, section = layout_entries(text)
+    assert entries == order
+    assert "The LNA core (`lna_core`) is 10.0 x 20.0 um (200 um2 as sign-off measures it)" in section
+    assert "The TGC (`tgc`) is 15.0 x 10.0 um (150 um2 as sign-off measures it)" in section
+    assert "checked in run tgc, " in section and "(SIGNOFF PASS)" in section
+    assert section.index("![TGC layout](img/tgc_layout.png)") > section.index("### TGC")
+    assert "The buffer and the bias block are not laid out yet." in section
+    tgc = next(line for line in text.splitlines() if line.startswith("| `tgc_gain7` |"))
+    assert "| 19.81 (ss_hot) | 20.02 | 20.02 (tt) | dB | extracted TGC | met | tgc, " in tgc
+    gain = next(line for line in text.splitlines() if line.startswith("| `gain` |"))
+    assert "| extracted LNA core and TGC, other blocks schematic |" in gain
+
+
+def test_every_block_drawn_leaves_no_sentence_on_the_others(case):
+    config = case / "signoff" / "chan.toml"
+    config.write_text(config.read_text().replace('schematic = "cells/{cell}.spice"',
+                                                 'schematic = "cells/{cell}.spice"\nlayout = "build/gds/{cell}.gds"'))
+    text = datasheet.sources_text(chan_config(case))
+    assert 'simulate every block extracted from its layout (capacitance only), shown as "extracted LNA core, TGC, ' \
+           'buffer and bias"' in " ".join(text.split())
+    assert "not laid out" not in text
+    assert "Sign-off's own tables call such a figure configured." in sentence(text)
+
+
+def test_missing_layout_picture_of_a_second_block_fails(case, capsys):
+    draw_tgc(case)
+    (case.parent / "doc" / "img" / "tgc_layout.png").unlink()
+    status, doc = generate(case, runs=("run_chan", "run_core", "run_tgc"))
+    assert status == 1
+    assert "draw it with doc/img/tgc_layout.py" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace('layout = "build/gds/tgc.gds"\n', ""),
+                                  lambda text: text.replace('layout = "build/gds/tgc.gds"', 'layout = ""')])
+def test_analog_run_without_a_drawn_cell_fails(case, capsys, edit):
+    draw_tgc(case)
+    config = case / "signoff" / "tgc.toml"
+    config.write_text(edit(config.read_text()))
+    status, _ = generate(case, runs=("run_chan", "run_core", "run_tgc"))
+    assert status == 1
+    assert "has no cell with a layout" in capsys.readouterr().err
+
+
+def test_channel_drawing_a_block_that_no_run_checks_fails(case, capsys):
+    draw_tgc(case)
+    status, _ = generate(case)
+    assert status == 1
+    assert "simulates tgc from a layout, and no analog run checks it" in capsys.readouterr().err
+
+
+def test_run_of_a_block_that_the_channel_simulates_on_its_schematic_fails(case, capsys):
+    write_layout(case / "run_tgc", 15.0, 10.0, "tgc")
+    (case.parent / "doc" / "img" / "tgc_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+    status, _ = generate(case, runs=("run_chan", "run_core", "run_tgc"))
+    assert status == 1
+    assert "runs draw tgc, which" in capsys.readouterr().err
+
+
+def test_the_same_run_twice_fails(case, capsys):
+    status, _ = generate(case, runs=("run_chan", "run_core", "run_core"))
+    assert status == 1
+    assert "two runs of one configuration" in capsys.readouterr().err
+
+
+def test_bench_that_ran_a_drawn_block_on_its_schematic_fails(case, capsys):
+    draw_tgc(case)
+    cells = case / "run_chan" / "spec" / "psrr" / "tt" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* tgc, extracted by Magic\n", "* tgc\n"))
+    status, _ = generate(case, runs=("run_chan", "run_core", "run_tgc"))
+    assert status == 1
+    assert "tgc simulated schematic" in capsys.readouterr().err
+
+
+# the sources sentence
+
+def chan_config(root):
+    return datasheet.load_config(root / "signoff" / "chan.toml", root)
+
+
+def sentence(text):
+    return " ".join(text.split())
+
+
+def reorder(root, library, cells):
+    """The channel's library list and its [[cell]] entries of drawn blocks, in the order given."""
+    config = root / "signoff" / "chan.toml"
+    text = config.read_text()
+    text = text.replace('cells = ["lna_core", "tgc", "buf", "bias"]\nschematic',
+                        f'cells = {library!r}\nschematic'.replace("'", '"'))
+    text = text.replace('[[cell]]\nname = "lna_core"\nlayout = "build/gds/lna_core.gds"\nparasitics = "c"\n', "")
+    entries = "".join(f'[[cell]]\nname = "{cell}"\nlayout = "build/gds/{cell}.gds"\nparasitics = "c"\n\n'
+                      for cell in cells)
+    config.write_text(text.replace("[[bench]]\nname = \"ac\"", entries + "[[bench]]\nname = \"ac\"", 1))
+
+
+ONE_DRAWN = ('The channel benches simulate the LNA core extracted from its layout (capacitance only) with the TGC, '
+             'the buffer and the bias block on their schematics, shown as "extracted LNA core, other blocks '
+             'schematic". Sign-off\'s own tables call such a figure schematic while any block has no layout.')
+TWO_DRAWN = ('The channel benches simulate the LNA core and the TGC extracted from their layouts (capacitance only) '
+             'with the buffer and the bias block on their schematics, shown as "extracted LNA core and TGC, other '
+             'blocks schematic". Sign-off\'s own tables call such a figure schematic while any block has no layout.')
+
+
+@pytest.mark.parametrize("library", [["lna_core", "tgc", "buf", "bias"], ["bias", "buf", "tgc", "lna_core"]])
+def test_sources_sentence_with_one_drawn_block(case, library):
+    reorder(case, library, ["lna_core"])
+    assert ONE_DRAWN in sentence(datasheet.sources_text(chan_config(case)))
+
+
+@pytest.mark.parametrize("library", [["lna_core", "tgc", "buf", "bias"], ["bias", "buf", "tgc", "lna_core"]])
+@pytest.mark.parametrize("cells", [["lna_core", "tgc"], ["tgc", "lna_core"]])
+def test_sources_sentence_with_two_drawn_blocks(case, library, cells):
+    reorder(case, library, cells)
+    assert TWO_DRAWN in sentence(datasheet.sources_text(chan_config(case)))
+
+
+def test_sources_sentence_with_one_block_on_its_schematic(case):
+    reorder(case, ["lna_core", "tgc", "buf", "bias"], ["lna_core", "tgc", "buf"])
+    text = sentence(datasheet.sources_text(chan_config(case)))
+    assert ("the LNA core, the TGC and the buffer extracted from their layouts (capacitance only) with the bias block "
+            'on its schematic, shown as "extracted LNA core, TGC and buffer, bias schematic"') in text
+
+
+def test_sources_sentence_with_no_block_drawn(case):
+    reorder(case, ["lna_core", "tgc", "buf", "bias"], [])
+    text = sentence(datasheet.sources_text(chan_config(case)))
+    assert 'The channel benches simulate every block on its schematic, shown as "schematic"' in text
+
+
+def test_sources_sentence_names_resistance_where_a_block_extracts_it(case):
+    config = case / "signoff" / "chan.toml"
+    reorder(case, ["lna_core", "tgc", "buf", "bias"], ["lna_core"])
+    config.write_text(config.read_text().replace('parasitics = "c"', 'parasitics = "rc"'))
+    assert "extracted from its layout (resistance and capacitance) with" in sentence(
+        datasheet.sources_text(chan_config(case)))
+    reorder(case, ["lna_core", "tgc", "buf", "bias"], ["tgc"])
+    assert ("the LNA core and the TGC extracted from their layouts (capacitance only for the TGC; resistance and "
+            "capacitance for the LNA core) with") in sentence(datasheet.sources_text(chan_config(case)))
+    config.write_text(config.read_text().replace('parasitics = "rc"', 'parasitics = "r"'))
+    with pytest.raises(DatasheetError, match="parasitics r "):
+        datasheet.sources_text(chan_config(case))
+
+
+@pytest.mark.parametrize("first", ["lna_core", "tgc"])
+def test_source_mark_of_two_extracted_blocks_in_either_order_of_the_cells_file(case, first):
+    draw_tgc(case)
+    extracted = {cell: f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n" for cell in ("lna_core", "tgc")}
+    second = "tgc" if first == "lna_core" else "lna_core"
+    plain = "* bias\n.subckt bias a\n.ends\n* buf\n.subckt buf a\n.ends\n"
+    cells = case / "run_chan" / "spec" / "ac" / "tt" / "cells.spice"
+    cells.write_text("* The cells of bench ac\n" + extracted[first] + extracted[second] + plain)
+    assert datasheet.source(chan(case), "gain") == "extracted LNA core and TGC, other blocks schematic"

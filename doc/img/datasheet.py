@@ -3,8 +3,9 @@ from sign-off runs.
 
 Each run folder is what `signoff run signoff/NAME.toml` leaves: report.json, spec/values.csv and
 each bench's outputs in spec/BENCH/CORNER/. The configuration is signoff/NAME.toml, NAME being
-the report's name, with the limits that it includes. Any input that is missing, garbled or at odds
-with another stops the script.
+the report's name, with the limits that it includes. One run is of the channel, and one of kind
+analog checks each block that the channel simulates from its layout. Any input that is missing,
+garbled or at odds with another stops the script.
 """
 
 import argparse
@@ -16,6 +17,7 @@ import os
 import re
 import statistics
 import sys
+import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,7 +29,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import measure  # noqa: E402
 
 SCRIPT = "doc/img/datasheet.py"
-DEFAULT_RUNS = ["build/signoff/rousonic", "build/signoff/lna_core"]
+DEFAULT_RUNS = ["build/signoff/rousonic", "build/signoff/lna_core", "build/signoff/tgc"]
 F0 = 7.58e6
 CODES = range(8)
 
@@ -39,7 +41,11 @@ BENCH_SOURCES = {
 MODEL_BENCH = "model"
 MODEL_AGAINST_TRANSISTORS = {"gain_err_db"}
 
-CELL_NAMES = {"lna_core": "LNA core", "tgc": "TGC", "buf": "buffer", "bias": "bias"}
+# the blocks in signal order, as a source mark names them and as a sentence does
+CELL_NAMES = {"lna_in": "LNA input network", "lna_core": "LNA core", "tgc": "TGC", "buf": "buffer", "bias": "bias"}
+BLOCK_NAMES = {"lna_in": "the LNA input network", "lna_core": "the LNA core", "tgc": "the TGC", "buf": "the buffer",
+               "bias": "the bias block"}
+PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 
 # least decimals shown, by unit
 DECIMALS = {"dB": 2, "deg": 1, "mV": 1}
@@ -90,6 +96,7 @@ class Config:
     benches: dict = field(default_factory=dict)
     cells: dict = field(default_factory=dict)
     library: list = field(default_factory=list)
+    defaults: dict = field(default_factory=dict)     # [library] keys that every cell takes
 
 
 def load_config(path, root=ROOT):
@@ -112,6 +119,7 @@ def load_config(path, root=ROOT):
         for cell in data.get("cell", []):
             config.cells[cell["name"]] = cell
         config.library += data.get("library", {}).get("cells", [])
+        config.defaults.update({key: value for key, value in data.get("library", {}).items() if key != "cells"})
         for spec in data.get("spec", []):
             if "name" not in spec or "." not in spec.get("figure", ""):
                 raise DatasheetError(f"{file}: row {spec.get('name')!r} has no name or no figure BENCH.NAME")
@@ -122,6 +130,27 @@ def load_config(path, root=ROOT):
     if not config.corners:
         raise DatasheetError(f"{path}: no [[corner]]")
     return config
+
+
+def cell_setting(config, cell, key, default=""):
+    """A [[cell]] entry's key over [library]'s, as sign-off reads them: an empty value takes a default away."""
+    value = config.cells.get(cell, {}).get(key, config.defaults.get(key, default))
+    return value if value not in (None, "", [], [""]) else default
+
+
+def blocks(config):
+    """The configuration's cells in signal order, those of unknown blocks after, in the file's order."""
+    return signal_order(dict.fromkeys(config.library + list(config.cells)))
+
+
+def drawn(config):
+    """The cells with a layout, which sign-off extracts and simulates in place of their schematics."""
+    return [cell for cell in blocks(config) if cell_setting(config, cell, "layout")]
+
+
+def signal_order(cells):
+    known = list(CELL_NAMES)
+    return sorted(cells, key=lambda cell: known.index(cell) if cell in known else len(known))
 
 
 # values.csv
@@ -434,12 +463,29 @@ def simulated_cells(path, library):
     return held
 
 
-def cell_list(cells):
-    names = [CELL_NAMES.get(cell, cell) for cell in cells]
+def spoken_list(names):
+    names = list(names)
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def cell_list(cells):
+    return spoken_list(CELL_NAMES.get(cell, cell) for cell in signal_order(cells))
+
+
+def block_name(cell):
+    return BLOCK_NAMES.get(cell, f"the {cell} block")
+
+
+def block_list(cells):
+    return spoken_list(block_name(cell) for cell in signal_order(cells))
+
+
+def capital(text):
+    return text[:1].upper() + text[1:]
+
+
 def mark_cells(held):
+    """A figure's source from {cell: 'extracted' or 'schematic'}, the blocks in signal order."""
     extracted = [cell for cell, how in held.items() if how == "extracted"]
     if not held:
         return ""
@@ -449,6 +495,21 @@ def mark_cells(held):
         return f"extracted {cell_list(extracted)}"
     others = "other blocks" if len(held) - len(extracted) > 1 else cell_list([c for c in held if c not in extracted])
     return f"extracted {cell_list(extracted)}, {others} schematic"
+
+
+def check_marks(run):
+    """Each bench that gave a value simulated every cell as the configuration draws it."""
+    layouts = set(drawn(run.config))
+    benches = dict.fromkeys(run.config.rows[name]["figure"].split(".")[0] for name in run.values)
+    for bench in benches:
+        if bench not in run.config.benches:
+            continue
+        path = first_bench_folder(run, bench)
+        for cell, how in simulated_cells(path, run.config.library).items():
+            if (how == "extracted") != (cell in layouts):
+                meant = "extracted" if cell in layouts else "schematic"
+                raise DatasheetError(f"{path}: {cell} simulated {how}, and {run.config.path} has it {meant}: "
+                                     "the run and the configuration differ")
 
 
 def first_bench_folder(run, bench):
@@ -710,13 +771,42 @@ whose DC point is set by a long-channel MOS feedback resistor, then a non-invert
 with a res_high_po ladder, then an nfet_01v8_lvt source follower. A beta-multiplier reference with
 start-up biases the three."""
 
-SOURCES_TEXT = """\
-The source column says what each figure was simulated on. The channel benches simulate the LNA
-core extracted from its layout (capacitance only) with the TGC, the buffer and the bias block on
-their schematics, shown as "extracted LNA core, other blocks schematic". Sign-off's own tables
-call such a figure schematic, because three of the blocks have no layout. "model" is the
-Verilog-A model, "RTL in Icarus" the sequencer's RTL, "routed sequencer, stock flow" its routed
-netlist from the stock flow, and "layout" the drawn GDS."""
+SOURCES_OTHERS = """\
+"model" is the Verilog-A model, "RTL in Icarus" the sequencer's RTL, "routed sequencer, stock
+flow" its routed netlist from the stock flow, and "layout" the drawn GDS."""
+
+
+def sources_text(config):
+    """What the channel benches simulate, from the channel configuration's cells and their layouts."""
+    cells = blocks(config)
+    if not cells:
+        raise DatasheetError(f"{config.path}: no cell in [library] or [[cell]]")
+    extracted = drawn(config)
+    plain = [cell for cell in cells if cell not in extracted]
+    mark = mark_cells({cell: "extracted" if cell in extracted else "schematic" for cell in cells})
+    kinds = {}
+    for cell in extracted:
+        kinds.setdefault(cell_setting(config, cell, "parasitics", "c"), []).append(cell)
+    if unknown := set(kinds) - set(PARASITICS):
+        raise DatasheetError(f"{config.path}: parasitics {', '.join(sorted(unknown))} is neither c nor rc")
+    if len(kinds) == 1:
+        what = PARASITICS[next(iter(kinds))]
+    else:
+        what = "; ".join(f"{PARASITICS[kind]} for {block_list(cells)}" for kind, cells in sorted(kinds.items()))
+    text = "The source column says what each figure was simulated on. "
+    if not extracted:
+        text += (f'The channel benches simulate every block on its schematic, shown as "{mark}", as sign-off\'s own '
+                 "tables do. ")
+    elif not plain:
+        text += (f"The channel benches simulate every block extracted from its layout ({what}), shown as "
+                 f'"{mark}". Sign-off\'s own tables call such a figure '
+                 f'{"configured" if config.kind == "models" else "layout"}. ')
+    else:
+        layouts, schematics = ("its layout", "their layouts")[len(extracted) > 1], ("its", "their")[len(plain) > 1]
+        text += (f"The channel benches simulate {block_list(extracted)} extracted from {layouts} ({what}) with "
+                 f"{block_list(plain)} on {schematics} schematic{'s' * (len(plain) > 1)}, shown as \"{mark}\". "
+                 "Sign-off's own tables call such a figure schematic while any block has no layout. ")
+    return textwrap.fill(text, 100) + "\n" + SOURCES_OTHERS
 
 READING_TEXT = """\
 Minimum and maximum are taken over the corners, with the corner (and the supply, where a row
@@ -768,15 +858,16 @@ def rows_using(run, bench):
 def write(runs, doc, images, bench_runs=()):
     """doc/datasheet.md and the PNGs; returns the number of rows in the characteristics tables."""
     channel = [run for run in runs if "ac" in run.config.benches]
-    cores = [run for run in runs if run.config.kind == "analog"]
     if len(channel) != 1:
         raise DatasheetError("exactly one run must be of the channel (a configuration with the ac bench)")
     channel = channel[0]
-    for run in cores:
-        if not set(run.config.cells) & {"lna_core"}:
-            raise DatasheetError(f"{run.folder}: an analog run without the lna_core cell")
+    if len({run.config.name for run in runs}) != len(runs):
+        raise DatasheetError("two runs of one configuration: give each configuration's run once")
+    layouts = drawn_blocks(runs, channel)
     for bench, folder in bench_runs:
         attach_bench_run(channel, bench, folder)
+    for run in runs:
+        check_marks(run)
     images = Path(images)
     doc = Path(doc)
 
@@ -784,16 +875,18 @@ def write(runs, doc, images, bench_runs=()):
         return os.path.relpath(images / name, doc.parent)
 
     check_pins()
-    layout_png = images / "lna_core_layout.png"
-    if not layout_png.is_file():
-        raise DatasheetError(f"no {layout_png}: draw it with doc/img/lna_core_layout.py")
+    for run, cell in layouts:
+        png = images / f"{cell}_layout.png"
+        if not png.is_file():
+            raise DatasheetError(f"no {png}: draw it with doc/img/{cell}_layout.py")
 
     # numbers and curves first, so that a bad input stops before anything is written
     per_code = code_gains(channel)
     spectra = noise_spectra(channel)
     time, out, code = echo_record(channel)
     model = model_table(channel) if MODEL_BENCH in channel.config.benches else None
-    sizes = [(run, layout_size(run, "lna_core")) for run in cores]
+    sizes = [(run, cell, layout_size(run, cell)) for run, cell in layouts]
+    sources = sources_text(channel.config)
     specification = rows_of(runs, "specification")
     own = rows_of(runs, "project")
     lines_spec = [row_line(run, name) for run, name in specification]
@@ -808,8 +901,8 @@ def write(runs, doc, images, bench_runs=()):
 
     text = []
     say = text.append
-    runs_named = " and ".join(f"`signoff run {run.config.path.relative_to(run.config.path.parents[1])}` on {run.date}"
-                           for run in runs)
+    runs_named = spoken_list(f"`signoff run {run.config.path.relative_to(run.config.path.parents[1])}` on {run.date}"
+                             for run in runs)
     say("# rx_channel datasheet\n")
     separate = "".join(f", with the {bench} bench's curves from `signoff sim` of that bench alone"
                        for bench in channel.extra)
@@ -831,7 +924,7 @@ def write(runs, doc, images, bench_runs=()):
 
     say("## Electrical characteristics\n")
     say(READING_TEXT + "\n")
-    say(SOURCES_TEXT + "\n")
+    say(sources + "\n")
     say("### Rows of the specification\n")
     say("\n".join(table(ROW_HEADER, lines_spec)) + "\n")
     say("### The project's own rows\n")
@@ -889,11 +982,16 @@ def write(runs, doc, images, bench_runs=()):
     else:
         say("The Verilog-A model is not built yet, so the run has no model bench and this curve is missing.\n")
 
-    say("## Layout of the LNA core\n")
-    for run, (width, height, area) in sizes:
-        say(f"The LNA core is {width:.1f} x {height:.1f} um ({area:.0f} um2 as sign-off measures it), from the GDS "
-            f"checked in run {run.label} (SIGNOFF {run.report['verdict']}). The other blocks are not laid out yet.\n")
-    say(f"![LNA core layout]({picture('lna_core_layout.png')})\n")
+    say("## Layout\n")
+    for run, cell, (width, height, area) in sizes:
+        name = CELL_NAMES.get(cell, cell)
+        say(f"### {capital(name)}\n")
+        say(f"{capital(block_name(cell))} (`{cell}`) is {width:.1f} x {height:.1f} um ({area:.0f} um2 "
+            f"as sign-off measures it), from the GDS checked in run {run.label} (SIGNOFF {run.report['verdict']}).\n")
+        say(f"![{name} layout]({picture(f'{cell}_layout.png')})\n")
+    if missing := [cell for cell in blocks(channel.config) if cell not in drawn(channel.config)]:
+        verb = "are" if len(missing) > 1 else "is"
+        say(f"{capital(block_list(missing))} {verb} not laid out yet.\n")
 
     say("## Sequencer tgc_seq\n")
     say("tgc_seq steps the code 0, 1, ... 7 every n_step clock cycles after a rising edge on fire, then holds 7. "
@@ -926,6 +1024,32 @@ def write(runs, doc, images, bench_runs=()):
     doc.parent.mkdir(parents=True, exist_ok=True)
     doc.write_text("\n".join(text))
     return len(lines_spec) + len(lines_own)
+
+
+def drawn_blocks(runs, channel):
+    """(run, cell) for each block that an analog run draws, in the runs' order; each one that the channel
+    simulates extracted, and no other."""
+    layouts = []
+    for run in runs:
+        if run.config.kind != "analog":
+            continue
+        cells = drawn(run.config)
+        if not cells:
+            raise DatasheetError(f"{run.folder}: an analog run whose configuration {run.config.path} has no cell "
+                                 "with a layout")
+        for cell in cells:
+            if earlier := [other for other, name in layouts if name == cell]:
+                raise DatasheetError(f"{run.folder}: {cell} is drawn in run {earlier[0].folder} too")
+            layouts.append((run, cell))
+    checked = {cell for _, cell in layouts}
+    extracted = set(drawn(channel.config))
+    if missing := sorted(extracted - checked):
+        raise DatasheetError(f"{channel.config.path} simulates {', '.join(missing)} from a layout, and no analog run "
+                             "checks it: give its run")
+    if extra := sorted(checked - extracted):
+        raise DatasheetError(f"runs draw {', '.join(extra)}, which {channel.config.path} simulates on its schematic: "
+                             "the runs and the configuration differ")
+    return layouts
 
 
 def curve_run(run, bench):

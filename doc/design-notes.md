@@ -307,6 +307,16 @@ Shares of the output noise power in percent, from `signoff sim signoff/rousonic.
   corner report (flow/tgc_seq/corner_report.tcl) reads each corner's worst slack through
   sta::find_scene and sta::worst_slack_scene.
 
+## Datasheet
+
+- **Blocks named in the cells file's order.** signoff writes a bench's cells.spice with the
+  extracted cells first, in the order that the deck reaches them. With the TGC drawn too
+  (`signoff sim signoff/rousonic.toml idd --corner tt` in a scratch copy holding the TGC's layout
+  script and configuration of 2026-12-21), the file listed tgc before lna_core, and the generator's
+  source mark read "extracted TGC and LNA core, other blocks schematic" while every other text names
+  the LNA core first. Marks and sentences now name the blocks in signal order (input network, LNA
+  core, TGC, buffer, bias); the tests give the cells file and the configuration in both orders.
+
 ## Benches
 
 - **Reference decoupling at power-up.** `tran ... uic` started the bench's 100 nF reference
