@@ -3,9 +3,9 @@ Design review
 
 Each review reported only faults that it could show with a failing case. The first two read the
 requirements and the plan before any circuit existed, and nothing was simulated in them except a
-check of the tap-switch resistances in R1. The third read the landed channel, and the fourth the
-plan for the drawn core. The state of each finding and the run that shows it are in
-doc/review.md.
+check of the tap-switch resistances in R1. The third read the landed channel, the fourth the
+plan for the drawn core, the fifth the landed model and drawn core, and the sixth the plan for the
+whole channel drawn. The state of each finding and the run that shows it are in doc/review.md.
 
 First review
 ------------
@@ -107,4 +107,55 @@ T5 a ladder slip at the low codes escapes every row: t0   medium   the planted T
    at 39.5 or 37.5 units, or t1 at 31.5, gives steps               (8.5 units instead of 7.5: code 7 down about
    of 1.74 to 2.36 dB and a range of at least 13.98 dB             1 dB, a 1 dB step), caught by an own row on
                                                                    the model's smallest step
+== ===================================================== ======== ==============================================
+
+Review of the landings of the model and the drawn core
+------------------------------------------------------
+
+Held on the landed channel by reading its netlists, the LNA core's layout and extraction and the
+echo waveform at tt, by running crossings inside the corners, and by grouping the `.noise`
+contributions of the extracted core by net.
+
+== ===================================================== ======== ==============================================
+#  failing case                                           severity fix
+== ===================================================== ======== ==============================================
+V1 the stretch noise row misses: 6.15 nV/rtHz at ss_hot   medium   LNA budget 5.6 nV/rtHz at the worst corner and
+   and 6.17 at ff, 85 C, passives high, 1.62 V; the input          crossing, from the pair's and the folding
+   pair takes 62.6 % of the output noise power, the                sources' current raised with their widths at
+   folding sources 18.3 %                                          constant gm/ID; shares printed by a bench
+V2 a fault planted in cells/tgc.spice alone moves no      medium   fault_tgc planted in cells/tgc.spice and
+   figure once the benches simulate the TGC's extraction           layout/tgc.py together, the GDS remade
+V3 signoff's own tables call every channel figure "met on low      every leaf drawn, then the strip
+   the schematic", since three of four leaves have no
+   layout
+V4 a quarter of the LNA core's area holds no device       low      closed when the core is redrawn
+V5 supply ripple reaches the output amplified: 37.4 dB    low      none in this round; a quiet supply for the LNA
+   referred to the input at code 7, tt                             is work beyond the drawn channel
+== ===================================================== ======== ==============================================
+
+Review of the plan for the whole channel drawn
+----------------------------------------------
+
+One reviewer read the plan's section on the whole channel drawn, the cells and sign-off's rules.
+Nothing was simulated.
+
+== ===================================================== ======== ==============================================
+#  failing case                                           severity fix
+== ===================================================== ======== ==============================================
+W1 the cheap noise cures stop short: a tail-bias filter   medium   pair and folding-source current raised with
+   gives 6 % of the noise power at best, lower gm/ID in            their widths at constant gm/ID, the pair's Cgs
+   the folding sources and mirror about 4 % before the             counted in Cp/Cs; LNA 0.85 mA budget, channel
+   headroom row's 20 mV at 1.62 V; 12 % is needed                  at most 2.0 mA
+W2 benches that read a device by its instance name void   high     devices found by their labelled nets with a
+   their rows once the block is extracted (the tap                 sum over fingers, or currents through 0 V
+   switch in headroom.sp, the reference current in the             sources in the bench
+   start-up and bias benches)
+W3 the buffer's follower, in an isolated p-well with its  medium   the follower alone in its tub, the sink and
+   body on out, cannot be interleaved with its sink; the           its diode outside; out's budget counts the tub
+   tub adds about 45 fF on out
+W4 fault_lna edits XM9 in cells/lna.spice, which moves    medium   plant it in cells/lna_in.spice and
+   into the drawn leaf lna_in                                      layout/lna_in.py together
+W5 the wiring between blocks enters no row once the wire  medium   the benches' fixture carries that wiring,
+   estimates leave the cells                                       sized from the strip's extraction; noise and
+                                                                   gain judged on the strip's flat extraction
 == ===================================================== ======== ==============================================
