@@ -1,19 +1,23 @@
 * capacitive-feedback lna core: folded-cascode ota with cf, mos feedback resistor and reset
 .subckt lna_core inn out vref ib por vdd vss
 
-* input pair: gm 4.6 mS each at gm/ID 17 (0.27 mA); L 0.5 keeps 1/f at 3% of its noise at 1 MHz
-XM1 fa inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
-XM2 fb vref tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+* input pair: gm 6.1 mS each at gm/ID 17 (0.36 mA); 64% of the noise power, so its current
+* rose by 1.3 with its width, vdsat unmoved; L 0.5 keeps 1/f at 3% of its noise at 1 MHz
+XM1 fa inn tail vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.5 nf=12 ad=45.24 as=45.24 pd=318.96 ps=318.96
+XM2 fb vref tail vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.5 nf=12 ad=45.24 as=45.24 pd=318.96 ps=318.96
 
-* tail: 0.54 mA at gm/ID 12; vds 0.33 V against vdsat 0.13 V at ss_cold
-XM3 tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=1 nf=21 ad=48.72 as=48.72 pd=348.18 ps=348.18
+* tail: 0.71 mA at gm/ID 11; vds 0.35 V against vdsat 0.12 V at ss_cold. Its noise reaches inn
+* through the pair's cgs, so nb is filtered by the tail's own 4.5 pF gate: at L 2 (lower ft)
+* the tail bias takes 4% of the noise power at ss_hot, against 11% at L 1
+XM3 tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=416 l=2 nf=32 ad=120.64 as=120.64 pd=850.56 ps=850.56
 
-* folding sources: 0.31 mA at gm/ID 7.9, L 2; 32% of the pair's noise power; vsd 0.36 V (vdsat 0.22 V)
-XM4 fa ib vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56
-XM5 fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56
+* folding sources: 0.40 mA at gm/ID 7.8, L 2, scaled with the pair; 19% of the noise power;
+* vsd 0.30 V against vdsat 0.22 V at tt
+XM4 fa ib vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=32 ad=116 as=116 pd=818.56 ps=818.56
+XM5 fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=32 ad=116 as=116 pd=818.56 ps=818.56
 
-* pmos cascodes: 44 uA, near weak inversion; at L 0.35 and W/L 257 their vdsat stays near
-* 0.15 V at ff_hot, where the branch carries 69 uA, for the gate area that W/L 120 at L 0.5 had
+* pmos cascodes: 40 uA, near weak inversion; at L 0.35 and W/L 257 their vdsat stays near
+* 0.11 V at ff_hot, where the branch carries 66 uA, for the gate area that W/L 120 at L 0.5 had
 XM6 out vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=26.1 as=26.1 pd=185.22 ps=185.22
 XM7 xb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=26.1 as=26.1 pd=185.22 ps=185.22
 
@@ -21,16 +25,17 @@ XM7 xb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=26.1 as=26.1 p
 XM8 out vcn sa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XM9 xb vcn sb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* wide-swing mirror: gm/ID 7.2 (7% of the noise power); at L 2 its pole cost 7 deg of margin
+* wide-swing mirror: gm/ID 7.4 (6% of the noise power); at L 2 its pole cost 7 deg of margin
 XM10 sa xb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM11 sb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bias diode: 10 uA at gm/ID 7.9, the density of the folding sources (ratio 32)
+* bias diode: 10 uA at gm/ID 7.8, the density of the folding sources (ratio 40)
 XM12 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tail mirror: 20 uA into the diode, ratio 27, which halves its noise against 10 uA
-XM13 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XM14 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail mirror: 10 uA into the diode, ratio 69. Above the nb pole (4 MHz) the diode's noise
+* falls with its gm, so 10 uA gives less noise at 7.58 MHz than 20 or 40 uA
+XM13 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM14 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pmos cascode bias: vcp = vdd - 0.70 V (tt) splits the 0.51 V above the near echo's top at 1.62 V
 * between the folding sources and the cascodes, at least 28 mV each over the crossings.

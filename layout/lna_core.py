@@ -7,10 +7,10 @@ from draw import TAP, Layout, Mos, abba, alternate, check_sizes, contacts, nm, r
 # sizes as in cells/lna_core.spice: total w (um), l (um), fingers
 RFB_L = 20
 SIZE = {
-    "XM1": (120, 0.5, 12), "XM2": (120, 0.5, 12), "XM3": (168, 1, 21),
-    "XM4": (320, 2, 32), "XM5": (320, 2, 32), "XM6": (90, 0.35, 9), "XM7": (90, 0.35, 9),
+    "XM1": (156, 0.5, 12), "XM2": (156, 0.5, 12), "XM3": (416, 2, 32),
+    "XM4": (400, 2, 32), "XM5": (400, 2, 32), "XM6": (90, 0.35, 9), "XM7": (90, 0.35, 9),
     "XM8": (10, 0.5, 2), "XM9": (10, 0.5, 2), "XM10": (5, 1, 1), "XM11": (5, 1, 1),
-    "XM12": (10, 2, 1), "XM13": (20, 2, 2), "XM14": (6, 1, 1), "XM15": (0.6, 2, 1),
+    "XM12": (10, 2, 1), "XM13": (10, 2, 1), "XM14": (6, 2, 1), "XM15": (0.6, 2, 1),
     "XM16": (1.8, 0.5, 1), "XM17": (10, 2, 1), "XM18": (0.6, 2, 1), "XM19": (0.42, RFB_L, 1),
     "XM20": (1, 0.15, 1), "XM21": (0.42, 0.15, 1), "XM22": (0.42, 0.5, 1),
 }
@@ -38,18 +38,22 @@ def build():
     lay = Layout("lna_core")
     via = lay.via
 
-    right = 63910                   # outer right edge of both rings
-    x_trunk = 1100                  # out, the full height at the left
-    x_hub = 18450                   # inn between the pair, the mim and the feedback devices
-    x_xb, x_nb, x_vcn, x_vcp, x_ib = 54500, 56000, 57500, 59000, 61500
-    x_por, x_porb = 9300, 10145
+    right = 83060                   # outer right edge of both rings
+    x_trunk = 1100                  # out, from the nmos cascodes to the feedback devices
+    x_rfb, x_pair = 2400, 24500     # feedback devices in the pmos band; input pair
+    x_xb, x_nb, x_vcn, x_vcp, x_ib = 61000, 62500, 64000, 65500, 80650
 
     w1, l1, nf1 = fingers("XM1")
     w3, l3, nf3 = fingers("XM3")
     w8, l8, nf8 = fingers("XM8")
     w10, l10, _ = fingers("XM10")
+    w19, l19, _ = fingers("XM19")
+    w22, l22, _ = fingers("XM22")
+    assert w19 == w22
+    # inn sits between the long rfb and the switch, at the right end of the feedback devices
+    x_hub = x_rfb + 2 * 290 + l19 - 145
 
-    # nmos region, bottom up: cascodes and mirror, tap, tail, pair
+    # nmos region, bottom up: cascodes and mirror, tap, tail, then the pair beside cf and the bias sinks
     y3 = 2600
     h3 = max(w8, w10)
     t23 = y3 + h3 + 1000
@@ -58,10 +62,13 @@ def build():
     p_top = y1 + w1 + 690 + 1500 + TAP
     ring(lay, 0, 0, right, p_top, "p")
     tap_strip(lay, TAP, t23, right - TAP, t23 + TAP, "p")
+    # a second tap between tail and pair keeps every n-diffusion within 15 um of a p-tap
+    t12 = y2 + w3 + 690 + (1500 - TAP) // 2
+    tap_strip(lay, TAP, t12, right - TAP, t12 + TAP, "p")
     lay.label("met1", "vss", 205, 2000, port=True)
 
     # nmos cascodes as single-finger islands A B B A, then the mirror pair
-    x = x0 = 33000
+    x = x0 = 30000
     islands = []
     for side in abba(nf8):
         nets = ["sa", "out"] if side == "A" else ["sb", "xb"]
@@ -100,19 +107,20 @@ def build():
         if net in ("sa", "sb"):
             lay.label("met2", net, xs[0], y)
 
-    # tail, sources down to the tap
-    tail = Mos(lay, 26065, y2, "nlvt", w3, l3, alternate("vss", "tail", nf3), top=range(nf3))
+    # tail across the whole region, sources down to the tap; its gate bar carries nb
+    tail_length = nf3 * (l3 + 290) + 290
+    tail = Mos(lay, (right - tail_length) // 2, y2, "nlvt", w3, l3, alternate("vss", "tail", nf3),
+               top=range(nf3))
     for j, net in enumerate(tail.nets):
         if net == "vss":
             tail.extend(j, t23 + 200 - y2)
     nb_bar = tail.bar(range(nf3), "top")
-    tail.strap(nb_bar, x_nb - tail.x)
     nb_y = y2 + nb_bar[2]
     via(x_nb, nb_y, 1, 3)
     tail_xs = tail.track("tail", 4000)
 
     # input pair: dummy, A A B B B B A A ..., dummy; one orientation, common centroid
-    px = 29340
+    px = x_pair
     nets, gates = ["tail", "tail"], ["dummy"]
     for side in abba(nf1 // 2):
         nets += ["fa" if side == "A" else "fb", "tail"]
@@ -128,9 +136,9 @@ def build():
     # dummies: gate and both sides on tail, so they are one net and drop out
     pair.bar([0], "bottom", tie=[0])
     pair.bar([last], "bottom", tie=[last + 1])
-    pair_v = {"tail": 1500, "fa": 5000, "fb": 8500}
-    x_tail = (30500, 38000, 46000, 49500)
-    x_fa, x_fb = (32000, 42000), (34000, 44000)
+    pair_v = {"tail": 1500, "fa": 6000, "fb": 10500}
+    x_tail = (px + 1160, px + 8660, px + 16660, px + 20160)
+    x_fa, x_fb = (px + 2660, px + 12660), (px + 4660, px + 14660)
     reach = {"tail": x_tail, "fa": x_fa, "fb": x_fb}
     for net, v in pair_v.items():
         span(lay, "met2", pair.track(net, v) + list(reach[net]), y1 + v)
@@ -148,9 +156,9 @@ def build():
     via(x_hub, inn_y, 2, 3)
     lay.label("met2", "inn", px - 1500, inn_y, port=True)
 
-    # feedback capacitor: top plate (capm, via3, met4) on inn, bottom plate (met3) on out
+    # feedback capacitor left of the pair: top plate (capm, via3, met4) on inn, bottom plate (met3) on out
     side = nm(CF_SIDE)
-    cx0, cy0 = 4000, 16000
+    cx0, cy0 = 4000, y1 - 400
     cx1, cy1 = cx0 + side, cy0 + side
     lay.rect("capm", cx0, cy0, cx1, cy1)
     lay.rect("met3", cx0 - 140, cy0 - 140, cx1 + 140, cy1 + 140)
@@ -167,10 +175,11 @@ def build():
     lay.rect("met4", cx0 + snap(side // 4) - 250, hub_y - 300, x_hub + 250, hub_y + 300)
     via(x_hub, hub_y, 3, 4)
 
-    # reset inverter, nmos half at the top left of the nmos region
+    # reset inverter, nmos half between cf and the pair
     w21, l21, _ = fingers("XM21")
-    inv_n = Mos(lay, 10000, p_top - 1790, "n", w21, l21, ["porb", "vss"], bottom={0})
+    inv_n = Mos(lay, 19000, p_top - 1790, "n", w21, l21, ["porb", "vss"], bottom={0})
     inv_n.extend(1, 1790 - 205)
+    x_por, x_porb = inv_n.x - 700, inv_n.x + 145
     bar = inv_n.bar([0], "bottom")
     inv_n.strap(bar, x_por - inv_n.x)
     por_y0 = inv_n.y + bar[2]
@@ -178,20 +187,21 @@ def build():
     porb_y0 = inv_n.at(0)[1]
     via(x_porb, porb_y0, 1, 3)
 
-    # bias sinks at the right of the nmos region, sources to the ring
+    # bias sinks at the right of the pair, sources to the ring
+    x_sink = 67000
     w14, l14, nf14 = fingers("XM14")
-    diode_nb = Mos(lay, 60200, y2, "nlvt", w14, l14, alternate("nb", "vss", nf14), bottom=range(nf14))
+    diode_nb = Mos(lay, x_sink, y1, "nlvt", w14, l14, alternate("nb", "vss", nf14), bottom=range(nf14))
     diode_nb.bar(range(nf14), "bottom", tie=[0])
     w15, l15, nf15 = fingers("XM15")
-    sink_vcp = Mos(lay, 60200, 22000, "nlvt", w15, l15, alternate("vcp", "vss", nf15), top=range(nf15))
+    sink_vcp = Mos(lay, x_sink, y1 + 8000, "nlvt", w15, l15, alternate("vcp", "vss", nf15), top=range(nf15))
     bar15 = sink_vcp.bar(range(nf15), "top")
     sink_vcp.strap(bar15, -500)
     y = sink_vcp.y + bar15[2]
-    via(59860, y, 1, 2)
-    lay.wire("met2", x_vcn, y, 59860, y)
+    via(x_sink - 340, y, 1, 2)
+    lay.wire("met2", x_vcn, y, x_sink - 340, y)
     via(x_vcn, y, 2, 3)
     w18, l18, nf18 = fingers("XM18")
-    diode_vcn = Mos(lay, 60200, 26000, "nlvt", w18, l18, alternate("vcn", "vss", nf18), top=range(nf18))
+    diode_vcn = Mos(lay, x_sink, y1 + 11000, "nlvt", w18, l18, alternate("vcn", "vss", nf18), top=range(nf18))
     diode_vcn.bar(range(nf18), "top", tie=[0])
     for m, net, target, side in ((diode_nb, "nb", x_nb, 1), (sink_vcp, "vcp", x_vcp, -1),
                                  (diode_vcn, "vcn", x_vcn, -1)):
@@ -207,7 +217,8 @@ def build():
                 m.extend(j, v)
         lay.wire("met1", min(xs), m.y + v, right - 205, m.y + v, 320)
 
-    # pmos region in one n-well, bottom up: cascodes and bias, then four rows of folding sources
+    # pmos region in one n-well, bottom up: a band with the feedback devices, the reset inverter,
+    # the cascodes and the bias, then two rows of folding sources across the whole width
     n_bottom = p_top + 500
     n_ring0 = n_bottom + 180
     yc = n_ring0 + TAP + 1500 + 690
@@ -219,7 +230,7 @@ def build():
     assert (w12, l12) == (w13, l13)
     hc = max(w6, w12, w17)
     assert hc >= 7600
-    x = xc0 = 20000
+    x = xc0 = 25000
     cascodes = []
     for side in abba(nf6):
         nets = ["fa", "out"] if side == "A" else ["fb", "xb"]
@@ -230,7 +241,7 @@ def build():
     xc1 = x + diode_vcp.length
     lay.rect("psdm", xc0 - 125, yc - 125, xc1 + 125, yc + hc + 125)
     lay.rect("lvtn", xc0 - 180, yc - 180, xc1 + 180, yc + hc + 180)
-    mirror_p = Mos(lay, xc1 + 1000, yc, "p", w12, l12, ["ib", "vdd", "nb", "vdd"], bottom={0, 1, 2})
+    mirror_p = Mos(lay, xc1 + 1000, yc, "p", w12, l12, ["ib", "vdd", "nb"], bottom={0, 1})
     vcn_src = Mos(lay, mirror_p.x + mirror_p.length + 1000, yc, "p", w17, l17, alternate("vdd", "vcn", nf17),
                   bottom=range(nf17))
     t_c = yc + hc + 1000
@@ -242,7 +253,7 @@ def build():
     su0, su1, _ = diode_vcp.bar(range(nf16), "bottom", tie=[0])
     ends += [diode_vcp.x + su0, diode_vcp.x + su1]
     lay.rect("met1", min(ends), vcp_y - 145, max(ends), vcp_y + 145)
-    ib_bar = mirror_p.bar([0, 1, 2], "bottom", tie=[0])
+    ib_bar = mirror_p.bar([0, 1], "bottom", tie=[0])
     vcn_src.bar(range(nf17), "bottom")
     lay.rect("met1", mirror_p.x + ib_bar[0], vcp_y - 145, x_ib + 160, vcp_y + 145)
     via(x_ib, vcp_y, 1, 3)
@@ -263,26 +274,27 @@ def build():
             if net not in ("fa", "fb") or x in x_fa + x_fb:
                 via(x, yc + v, 2, 3)
     lay.wire("met3", x_xb, vcn_y, x_xb, yc + c_v["xb"], 500)
-    lay.wire("met3", x_nb, diode_nb.y + 3000, x_nb, yc + c_v["nb"], 500)
+    lay.wire("met3", x_nb, nb_y, x_nb, yc + c_v["nb"], 500)
     lay.wire("met3", x_vcn, 1160, x_vcn, yc + c_v["vcn"], 500)
     lay.wire("met3", x_vcp, sink_vcp.y + min(w15 // 2, 3000), x_vcp, yc + c_v["vcp"], 500)
     for net, x in (("xb", x_xb), ("nb", x_nb), ("vcn", x_vcn), ("vcp", x_vcp)):
         lay.label("met3", net, x, yc - 1200)
 
-    # folding sources: four rows of A A B B B B A A ..., a dummy at each end tied to vdd
+    # folding sources: two rows of A A B B B B A A ..., a dummy at each end tied to vdd
     w4, l4, nf4 = fingers("XM4")
-    rows = 4
+    rows = 2
+    fold_v = {"fa": 3000, "fb": w4 - 3000}
     y = t_c
     fold = []
     for r in range(rows):
-        tap_strip(lay, 18800, y, right - TAP, y + TAP, "n")
+        tap_strip(lay, TAP, y, right - TAP, y + TAP, "n")
         yr = y + TAP + 1000 + 690
         nets = ["vdd", "vdd"]
         for side in abba(nf4 // rows // 2):
             nets += ["fa" if side == "A" else "fb", "vdd"]
         nets.append("vdd")
         n = len(nets) - 1
-        row = Mos(lay, 19000, yr, "p", w4, l4, nets, top={0, n - 1}, bottom=range(1, n - 1))
+        row = Mos(lay, 1500, yr, "p", w4, l4, nets, top={0, n - 1}, bottom=range(1, n - 1))
         ib_row = row.bar(range(1, n - 1), "bottom")
         row.strap(ib_row, x_ib - row.x)
         via(x_ib, yr + ib_row[2], 1, 3)
@@ -291,8 +303,8 @@ def build():
         for j, net in enumerate(nets):
             if net == "vdd":
                 row.extend(j, w4 + 1000 + 200)
-        span(lay, "met2", row.track("fa", 3000) + list(x_fa), yr + 3000)
-        span(lay, "met2", row.track("fb", 7000) + list(x_fb), yr + 7000)
+        span(lay, "met2", row.track("fa", fold_v["fa"]) + list(x_fa), yr + fold_v["fa"])
+        span(lay, "met2", row.track("fb", fold_v["fb"]) + list(x_fb), yr + fold_v["fb"])
         fold.append(row)
         y = yr + w4 + 1000
     n_top = y + TAP
@@ -304,54 +316,48 @@ def build():
 
     # fa and fb: pair drains to cascode sources to folding sources
     for xa, xb in zip(x_fa, x_fb):
-        lay.wire("met3", xa, y1 + pair_v["fa"], xa, fold[-1].y + 3000, 500)
-        lay.wire("met3", xb, y1 + pair_v["fb"], xb, fold[-1].y + 7000, 500)
+        lay.wire("met3", xa, y1 + pair_v["fa"], xa, fold[-1].y + fold_v["fa"], 500)
+        lay.wire("met3", xb, y1 + pair_v["fb"], xb, fold[-1].y + fold_v["fb"], 500)
         via(xa, y1 + pair_v["fa"], 2, 3)
         via(xb, y1 + pair_v["fb"], 2, 3)
         for row in fold:
-            via(xa, row.y + 3000, 2, 3)
-            via(xb, row.y + 7000, 2, 3)
+            via(xa, row.y + fold_v["fa"], 2, 3)
+            via(xb, row.y + fold_v["fb"], 2, 3)
     lay.label("met3", "fa", x_fa[0], y1 + pair_v["fa"] + 1500)
     lay.label("met3", "fb", x_fb[0], y1 + pair_v["fb"] + 1500)
 
-    # reset switch and rfb in one vertical diffusion: out, switch, inn, rfb, out
-    w19, l19, _ = fingers("XM19")
-    w22, l22, _ = fingers("XM22")
-    assert w19 == w22
-    feedback = Mos(lay, 15000, n_ring0 + TAP + 1200, "plvt", w19, [l22, l19], ["out", "inn", "out"],
-                   bottom={0}, top={1}, vertical=True)
-    fx = feedback.x + w19 // 2
-    out_low = feedback.at(0)[1]
-    via(fx, out_low, 1, 2)
-    lay.wire("met2", x_trunk, out_low, fx, out_low)
-    via(x_trunk, out_low, 2, 3)
-    inn_y2 = feedback.at(1)[1]
-    via(fx, inn_y2, 1, 2)
-    lay.wire("met2", fx, inn_y2, x_hub, inn_y2)
-    via(x_hub, inn_y2, 2, 3)
+    # rfb and reset switch in one horizontal diffusion at the band's top: out, rfb, inn, switch, out
+    fy = yc + 5500
+    feedback = Mos(lay, x_rfb, fy, "plvt", w19, [l19, l22], ["out", "inn", "out"], bottom={0}, top={1})
+    out_x0, out_y = feedback.at(0)
+    via(out_x0, out_y, 1, 2)
+    lay.wire("met2", x_trunk, out_y, out_x0, out_y)
+    via(x_trunk, out_y, 2, 3)
+    inn_x, inn_y2 = feedback.at(1)
+    assert inn_x == x_hub
+    via(x_hub, inn_y2, 1, 3)
     lay.wire("met3", x_hub, hub_y, x_hub, inn_y2, 500)
-    out_high = feedback.at(2)[1]
-    via(fx, out_high, 1, 2)
-    lay.wire("met2", x_trunk, out_high, fx, out_high)
-    via(x_trunk, out_high, 2, 3)
-    lay.wire("met3", x_trunk, y3 + 700, x_trunk, out_high, 1000)
+    out_x2 = feedback.at(2)[0]
+    via(out_x2, out_y, 1, 2)
+    lay.wire("met2", out_x2, yc + c_v["out"], out_x2, out_y)
+    lay.wire("met3", x_trunk, y3 + 700, x_trunk, out_y, 1000)
     lay.label("met3", "out", x_trunk, y3 + 2000, port=True)
     # rfb gate to vss: a met3 drop to the nmos ring
-    su0, su1, vc = feedback.bar([1], "top")
+    su0, su1, vc = feedback.bar([0], "bottom")
     gx, gy = feedback.xy(su0 + 300, vc)
     via(gx, gy, 1, 3)
     lay.wire("met3", gx, p_top - 205, gx, gy, 500)
     via(gx, p_top - 205, 1, 3)
-    # switch gate: its strap grows up to meet porb
-    su0, su1, vc = feedback.bar([0], "bottom")
-    porb_y1 = feedback.y + su1 + 500
-    feedback.strap((su0, su1, vc), su1 + 660)
-    gx = feedback.xy(0, vc)[0]
-    via(gx, porb_y1, 1, 3)
+    # switch gate: porb comes along met2 above the diffusion
+    su0, su1, vc = feedback.bar([1], "top")
+    sx, porb_y1 = feedback.xy((su0 + su1) // 2, vc)
+    via(sx, porb_y1, 1, 2)
+    lay.wire("met2", x_porb, porb_y1, sx, porb_y1)
+    via(x_porb, porb_y1, 2, 3)
 
-    # reset inverter, pmos half
+    # reset inverter, pmos half below the feedback devices
     w20, l20, _ = fingers("XM20")
-    inv_p = Mos(lay, 10000, porb_y1 - w20 // 2, "p", w20, l20, ["porb", "vdd"], top={0})
+    inv_p = Mos(lay, inv_n.x, yc - 500, "p", w20, l20, ["porb", "vdd"], top={0})
     inv_p.extend(1, n_ring0 + 205 - inv_p.y)
     bar = inv_p.bar([0], "top")
     inv_p.strap(bar, x_por - inv_p.x)
@@ -360,7 +366,6 @@ def build():
     via(x_porb, inv_p.at(0)[1], 1, 3)
     lay.wire("met3", x_por, por_y0, x_por, por_y1, 500)
     lay.wire("met3", x_porb, porb_y0, x_porb, porb_y1, 500)
-    lay.wire("met3", x_porb, porb_y1, gx, porb_y1, 500)
     lay.label("met3", "por", x_por, por_y0 + 1500, port=True)
     lay.label("met3", "porb", x_porb, porb_y0 + 1500)
     return lay
