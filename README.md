@@ -69,28 +69,30 @@ a `.noise` result.
 | sequencer: worst setup and hold slack, slow and fast corners, 5% derate, 40 MHz | at least 0 ns | 1.38, 0.113 | | routed sequencer, stock flow |
 | sequencer: detailed-route violations | 0 | 0 | | routed sequencer, stock flow |
 
-The LNA core's layout (layout/lna_core.py, picture in doc/img/lna_core_layout.png) is 64.3 x
-100.9 um (6484 um2). `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: no DRC error in the
+The LNA core was resized for the stretch noise row after that run (doc/design-notes.md, LNA), so
+the table above gives the earlier core's figures until the next run of `make signoff`. The
+resized core's layout (layout/lna_core.py, picture in doc/img/lna_core_layout.png) is 83.4 x
+87.7 um (7315 um2). `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: no DRC error in the
 KLayout deck or Magic's full rules, an LVS match, and the LNA's own noise through C0 on the
-extracted core, 4.65 to 5.98 nV/rtHz over the corners (benches/block/lna_alone.sp, at most
-6.5). The extraction puts 26 fF of wiring on inn and 59 fF on out. At ss_hot the channel's
-noise reads 6.15 nV/rtHz on the extracted core against 6.07 on the core's schematic without
-wiring (`signoff sim signoff/rousonic.toml noise --corner ss_hot --schematic`), so the layout
-adds 0.08 nV/rtHz to the stretch row's 0.15 nV/rtHz miss; the first landing's schematic, with a
-20 fF wiring estimate on inn, read 6.14.
+extracted core, 4.10 to 5.26 nV/rtHz over the corners (benches/block/lna_alone.sp, at most 6.5).
+The extraction puts 29 fF of wiring on inn and 58 fF on out. On the extracted core the channel's
+noise reads 4.50 (tt) to 5.42 nV/rtHz (ss_hot) at the corners and 5.47 at ff, 85 C, passives
+high, 1.62 V, the worst crossing (`signoff sim` of the noise bench with signoff/rousonic.toml
+and benches/block/crossings.toml); the core's schematic reads 5.37 at ss_hot, so the layout adds
+0.05 nV/rtHz.
 
 The crossings of supply, temperature and passives were run once outside CI (`make crossings`);
 doc/crossings.md holds their tables and names the run. Every specification row run there holds
-at every crossing. The stretch noise row is missed at the hot crossings, and the TGC block's upper
--3 dB point misses its 30 MHz budget at the slow ones (20.8 MHz at worst), which
-`signoff/pending` lists.
+at every crossing. The stretch noise row was missed at the hot crossings by the earlier core
+(6.17 nV/rtHz at worst), and the TGC block's upper -3 dB point misses its 30 MHz budget at the
+slow ones (20.8 MHz at worst), which `signoff/pending` lists.
 
-In the same run `signoff run signoff/rousonic.toml` and `signoff run signoff/lna_core.toml` both
-end SIGNOFF PASS. The four planted faults are caught by signoff's faults check: fault_lna (the
-LNA's input reset switch on por instead of porb, caught by the gain row), fault_tgc (the code-7
-tap switch one ladder unit too high, caught by the model's smallest step), fault_logic (the
-sequencer's step counter compared one count late, caught by seq_tb) and fault_layout (an LNA
-core finger's drain on the wrong net, caught by LVS).
+In the `make signoff` run of the table, `signoff run signoff/rousonic.toml` and `signoff run
+signoff/lna_core.toml` both end SIGNOFF PASS. The four planted faults are caught by signoff's
+faults check: fault_lna (the LNA's input reset switch on por instead of porb, caught by the gain
+row), fault_tgc (the code-7 tap switch one ladder unit too high, caught by the model's smallest
+step), fault_logic (the sequencer's step counter compared one count late, caught by seq_tb) and
+fault_layout (an LNA core finger's drain on the wrong net, caught by LVS).
 
 The Verilog-A model (model/rx_channel.va, doc/model.md) takes its parameters at each corner from
 the block benches in the `model` command bench, and agrees with the transistor channel within

@@ -89,6 +89,45 @@ to the channel input.
 - **Feedback capacitor's top plate in the layout.** A whole met4 sheet over the MIM made Magic
   extract 14.4 fF from inn to out, 4 % of Cf, through the capm plate's shield. The top plate is
   reached by two met4 stripes instead.
+- **Stretch noise missed.** The extracted core gave 6.15 nV/rtHz at ss_hot and 6.17 at ff, 85 C,
+  passives high, 1.62 V (crossings run), against the stretch row's 6. Shares of the output noise
+  power at ss_hot, from the `.noise` contributions of the extracted core grouped by each device's
+  nets: input pair 63%, folding sources 19%, NMOS mirror 7%, tail bias 6%, TGC 3%. The pair and
+  the folding sources were scaled in width and current at constant gm/ID, so that no saturation
+  voltage moved: pair 120 to 156 um (0.28 to 0.36 mA a side at tt), folding sources 320 to 400 um
+  (0.32 to 0.40 mA), tail 0.55 to 0.71 mA, leaving the cascode branches near 40 uA at tt. The
+  LNA draws 0.84 mA at tt (operating point) and the idd bench reads 1.90 mA against 1.76. On the
+  extracted core (`signoff sim signoff/rousonic.toml noise --corner tt,ss_cold,ss_hot,ff_hot`)
+  the channel reads 4.50, 4.53, 5.42 and 4.71 nV/rtHz, and 5.47 at ff, 85 C, passives high,
+  1.62 V, the worst of the sixteen crossings (`signoff sim benches/block/crossings.toml noise`
+  at every corner and crossing, both supplies). Shares at ss_hot are then pair 65%, folding
+  sources 18%, mirror 6%, tail bias 5%.
+- **Tail-bias noise grew with the pair.** With the pair and the tail scaled at L = 1 um the
+  schematic read 5.67 nV/rtHz at ss_hot, and the tail bias's share grew from 5.4% to 11.3%, nearly
+  twice its noise power. The tail current's noise moves the tail node, which reaches inn through
+  the pair's gate capacitance while vref is held by its decoupling, so a wider pair couples more
+  of it. The tail mirror went to L = 2 um, whose 4.5 pF of tail gate filters nb: 5.45 nV/rtHz
+  and a 5.7% share with a 20 uA diode. A 40 uA diode then left the share at 5.3%, because above
+  the nb node's pole the diode's noise voltage grows with its gm; the diode went to 10 uA instead
+  (6/2, pole near 4 MHz). A trial 10 pF ideal capacitor on nb took the share to 0.4%, so the rest
+  is filtering that only area would buy.
+- **Cascode branches starved.** With the diode at 10 uA and the tail at ratio 70 (420 um) the
+  tail took 0.69 mA at ss_hot and left the cascode branches 25 uA (schematic). Their current is
+  the small difference between a folding source's and half the tail's, so it follows each ratio
+  closely. The folding sources went to 400 um and the tail to 416 um: 40 uA at tt, 28 uA at
+  ss_cold and 66 uA at ff_hot.
+- **Layout redrawn.** The folding sources are two rows of 32 fingers across the whole width, the
+  tail one row of 32 fingers under the pair, and Rfb and the reset switch lie in one horizontal
+  diffusion in the band of the PMOS cascodes, which closes the empty upper left of the first
+  drawing. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: 83.4 x 87.7 um (7315 um2,
+  against 6484), 28.6 fF of wiring on inn (25.9 before) and 58.2 fF on out (59.1), and the LNA
+  alone reads 4.10 to 5.26 nV/rtHz over the corners (5.98 at worst before).
+- **Latch-up spacing in the redraw.** Magic's LU.2 rule (n-diffusion within 15 um of a p-tap)
+  failed at the pair's lower fingers, which the taller tail had moved 17 um from the tap under it.
+  A second p-tap strip runs between the tail and the pair.
+- **MIM spacing in the redraw.** The por via stack of the reset inverter stood 0.5 um from Cf's
+  bottom plate, against 1.2 um in KLayout's capm.2b_a and 1.34 um in Magic's capm.11. The
+  inverter moved 1 um to the right.
 - **Open: the MOS feedback resistor's distortion.** At ff, 85 C, 1.62 V the channel's THD at
   0.4 Vpp is -40.97 dB, 1 dB inside the limit. Harmonics taken at each node of that thd run (ten
   cycles at the end of the record) give -45.5 dB at the LNA output, which carries only 40 mVpp,
