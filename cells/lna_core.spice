@@ -8,8 +8,8 @@ XM2 fb vref tail vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.5 nf=12 ad=45.24 as=4
 
 * tail: 0.71 mA at gm/ID 11; vds 0.35 V against vdsat 0.12 V at ss_cold. Its noise reaches inn
 * through the pair's cgs, so nb is filtered by the tail's own 4.5 pF gate: at L 2 (lower ft)
-* the tail bias takes 4% of the noise power at ss_hot, against 11% at L 1
-XM3 tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=416 l=2 nf=32 ad=120.64 as=120.64 pd=850.56 ps=850.56
+* the tail bias takes 6% of the noise power at ss_hot, against 11% at L 1
+XM3 tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=422.4 l=2 nf=32 ad=122.496 as=122.496 pd=863.36 ps=863.36
 
 * folding sources: 0.40 mA at gm/ID 7.8, L 2, scaled with the pair; 19% of the noise power;
 * vsd 0.30 V against vdsat 0.22 V at tt
@@ -32,10 +32,11 @@ XM11 sb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=1
 * bias diode: 10 uA at gm/ID 7.8, the density of the folding sources (ratio 40)
 XM12 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tail mirror: 10 uA into the diode, ratio 69. Above the nb pole (4 MHz) the diode's noise
-* falls with its gm, so 10 uA gives less noise at 7.58 MHz than 20 or 40 uA
-XM13 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM14 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail mirror: 20 uA into the diode, ratio 35. Above the nb pole (7 MHz at 20 uA) a smaller gm
+* would be quieter, but at 10 uA the 4.5 pF on nb came up too late for the reset at ss, 0 C,
+* passives low, and the output was railed when por fell
+XM13 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM14 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * pmos cascode bias: vcp = vdd - 0.70 V (tt) splits the 0.51 V above the near echo's top at 1.62 V
 * between the folding sources and the cascodes, at least 28 mV each over the crossings.

@@ -7,10 +7,10 @@ from draw import TAP, Layout, Mos, abba, alternate, check_sizes, contacts, nm, r
 # sizes as in cells/lna_core.spice: total w (um), l (um), fingers
 RFB_L = 20
 SIZE = {
-    "XM1": (156, 0.5, 12), "XM2": (156, 0.5, 12), "XM3": (416, 2, 32),
+    "XM1": (156, 0.5, 12), "XM2": (156, 0.5, 12), "XM3": (422.4, 2, 32),
     "XM4": (400, 2, 32), "XM5": (400, 2, 32), "XM6": (90, 0.35, 9), "XM7": (90, 0.35, 9),
     "XM8": (10, 0.5, 2), "XM9": (10, 0.5, 2), "XM10": (5, 1, 1), "XM11": (5, 1, 1),
-    "XM12": (10, 2, 1), "XM13": (10, 2, 1), "XM14": (6, 2, 1), "XM15": (0.6, 2, 1),
+    "XM12": (10, 2, 1), "XM13": (20, 2, 2), "XM14": (12, 2, 2), "XM15": (0.6, 2, 1),
     "XM16": (1.8, 0.5, 1), "XM17": (10, 2, 1), "XM18": (0.6, 2, 1), "XM19": (0.42, RFB_L, 1),
     "XM20": (1, 0.15, 1), "XM21": (0.42, 0.15, 1), "XM22": (0.42, 0.5, 1),
 }
@@ -241,7 +241,7 @@ def build():
     xc1 = x + diode_vcp.length
     lay.rect("psdm", xc0 - 125, yc - 125, xc1 + 125, yc + hc + 125)
     lay.rect("lvtn", xc0 - 180, yc - 180, xc1 + 180, yc + hc + 180)
-    mirror_p = Mos(lay, xc1 + 1000, yc, "p", w12, l12, ["ib", "vdd", "nb"], bottom={0, 1})
+    mirror_p = Mos(lay, xc1 + 1000, yc, "p", w12, l12, ["ib", "vdd", "nb", "vdd"], bottom={0, 1, 2})
     vcn_src = Mos(lay, mirror_p.x + mirror_p.length + 1000, yc, "p", w17, l17, alternate("vdd", "vcn", nf17),
                   bottom=range(nf17))
     t_c = yc + hc + 1000
@@ -253,7 +253,7 @@ def build():
     su0, su1, _ = diode_vcp.bar(range(nf16), "bottom", tie=[0])
     ends += [diode_vcp.x + su0, diode_vcp.x + su1]
     lay.rect("met1", min(ends), vcp_y - 145, max(ends), vcp_y + 145)
-    ib_bar = mirror_p.bar([0, 1], "bottom", tie=[0])
+    ib_bar = mirror_p.bar([0, 1, 2], "bottom", tie=[0])
     vcn_src.bar(range(nf17), "bottom")
     lay.rect("met1", mirror_p.x + ib_bar[0], vcp_y - 145, x_ib + 160, vcp_y + 145)
     via(x_ib, vcp_y, 1, 3)
