@@ -72,14 +72,14 @@ a `.noise` result.
 The LNA core was resized for the stretch noise row after that run (doc/design-notes.md, LNA), so
 the table above gives the earlier core's figures until the next run of `make signoff`. The
 resized core's layout (layout/lna_core.py, picture in doc/img/lna_core_layout.png) is 83.4 x
-87.7 um (7315 um2). `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: no DRC error in the
+87.9 um (7331 um2). `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: no DRC error in the
 KLayout deck or Magic's full rules, an LVS match, and the LNA's own noise through C0 on the
-extracted core, 4.10 to 5.26 nV/rtHz over the corners (benches/block/lna_alone.sp, at most 6.5).
+extracted core, 4.15 to 5.29 nV/rtHz over the corners (benches/block/lna_alone.sp, at most 6.5).
 The extraction puts 29 fF of wiring on inn and 58 fF on out. On the extracted core the channel's
-noise reads 4.50 (tt) to 5.42 nV/rtHz (ss_hot) at the corners and 5.47 at ff, 85 C, passives
+noise reads 4.56 (tt) to 5.47 nV/rtHz (ss_hot) at the corners and 5.52 at ff, 85 C, passives
 high, 1.62 V, the worst crossing (`signoff sim` of the noise bench with signoff/rousonic.toml
-and benches/block/crossings.toml); the core's schematic reads 5.37 at ss_hot, so the layout adds
-0.05 nV/rtHz.
+and benches/block/crossings.toml); the core's schematic reads 5.40 at ss_hot, so the layout adds
+0.07 nV/rtHz.
 
 The crossings of supply, temperature and passives were run once outside CI (`make crossings`);
 doc/crossings.md holds their tables and names the run. Every specification row run there holds

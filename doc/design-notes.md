@@ -95,33 +95,54 @@ to the channel input.
   nets: input pair 63%, folding sources 19%, NMOS mirror 7%, tail bias 6%, TGC 3%. The pair and
   the folding sources were scaled in width and current at constant gm/ID, so that no saturation
   voltage moved: pair 120 to 156 um (0.28 to 0.36 mA a side at tt), folding sources 320 to 400 um
-  (0.32 to 0.40 mA), tail 0.55 to 0.71 mA, leaving the cascode branches near 40 uA at tt. The
-  LNA draws 0.84 mA at tt (operating point) and the idd bench reads 1.90 mA against 1.76. On the
+  (0.32 to 0.40 mA), tail 0.55 to 0.71 mA, leaving the cascode branches near 40 uA at tt. On the
   extracted core (`signoff sim signoff/rousonic.toml noise --corner tt,ss_cold,ss_hot,ff_hot`)
-  the channel reads 4.50, 4.53, 5.42 and 4.71 nV/rtHz, and 5.47 at ff, 85 C, passives high,
+  the channel now reads 4.56, 4.59, 5.47 and 4.75 nV/rtHz, and 5.52 at ff, 85 C, passives high,
   1.62 V, the worst of the sixteen crossings (`signoff sim benches/block/crossings.toml noise`
-  at every corner and crossing, both supplies). Shares at ss_hot are then pair 65%, folding
-  sources 18%, mirror 6%, tail bias 5%.
+  at every corner and crossing, both supplies). Shares at ss_hot are then pair 64%, folding
+  sources 18%, tail bias 7%, mirror 5%.
 - **Tail-bias noise grew with the pair.** With the pair and the tail scaled at L = 1 um the
   schematic read 5.67 nV/rtHz at ss_hot, and the tail bias's share grew from 5.4% to 11.3%, nearly
   twice its noise power. The tail current's noise moves the tail node, which reaches inn through
   the pair's gate capacitance while vref is held by its decoupling, so a wider pair couples more
   of it. The tail mirror went to L = 2 um, whose 4.5 pF of tail gate filters nb: 5.45 nV/rtHz
-  and a 5.7% share with a 20 uA diode. A 40 uA diode then left the share at 5.3%, because above
-  the nb node's pole the diode's noise voltage grows with its gm; the diode went to 10 uA instead
-  (6/2, pole near 4 MHz). A trial 10 pF ideal capacitor on nb took the share to 0.4%, so the rest
-  is filtering that only area would buy.
+  and a 5.7% share with a 20 uA diode. A 40 uA diode left the share at 5.3%, because above the nb
+  node's pole the diode's noise voltage grows with its gm, and a 10 uA diode gave 5.37 nV/rtHz.
+  A trial 10 pF ideal capacitor on nb took the share to 0.4%, so the rest is filtering that only
+  area would buy.
 - **Cascode branches starved.** With the diode at 10 uA and the tail at ratio 70 (420 um) the
   tail took 0.69 mA at ss_hot and left the cascode branches 25 uA (schematic). Their current is
   the small difference between a folding source's and half the tail's, so it follows each ratio
   closely. The folding sources went to 400 um and the tail to 416 um: 40 uA at tt, 28 uA at
   ss_cold and 66 uA at ff_hot.
+- **Reset released with the output railed.** With the 10 uA tail diode, the start-up bench at
+  ss with passives low (crossings configuration, extracted core) read 7.4 to 13.3 us, and at
+  0 C, 1.98 V the output had not settled in its 15 us record. The folding sources' 9 pF of gate
+  on ib comes down at the bias block's current, and the 10 uA diode then charged the tail's
+  4.5 pF on nb about 0.4 us later, so the folding current drove out to the upper rail, the
+  loop overshot to the lower one, and por fell there; the output then recovers through Rfb
+  alone. The diode went back to 20 uA (ratio 35, tail 422 um): 1.7 to 2.4 us at those crossings
+  on the extracted core, for 0.03 nV/rtHz more at ss_hot (schematic). The margin is small: at
+  ss, 0 C, passives low, 1.62 V the output and inn are back from their excursion about 0.15 us
+  before por falls (that run's transient with ib, nb and por saved), so a later bias start or an
+  earlier por release would fail there.
+- **Other rows after the resize.** On the extracted core (`signoff sim signoff/rousonic.toml`
+  at the four corners, headroom and THD at 1.62 and 1.98 V): gain 39.19 to 40.93 dB at code 7,
+  so Cf stays at 0.317 pF; steps 1.94 to 2.17 dB; f_low at most 0.35 MHz, f_high at least
+  26.1 MHz; headroom at least 35.2 mV (ff_hot, 1.62 V, cascode XM6; 37.2 before), 37.5 mV at
+  the crossings (27.3 before); THD at most -40.97 dB (ff_hot, 1.62 V, as before); LNA phase
+  margin at least 65.5 deg (ss_cold; 72.7 before), since the wider folding sources and pair load
+  fa and fb at the same cascode current; PSRR at least 34.8 dB at code 7 and 32.1 dB at code 0
+  (36.8 and 32.7 before); start-up at most 2.0 us at the corners; output offset 3 sigma 36 mV
+  (30 samples, tt); echo gain 39.13 to 40.85 dB, recovery at most 2.21 us and glitch at most
+  7.5 mV; the model within 0.090 dB of the transistors; idd 1.91 mA at tt, of which the LNA takes
+  about 0.85 mA.
 - **Layout redrawn.** The folding sources are two rows of 32 fingers across the whole width, the
   tail one row of 32 fingers under the pair, and Rfb and the reset switch lie in one horizontal
   diffusion in the band of the PMOS cascodes, which closes the empty upper left of the first
-  drawing. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: 83.4 x 87.7 um (7315 um2,
+  drawing. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: 83.4 x 87.9 um (7331 um2,
   against 6484), 28.6 fF of wiring on inn (25.9 before) and 58.2 fF on out (59.1), and the LNA
-  alone reads 4.10 to 5.26 nV/rtHz over the corners (5.98 at worst before).
+  alone reads 4.15 to 5.29 nV/rtHz over the corners (5.98 at worst before).
 - **Latch-up spacing in the redraw.** Magic's LU.2 rule (n-diffusion within 15 um of a p-tap)
   failed at the pair's lower fingers, which the taller tail had moved 17 um from the tap under it.
   A second p-tap strip runs between the tail and the pair.
