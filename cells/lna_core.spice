@@ -16,8 +16,8 @@ XM3 tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=422.4 l=2 nf=32 ad=122.496 as=
 XM4 fa ib vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=32 ad=116 as=116 pd=818.56 ps=818.56
 XM5 fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=32 ad=116 as=116 pd=818.56 ps=818.56
 
-* pmos cascodes: 40 uA, near weak inversion; at L 0.35 and W/L 257 their vdsat stays near
-* 0.11 V at ff_hot, where the branch carries 66 uA, for the gate area that W/L 120 at L 0.5 had
+* pmos cascodes: 42 uA, near weak inversion; at L 0.35 and W/L 257 their vdsat stays near
+* 0.11 V at ff_hot, where the branch carries 63 uA, for the gate area that W/L 120 at L 0.5 had
 XM6 out vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=26.1 as=26.1 pd=185.22 ps=185.22
 XM7 xb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=26.1 as=26.1 pd=185.22 ps=185.22
 
@@ -25,7 +25,7 @@ XM7 xb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=26.1 as=26.1 p
 XM8 out vcn sa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XM9 xb vcn sb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* wide-swing mirror: gm/ID 7.4 (6% of the noise power); at L 2 its pole cost 7 deg of margin
+* wide-swing mirror: gm/ID 7.3 (5% of the noise power); at L 2 its pole cost 7 deg of margin
 XM10 sa xb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM11 sb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

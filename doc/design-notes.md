@@ -113,8 +113,8 @@ to the channel input.
 - **Cascode branches starved.** With the diode at 10 uA and the tail at ratio 70 (420 um) the
   tail took 0.69 mA at ss_hot and left the cascode branches 25 uA (schematic). Their current is
   the small difference between a folding source's and half the tail's, so it follows each ratio
-  closely. The folding sources went to 400 um and the tail to 416 um: 40 uA at tt, 28 uA at
-  ss_cold and 66 uA at ff_hot.
+  closely. The folding sources went to 400 um and the tail to 416 um (422 um with the 20 uA diode
+  below): 42 uA at tt, 31 uA at ss_cold and 63 uA at ff_hot (schematic operating point).
 - **Reset released with the output railed.** With the 10 uA tail diode, the start-up bench at
   ss with passives low (crossings configuration, extracted core) read 7.4 to 13.3 us, and at
   0 C, 1.98 V the output had not settled in its 15 us record. The folding sources' 9 pF of gate
@@ -130,9 +130,11 @@ to the channel input.
   at the four corners, headroom and THD at 1.62 and 1.98 V): gain 39.19 to 40.93 dB at code 7,
   so Cf stays at 0.317 pF; steps 1.94 to 2.17 dB; f_low at most 0.35 MHz, f_high at least
   26.1 MHz; headroom at least 35.2 mV (ff_hot, 1.62 V, cascode XM6; 37.2 before), 37.5 mV at
-  the crossings (27.3 before); THD at most -40.97 dB (ff_hot, 1.62 V, as before); LNA phase
-  margin at least 65.5 deg (ss_cold; 72.7 before), since the wider folding sources and pair load
-  fa and fb at the same cascode current; PSRR at least 34.8 dB at code 7 and 32.1 dB at code 0
+  the crossings (27.3 before); THD at most -40.97 dB (ff_hot, 1.62 V, as before) and -42.90 dB
+  at the crossings (ff, 85 C, passives high, 1.62 V; -42.84 before); LNA phase
+  margin at least 65.5 deg (ss_cold; 72.7 before) and 64.6 deg over the crossings (LNA block
+  bench, ss, 0 C, 1.98 V; 72.2 before), since the wider folding sources and pair load fa and fb
+  at the same cascode current; PSRR at least 34.8 dB at code 7 and 32.1 dB at code 0
   (36.8 and 32.7 before); start-up at most 2.0 us at the corners; output offset 3 sigma 36 mV
   (30 samples, tt); echo gain 39.13 to 40.85 dB, recovery at most 2.21 us and glitch at most
   7.5 mV; the model within 0.090 dB of the transistors; idd 1.91 mA at tt, of which the LNA takes
