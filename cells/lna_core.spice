@@ -8,10 +8,10 @@ XM2 fb vref tail vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.5 nf=12 ad=45.24 as=4
 
 * tail: 0.71 mA at gm/ID 11; vds 0.35 V against vdsat 0.12 V at ss_cold. Its noise reaches inn
 * through the pair's cgs, so nb is filtered by the tail's own 4.5 pF gate: at L 2 (lower ft)
-* the tail bias takes 6% of the noise power at ss_hot, against 11% at L 1
+* the tail bias takes 7% of the noise power at ss_hot, against 11% at L 1
 XM3 tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=422.4 l=2 nf=32 ad=122.496 as=122.496 pd=863.36 ps=863.36
 
-* folding sources: 0.40 mA at gm/ID 7.8, L 2, scaled with the pair; 19% of the noise power;
+* folding sources: 0.40 mA at gm/ID 7.8, L 2, scaled with the pair; 18% of the noise power;
 * vsd 0.30 V against vdsat 0.22 V at tt
 XM4 fa ib vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=32 ad=116 as=116 pd=818.56 ps=818.56
 XM5 fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=32 ad=116 as=116 pd=818.56 ps=818.56
