@@ -65,6 +65,16 @@ def test_report_prints_percent_and_nanovolts(tmp_path, capsys):
     assert float(printed["share_input_pair"]) == pytest.approx(50, abs=1e-3)
     assert float(printed["share_tgc"]) == pytest.approx(4, abs=1e-3)
     assert float(printed["vn_in_nv"]) == pytest.approx(5.0, abs=1e-4)
+    # the lna's groups make 91 % of the output noise power
+    assert float(printed["vn_lna_nv"]) == pytest.approx(5.0 * 0.91 ** 0.5, abs=1e-4)
+
+
+def test_lna_part_leaves_out_the_other_blocks():
+    result = {group: 0.0 for group in noise_shares.GROUPS}
+    result.update(input_pair=64.0, tgc=36.0)
+    assert noise_shares.lna_part(result) == pytest.approx(0.8)
+    result.update(input_pair=36.0, tgc=64.0)
+    assert noise_shares.lna_part(result) == pytest.approx(0.6)
 
 
 def test_device_paths():

@@ -154,6 +154,12 @@ def report(folder, cells, members):
     for group in GROUPS:
         measure.report(f"share_{group}", result[group])
     measure.report("vn_in_nv", input_noise * 1e9)
+    measure.report("vn_lna_nv", input_noise * 1e9 * lna_part(result))
+
+
+def lna_part(result):
+    """Fraction of the input-referred noise voltage that the LNA's own devices make."""
+    return float(np.sqrt(sum(result[group] for group in CORE_GROUPS) / 100.0))
 
 
 def main():
