@@ -30,13 +30,12 @@ XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd
 .ends
 
 * miller switch driver: fast turn-on, turn-off by a current from the bias so the switch's charge
-* reaches nz as a current the loop can follow; length sets that current in proportion to the switch
-.subckt tgc_slow_buffer a y bias vdd vss length=1
+* reaches nz as a current the loop can follow; the current source on z, an lvt pfet with its gate
+* on ib, sits beside each instance in tgc, its length setting the current for its switch
+.subckt tgc_slow_buffer a y z vdd vss
 XMp x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMn x a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMpw z x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.18 uA at l 1 from the 10 uA bias diode
-XMps y bias z vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l={length} nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMnw y x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 .ends
 
@@ -220,16 +219,20 @@ Xg5a c2t c1t x5 vdd vss tgc_nand2
 Xg5 x5 cb5 vdd vss tgc_inv
 Xg6 swb7 cb6 vdd vss tgc_inv
 
-* miller switch gates: turn-off in 15 to 30 ns at tt, current in proportion to switch width
-Xmiller0 swb0 miller0 ib vdd vss tgc_slow_buffer length=0.35
-Xmiller1 cb1 miller1 ib vdd vss tgc_slow_buffer length=0.43
-Xmiller2 cb2 miller2 ib vdd vss tgc_slow_buffer length=0.56
-Xmiller3 c2t miller3 ib vdd vss tgc_slow_buffer length=0.7
-Xmiller4 cb4 miller4 ib vdd vss tgc_slow_buffer length=0.92
-Xmiller5 cb5 miller5 ib vdd vss tgc_slow_buffer length=1.1
-Xmiller6 cb6 miller6 ib vdd vss tgc_slow_buffer length=1.4
-
-* wire load estimate
-Cw_inm inm vss 5f
-Cw_n1 n1 vss 5f
+* miller switch gates: turn-off in 15 to 30 ns at tt, current in proportion to switch width;
+* 0.18 uA at l 1 from the 10 uA bias diode
+Xmiller0 swb0 miller0 z0 vdd vss tgc_slow_buffer
+XMd0 miller0 ib z0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmiller1 cb1 miller1 z1 vdd vss tgc_slow_buffer
+XMd1 miller1 ib z1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.43 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmiller2 cb2 miller2 z2 vdd vss tgc_slow_buffer
+XMd2 miller2 ib z2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.56 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmiller3 c2t miller3 z3 vdd vss tgc_slow_buffer
+XMd3 miller3 ib z3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmiller4 cb4 miller4 z4 vdd vss tgc_slow_buffer
+XMd4 miller4 ib z4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.92 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmiller5 cb5 miller5 z5 vdd vss tgc_slow_buffer
+XMd5 miller5 ib z5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmiller6 cb6 miller6 z6 vdd vss tgc_slow_buffer
+XMd6 miller6 ib z6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

@@ -11,6 +11,7 @@ LAYER = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
 
 # rules in nm
@@ -84,12 +85,12 @@ def contacts(length, size, pitch, margin):
 class Mos:
     """gates over one diffusion; u runs along the row, v across it"""
 
-    def __init__(self, lay, x, y, kind, w, l, nets, top=(), bottom=(), vertical=False, implant=True):
-        self.lay, self.x, self.y, self.w = lay, x, y, w
+    def __init__(self, lay, x, y, kind, w, l, nets, top=(), bottom=(), vertical=False, implant=True, sd=SD):
+        self.lay, self.x, self.y, self.w, self.sd = lay, x, y, w, sd
         self.kind, self.nets, self.vertical = kind, nets, vertical
         self.n = len(nets) - 1
         self.ls = list(l) if isinstance(l, (list, tuple)) else [l] * self.n
-        self.length = sum(self.ls) + (self.n + 1) * SD
+        self.length = sum(self.ls) + (self.n + 1) * sd
         self.top, self.bottom = set(top), set(bottom)
         self.strip = {}
         self.draw(implant)
@@ -103,10 +104,10 @@ class Mos:
         self.lay.rect(layer, x0, y0, x1, y1)
 
     def gate_u(self, i):
-        return (i + 1) * SD + sum(self.ls[:i])
+        return (i + 1) * self.sd + sum(self.ls[:i])
 
     def strip_u(self, j):
-        return j * SD + sum(self.ls[:j]) + SD // 2
+        return j * self.sd + sum(self.ls[:j]) + self.sd // 2
 
     def draw(self, implant):
         w, length = self.w, self.length
@@ -203,6 +204,60 @@ class Mos:
             self.lay.via(x, y, 1, 2)
             xs.append(x)
         return xs
+
+
+class Resistor:
+    """res_high_po unit, body along y centred on (x, y): poly heads with slotted contacts, met1 on
+    each head; rpm and psdm are drawn once over the array by array_implants"""
+
+    HEAD = 2080     # head beyond the body: 2.16 um of contact region less the 80 nm polyres overlap
+
+    def __init__(self, lay, x, y, w, l):
+        self.lay, self.x, self.y, self.w, self.l = lay, x, y, w, l
+        h, e = w // 2, l // 2 + self.HEAD
+        lay.rect("poly", x - h, y - e, x + h, y + e)
+        lay.rect("polyres", x - h, y - l // 2, x + h, y + l // 2)
+        lay.rect("npc", x - h - 95, y - e - 95, x + h + 95, y + e + 95)
+        count = (w - 2 * 285 - 190) // 710 + 1
+        first = snap((w - (count - 1) * 710 - 190) // 2)
+        mcount, mfirst = contacts(w - 160, 170, 360, 0)
+        for sign in (1, -1):
+            b0, b1 = sorted((y + sign * (l // 2), y + sign * (l // 2 + 2000)))
+            for k in range(count):
+                lay.rect("licon", x - h + first + k * 710, b0, x - h + first + k * 710 + 190, b1)
+            c0, c1 = sorted((y + sign * (l // 2 - 80), y + sign * e))
+            lay.rect("li", x - h, c0, x + h, c1)
+            for row in range(6):
+                v = y + sign * (l // 2 + 10 + row * 360)
+                for k in range(mcount):
+                    u = x - h + 80 + mfirst + k * 360
+                    lay.rect("mcon", u, v, u + 170, v + sign * 170)
+            m0, m1 = sorted((y + sign * (l // 2 - 25), y + sign * (l // 2 + 2020)))
+            lay.rect("met1", x - h + 20, m0, x + h - 20, m1)
+        self.ends = {"bottom": (x, y - l // 2 - 1000), "top": (x, y + l // 2 + 1000)}
+
+
+def array_implants(lay, x0, y0, x1, y1):
+    # p+ implant and the resistor marker over the poly of a resistor array
+    lay.rect("psdm", x0 - 110, y0 - 110, x1 + 110, y1 + 110)
+    lay.rect("rpm", x0 - 200, y0 - 200, x1 + 200, y1 + 200)
+
+
+def mim(lay, x0, y0, side, reach):
+    """cap_mim_m3_1 of side x side from (x0, y0): bottom plate met3 (the caller may widen it),
+    top plate through via3 to two met4 stripes that rise to y = reach; returns the stripes' x"""
+    x1, y1 = x0 + side, y0 + side
+    lay.rect("capm", x0, y0, x1, y1)
+    lay.rect("met3", x0 - 140, y0 - 140, x1 + 140, y1 + 140)
+    count, first = contacts(side, 200, 400, 200)
+    xs = []
+    for i in (1, 3):
+        x = x0 + snap(side * i // 4)
+        lay.rect("met4", x - 250, y0 + first - 150, x + 250, reach)
+        for k in range(count):
+            lay.box("via3", x, y0 + first + k * 400 + 100, 200)
+        xs.append(x)
+    return xs
 
 
 def tap_strip(lay, x0, y0, x1, y1, kind):

@@ -1,4 +1,6 @@
 rousonic block tgc: gain at every code, steps, range, passband and noise of the tgc, driven like the lna output and loaded by the buffer
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/buf.spice
 .include $ROOT/benches/lib/supplies.spice
 .include $ROOT/benches/lib/codes.spice
 
