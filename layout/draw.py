@@ -83,10 +83,12 @@ def contacts(length, size, pitch, margin):
 
 
 class Mos:
-    """gates over one diffusion; u runs along the row, v across it"""
+    """gates over one diffusion; u runs along the row, v across it; with li_only the strips stay
+    on li and meet met1 only where land puts a contact"""
 
-    def __init__(self, lay, x, y, kind, w, l, nets, top=(), bottom=(), vertical=False, implant=True, sd=SD):
-        self.lay, self.x, self.y, self.w, self.sd = lay, x, y, w, sd
+    def __init__(self, lay, x, y, kind, w, l, nets, top=(), bottom=(), vertical=False, implant=True, sd=SD,
+                 li_only=False, gap=GAP):
+        self.lay, self.x, self.y, self.w, self.sd, self.li_only, self.gap = lay, x, y, w, sd, li_only, gap
         self.kind, self.nets, self.vertical = kind, nets, vertical
         self.n = len(nets) - 1
         self.ls = list(l) if isinstance(l, (list, tuple)) else [l] * self.n
@@ -118,8 +120,8 @@ class Mos:
                 self.rect("lvtn", -180, -180, length + 180, w + 180)
         for i in range(self.n):
             u0 = self.gate_u(i)
-            v0 = -(GAP + BAR) if i in self.bottom else -ENDCAP
-            v1 = w + GAP + BAR if i in self.top else w + ENDCAP
+            v0 = -(self.gap + BAR) if i in self.bottom else -ENDCAP
+            v1 = w + self.gap + BAR if i in self.top else w + ENDCAP
             self.rect("poly", u0, v0, u0 + self.ls[i], v1)
         count, first = contacts(w, 170, 340, 60)
         column = (count - 1) * 340 + 170
@@ -134,6 +136,9 @@ class Mos:
             if hi - lo < 350:
                 lo, hi = (lo + hi) // 2 - 175, (lo + hi) // 2 + 175
             self.rect("li", u - 85, lo, u + 85, hi)
+            if self.li_only:
+                self.strip[j] = (lo, hi)
+                continue
             for k in range(mcount):
                 self.rect("mcon", u - 85, mfirst + k * 360, u + 85, mfirst + k * 360 + 170)
             lo, hi = mfirst - 60, mfirst + mspan + 60
@@ -151,7 +156,17 @@ class Mos:
         # lengthen strip j to reach v, beyond the diffusion if need be
         lo, hi = self.strip[j]
         u = self.strip_u(j)
-        self.rect("met1", u - 130, min(lo, v - 160), u + 130, max(hi, v + 160))
+        if self.li_only:
+            self.rect("li", u - 85, min(lo, v - 85), u + 85, max(hi, v + 85))
+        else:
+            self.rect("met1", u - 130, min(lo, v - 160), u + 130, max(hi, v + 160))
+
+    def land(self, j, v):
+        # contact from an li strip up to a met1 pad at v
+        self.extend(j, v)
+        u = self.strip_u(j)
+        self.rect("mcon", u - 85, v - 85, u + 85, v + 85)
+        self.rect("met1", u - 160, v - 160, u + 160, v + 160)
 
     def bar(self, gates, side, tie=()):
         """poly bar joining the gates on side top or bottom; returns its met1 strap (u0, u1, v)"""
@@ -160,7 +175,7 @@ class Mos:
         if u1 - u0 < 450:
             mid = (u0 + u1) // 2
             u0, u1 = mid - 225, mid + 225
-        v0 = self.w + GAP if side == "top" else -(GAP + BAR)
+        v0 = self.w + self.gap if side == "top" else -(self.gap + BAR)
         vc = v0 + BAR // 2
         self.rect("poly", u0, v0, u1, v0 + BAR)
         count, first = contacts(u1 - u0, 170, 340, 80)
@@ -182,6 +197,8 @@ class Mos:
         for j in tie:
             u = self.strip_u(j)
             self.extend(j, vc)
+            if self.li_only:
+                self.rect("li", min(lu0, u - 85), vc - 115, max(lu1, u + 85), vc + 115)
             su0, su1 = min(su0, u - 130), max(su1, u + 130)
         self.rect("met1", su0, vc - 145, su1, vc + 145)
         return su0, su1, vc
@@ -198,7 +215,9 @@ class Mos:
             if name != net:
                 continue
             lo, hi = self.strip[j]
-            if not lo + 160 <= v <= hi - 160:
+            if self.li_only:
+                self.land(j, v)
+            elif not lo + 160 <= v <= hi - 160:
                 self.extend(j, v)
             x, y = self.at(j, v)
             self.lay.via(x, y, 1, 2)

@@ -208,9 +208,9 @@ def build():
     x_street = [n_right + 800 + 800 * j for j in range(8)]     # swb0..swb7, met4
     ws, ls, nfs = fingers("XMs0")
     x_sw = x_street[-1] + 1300      # tap switch diffusion, left edge
-    x_inm = x_sw + ws + 900
-    x_t = x_inm + 1300
-    x_lad = x_t + 2800              # ladder array, left edge of the dummy column
+    x_inm = x_sw + 800              # inm and tap lines over the switches, strips on li
+    x_t = x_sw + ws - 800
+    x_lad = x_sw + ws + 3000        # ladder array, left edge of the dummy column
     x_tail = (8000, 18000, 28000, 38000)
     x_d1 = (12000, 32000)
     x_n1 = (14000, 34000)
@@ -253,7 +253,9 @@ def build():
     a_gates = [i for i, g in enumerate(roles) if g == "A"]
     b_gates = [i for i, g in enumerate(roles) if g == "B"]
     last = len(roles) - 1
-    pair = Mos(lay, 3300, y_p, "nlvt", w1, l1, nets, top=a_gates, bottom=b_gates + [0, last])
+    # strips on li and bars 0.8 um off the diffusion, for less of inm on d1, tail and in
+    pair = Mos(lay, 3300, y_p, "nlvt", w1, l1, nets, top=a_gates, bottom=b_gates + [0, last], li_only=True,
+               gap=550)
     inm_bar = pair.bar(a_gates, "top")
     in_bar = pair.bar(b_gates, "bottom")
     pair.bar([0], "bottom", tie=[0, 1])
@@ -273,7 +275,7 @@ def build():
     y_inm = y_p + inm_bar[2]
     pair.strap(inm_bar, p_right - 900 - pair.x)
     via(p_right - 900, y_inm, 1, 2)
-    lay.wire("met2", p_right - 900, y_inm, x_inm, y_inm)
+    lay.wire("met2", p_right - 900, y_inm, x_inm, y_inm, 200)
     lay.label("met2", "inm", p_right + 2000, y_inm)
     p_top = y_inm + 1800 + TAP
     ring(lay, 0, 0, p_right, p_top, "p")
@@ -367,24 +369,24 @@ def build():
     switches = {}
     for j in range(8):
         sw = Mos(lay, x_sw, y_sw[j], "plvt", ws, ls, alternate(f"t{j}", "inm", nfs), bottom=range(nfs),
-                 vertical=True)
+                 vertical=True, li_only=True)
         su0, su1, vc = sw.bar(range(nfs), "bottom")
         yc = y_sw[j] + (su0 + su1) // 2
         lay.rect("met1", x_street[j] - 160, yc - 145, x_sw + vc, yc + 145)
         via(x_street[j], yc, 1, 4)
         for k, net in enumerate(sw.nets):
             x = x_inm if net == "inm" else x_t
-            sw.extend(k, x - x_sw)
+            sw.land(k, x - x_sw)
             via(x, sw.at(k, x - x_sw)[1], 1, 2)
         ts = [sw.at(k)[1] for k, net in enumerate(sw.nets) if net != "inm"]
         lay.wire("met2", x_t, min(ts), x_t, max(ts))
         via(x_t, yc, 2, 3)
         switches[j] = yc
     sw_top = y_sw[0] + sw.length
-    lay.wire("met2", x_inm, y_sw[7], x_inm, sw_top)
-    nw_sw = (x_sw - 600, 1500, x_t + 1200, sw_top + 1600)
+    lay.wire("met2", x_inm, y_sw[7], x_inm, sw_top, 200)
+    nw_sw = (x_sw - 600, 1500, x_sw + ws + 1500, sw_top + 1600)
     tap_strip(lay, nw_sw[0] + 300, sw_top + 800, nw_sw[2] - 300, sw_top + 800 + TAP, "n")
-    tap_strip(lay, x_t + 500, nw_sw[1] + 300, x_t + 500 + TAP, sw_top + 800, "n")
+    tap_strip(lay, x_sw + ws + 600, nw_sw[1] + 300, x_sw + ws + 600 + TAP, sw_top + 800, "n")
     lay.rect("nwell", *nw_sw)
     lay.rect("met1", n_right - 205, sw_top + 850, nw_sw[0] + 500, sw_top + 1160)
 
@@ -447,7 +449,7 @@ def build():
         lay.wire("met2", x, y, x, switches[j], 400)
         via(x, switches[j], 2, 3)
         lay.wire("met3", x_t, switches[j], x, switches[j], 500)
-        lay.label("met3", f"t{j}", x_t + 1200, switches[j])
+        lay.label("met3", f"t{j}", x_t + 2000, switches[j])
     r, c, s = max(heads["out"])
     x_lad_out, y_lad_out = res[r, c].ends[s]
     lad_top = y_lad + rows * pitch_y
