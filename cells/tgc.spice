@@ -13,13 +13,15 @@ XMna y a x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 p
 XMnb x b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
+* tap gates: stack of three at 3 um; with 23 fF of wiring on each tap gate, at 1 um the new tap's
+* gate fell 0.4 ns after the old one's rose, and the step glitch doubled
 .subckt tgc_nand3 a b c y vdd vss
 XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMna y a x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnc x2 c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMna y a x1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnc x2 c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
 .subckt tgc_nor2 a b y vdd vss
@@ -68,8 +70,10 @@ XM5 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=228 l=1 nf=38 ad=66.12 as=66.12
 * sink: 18 units, 372 uA at gm/ID 12
 XM6 out nb vss vss sky130_fd_pr__nfet_01v8 w=113.4 l=1 nf=18 ad=32.886 as=32.886 pd=237.24 ps=237.24
 
-* nulling resistor: 1.0 kOhm, about 3/gm2, zero in the left half plane; lead for the mirror pole
-XRz n1 nz vss sky130_fd_pr__res_high_po w=1 l=2.0
+* nulling resistor: 1.45 kOhm, about 4.4/gm2, zero in the left half plane; lead for the mirror pole
+* and for the ladder heads' capacitance to the substrate (109 fF in the extraction), which at
+* 1.0 kOhm left 59.7 deg at ff_hot, code 7
+XRz n1 nz vss sky130_fd_pr__res_high_po w=1 l=3.0
 * miller capacitor in proportion to beta: 61 fF a half ladder unit of rg; beta.GBW held equal at every code,
 * lowered for the larger pair and mirror pole
 * code 7 part: 15 half units, 0.91 pF
@@ -195,13 +199,18 @@ XMs5 t5 swb5 inm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.6
 XMs6 t6 swb6 inm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMs7 t7 swb7 inm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
-* decoder: one-hot tap gates, active low; miller switch gates active low for code <= j
+* decoder: one-hot tap gates, active low; miller switch gates active low for code <= j;
+* each bit's two polarities leave one lightly loaded inverter apart, so that at a step the new
+* tap's gate falls as the old one's rises
 Xi0b code0 c0b vdd vss tgc_inv
-Xi0t c0b c0t vdd vss tgc_inv
+Xi0n code0 c0n vdd vss tgc_inv
+Xi0t c0n c0t vdd vss tgc_inv
 Xi1b code1 c1b vdd vss tgc_inv
-Xi1t c1b c1t vdd vss tgc_inv
+Xi1n code1 c1n vdd vss tgc_inv
+Xi1t c1n c1t vdd vss tgc_inv
 Xi2b code2 c2b vdd vss tgc_inv
-Xi2t c2b c2t vdd vss tgc_inv
+Xi2n code2 c2n vdd vss tgc_inv
+Xi2t c2n c2t vdd vss tgc_inv
 Xd0 c2b c1b c0b swb0 vdd vss tgc_nand3
 Xd1 c2b c1b c0t swb1 vdd vss tgc_nand3
 Xd2 c2b c1t c0b swb2 vdd vss tgc_nand3
@@ -210,6 +219,8 @@ Xd4 c2t c1b c0b swb4 vdd vss tgc_nand3
 Xd5 c2t c1b c0t swb5 vdd vss tgc_nand3
 Xd6 c2t c1t c0b swb6 vdd vss tgc_nand3
 Xd7 c2t c1t c0t swb7 vdd vss tgc_nand3
+* miller unit 0 from its own gate, so that tap 0's gate carries the load of the others
+Xg0 c2b c1b c0b cb0 vdd vss tgc_nand3
 Xg1 c2b c1b cb1 vdd vss tgc_nand2
 Xg2a c1t c0t x2 vdd vss tgc_nand2
 Xg2 c2b x2 cb2 vdd vss tgc_nand2
@@ -221,7 +232,7 @@ Xg6 swb7 cb6 vdd vss tgc_inv
 
 * miller switch gates: turn-off in 15 to 30 ns at tt, current in proportion to switch width;
 * 0.18 uA at l 1 from the 10 uA bias diode
-Xmiller0 swb0 miller0 z0 vdd vss tgc_slow_buffer
+Xmiller0 cb0 miller0 z0 vdd vss tgc_slow_buffer
 XMd0 miller0 ib z0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xmiller1 cb1 miller1 z1 vdd vss tgc_slow_buffer
 XMd1 miller1 ib z1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.43 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

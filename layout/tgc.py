@@ -12,7 +12,7 @@ SIZE = {
     "XM5": (228, 1, 38), "XM6": (113.4, 1, 18),
     "XMc0": (24, 0.35, 4), "XMc1": (19.5, 0.35, 3), "XMc2": (15, 0.35, 2), "XMc3": (12, 0.35, 2),
     "XMc4": (9, 0.35, 2), "XMc5": (7.5, 0.35, 1), "XMc6": (6, 0.35, 1),
-    "XRz": (1, 2.0, 1), "XRl1": (4, 1.35, 1),
+    "XRz": (1, 3.0, 1), "XRl1": (4, 1.35, 1),
 }
 SIZE.update({f"XMs{j}": (16, 0.35, 4) for j in range(8)})
 DRIVER_L = [0.35, 0.43, 0.56, 0.7, 0.92, 1.1, 1.4]
@@ -21,13 +21,16 @@ SIZE.update({f"XMd{j}": (0.42, length, 1) for j, length in enumerate(DRIVER_L)})
 CAP_SIDE = {"XCc0": 21.87, "XCc7": 21.16, "XCc1": 19.69, "XCc2": 17.24, "XCc3": 15.41, "XCc4": 13.32,
             "XCc5": 12.14, "XCc6": 10.84}
 # decoder and driver gates: (p w, n w) in um, as in the gate subcircuits
-GATE_W = {"inv": (1.3, 0.65), "nand2": (1.3, 1), "nand3": (1.3, 1), "nor2": (2.6, 0.65)}
+GATE_W = {"inv": (1.3, 0.65), "nand2": (1.3, 1), "nand3": (1.3, 3), "nor2": (2.6, 0.65)}
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "tgc.spice"
 LOGIC_SD = 800      # wider strips in the logic, so every gate and output drops on its own met2 line
 MAX_TRACKS = 16
-GAP_X = 800         # between columns: 0.38 um of implant space
+TRACK_PITCH = 1200  # channel tracks 0.7 um apart: less coupling between decoder lines
+STREET_PITCH = 1400
+STREET_ORDER = [0, 4, 1, 5, 2, 6, 3, 7]     # taps of successive codes never side by side
+GAP_X = 700         # between columns: 0.38 um of implant space
 
 
 def schematic():
@@ -44,7 +47,7 @@ def schematic():
         wrong.append("ladder units")
     gates = re.findall(r"^(X[dgi]\w+) (.*) vdd vss (tgc_\w+)$", text, re.M)
     drivers = re.findall(r"^Xmiller(\d) (\S+) (\S+) (\S+) vdd vss tgc_slow_buffer$", text, re.M)
-    for kind, p, n in (("inv", 1.3, 0.65), ("nand2", 1.3, 1), ("nand3", 1.3, 1), ("nor2", 2.6, 0.65)):
+    for kind, (p, n) in GATE_W.items():
         body = text[text.index(f".subckt tgc_{kind} "):]
         body = body[:body.index(".ends")]
         widths = sorted({float(w) for w in re.findall(r" w=(\S+)", body)})
@@ -69,9 +72,10 @@ class Logic:
         self.tracks = {}
         self.y_track = {}
         self.y_rail_n = y_rail                      # vss rail
+        wn = max(nm(n) for _, n in GATE_W.values())
         self.y_n = self.y_rail_n + TAP + 900        # nmos diffusion bottom
-        self.y_c = self.y_n + 1600                  # gate contacts
-        self.y_p = self.y_n + 2500                  # pmos diffusion bottom
+        self.y_c = self.y_n + wn + 600              # gate contacts
+        self.y_p = self.y_n + wn + 1500             # pmos diffusion bottom
         self.y_ib = self.y_p + 2000                 # ib line for the drivers' current sources
         self.y_rail_p = self.y_p + 3200             # vdd rail
         self.top = self.y_rail_p + TAP
@@ -79,7 +83,7 @@ class Logic:
         self.ib_x = []
 
     def track_y(self, k):
-        return self.y_rail_n - 900 - k * 900
+        return self.y_rail_n - 900 - k * TRACK_PITCH
 
     def pin(self, net, x, y):
         self.pins.setdefault(net, []).append((x, y))
@@ -203,11 +207,12 @@ def build():
     x_vss, x_vdd, x_out = 205, 1100, 2200
     x_left = 2800                   # analog devices start
     p_right = 42000                 # p-ring of the nmos rows
-    x_ib = 72100                    # ib trunk, met4, right of the bias mirror
-    n_right = x_ib + 800            # n-ring of the pmos rows
-    x_street = [n_right + 800 + 800 * j for j in range(8)]     # swb0..swb7, met4
+    x_ib = 71900                    # ib trunk, met4, right of the bias mirror
+    n_right = x_ib + 1000           # n-ring of the pmos rows
+    x_shield = n_right - 205        # vdd on met4 between ib and the tap switches' gates
+    x_street = [n_right + 800 + STREET_PITCH * STREET_ORDER.index(j) for j in range(8)]   # swb0..7, met4
     ws, ls, nfs = fingers("XMs0")
-    x_sw = x_street[-1] + 1300      # tap switch diffusion, left edge
+    x_sw = max(x_street) + 1300     # tap switch diffusion, left edge
     x_inm = x_sw + 800              # inm and tap lines over the switches, strips on li
     x_t = x_sw + ws - 800
     x_lad = x_sw + ws + 3000        # ladder array, left edge of the dummy column
@@ -466,7 +471,7 @@ def build():
     x = 1500
     for name, side in CAP_SIDE.items():
         if name == "XCc2":
-            x = x_street[-1] + 1200
+            x = max(x_street) + 1200
         j = name[3]
         reach = y_nz if j == "7" else y_msw + v_nc
         caps[j] = (x, nm(side), mim(lay, x, y_cap, nm(side), reach))
@@ -518,13 +523,13 @@ def build():
     lay.rect("nwell", 0, y_strip - 180, width, strip_top + 500)
 
     # decoder and drivers: one row at the top, far from inm, each driver over its miller switch
-    logic = Logic(lay, strip_top + 1800 + MAX_TRACKS * 900)
+    logic = Logic(lay, strip_top + 1800 + MAX_TRACKS * TRACK_PITCH)
     zones = []
     for j, a, y, z in drivers:
         cx, side, _ = caps[j]
         x0 = cx + side // 2 - 3500
         zones.append((x0 - GAP_X, logic.driver(x0, a, y, z, DRIVER_L[int(j)]) + GAP_X))
-    x = 3000
+    x = 2500
     for name, pins, kind in gates:
         inputs = len(pins) - 1
         width = (inputs + 1) * LOGIC_SD + inputs * 150
@@ -534,6 +539,8 @@ def build():
         x = logic.gate(x, kind, pins) + GAP_X
     exits = {f"code{k}": [1500] for k in range(3)}
     exits.update({f"swb{j}": [x_street[j]] for j in range(8)})
+    if x > cap_right + 1500:
+        sys.exit("layout/tgc.py: the logic row overruns the capacitor row")
     logic.finish(0, cap_right + 1500, exits)
     for k in range(3):
         lay.label("met3", f"code{k}", 1500, logic.y_track[f"code{k}"], port=True)
@@ -551,7 +558,10 @@ def build():
     lay.rect("met2", min(logic.ib_x + [x_ib]) - 250, logic.y_ib - 150, max(logic.ib_x + [x_ib]) + 250,
              logic.y_ib + 150)
     via(x_ib, logic.y_ib, 2, 4)
-    lay.wire("met4", x_ib, y_s + ib_bar[2], x_ib, logic.y_ib, 500)
+    lay.wire("met4", x_ib, y_s + ib_bar[2], x_ib, logic.y_ib, 400)
+    via(x_shield, n_top - 205, 1, 4)
+    via(x_shield, logic.y_rail_p + TAP // 2, 1, 4)
+    lay.wire("met4", x_shield, n_top - 205, x_shield, logic.y_rail_p + TAP // 2, 300)
     # supplies: met4 trunks at the left edge
     via(x_vss, logic.y_rail_n + TAP // 2, 1, 4)
     lay.wire("met4", x_vss, 205, x_vss, logic.y_rail_n + TAP // 2, 400)
