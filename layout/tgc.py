@@ -447,14 +447,16 @@ def build():
     # vref and out at the ends of the chain
     r, c, s = heads["vref"][0]
     lay.label("met1", "vref", *res[r, c].ends[s], port=True)
-    for j in range(8):
-        r, c, s = max(heads[f"t{j}"])
+    # the ladder node that each tap switch takes
+    taps = {j: f"t{j}" for j in range(8)}
+    for j, node in taps.items():
+        r, c, s = max(heads[node])
         x, y = res[r, c].ends[s]
         via(x, y, 1, 2)
         lay.wire("met2", x, y, x, switches[j], 400)
         via(x, switches[j], 2, 3)
         lay.wire("met3", x_t, switches[j], x, switches[j], 500)
-        lay.label("met3", f"t{j}", x_t + 2000, switches[j])
+        lay.label("met3", node, x_t + 2000, switches[j])
     r, c, s = max(heads["out"])
     x_lad_out, y_lad_out = res[r, c].ends[s]
     lad_top = y_lad + rows * pitch_y

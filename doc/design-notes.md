@@ -185,6 +185,46 @@ to the channel input.
   The design stays as it was: 20.8 MHz at ss_cold is the best figure that keeps every met row. The
   budget's purposes are held by the specification's rows (the channel's f_high at least 25.3 MHz,
   steps 1.94 to 2.17 dB, range at least 14.31 dB), and signoff/pending keeps the miss.
+- **Drawn: phase margin lost to the ladder's heads.** On the first extraction of layout/tgc.py the
+  channel's tgc_loop read 59.7 deg at ff_hot, code 7, against 62.0 deg on the schematic without
+  wire estimates (`signoff sim signoff/rousonic.toml tgc_loop --corner ff_hot`, with and without
+  `--schematic`). Runs of the same bench on copies of the extracted netlist with groups of
+  capacitors taken out (a scratch configuration naming the copy as `extracted`, not kept) found
+  the cause: without the ladder nodes' 109 fF to vss (the substrate) 62.1 deg; without out's 187 fF
+  59.9, n1's 76 fF 59.7, inm's 60.1, the 73 fF between ladder nodes 59.6. The 109 fF sits
+  mostly in the units' poly heads, whose length the contact rules fix, and it rolls the feedback
+  factor off near the crossover. Fix: Rz from 1.0 to 1.45 kOhm (l 2.0 to 3.0 um), which moves
+  the left-half-plane zero lower: 60.5 deg at l = 2.4 um and 61.7 deg at l = 3.0 um (ff_hot,
+  code 7, extracted TGC).
+- **Drawn: step glitch from the decoder's wiring.** The first echo run on the extracted TGC read
+  echo_glitch 22.5 mV at ff_hot against 7.4 mV on the schematic (`signoff sim
+  signoff/rousonic.toml echo --corner ff_hot`). A scratch deck that steps the code pins through
+  0 to 7 with no echo (not kept) gave 26.6 mV there, 8.9 mV on the schematic. With capacitors
+  taken out of the extraction as above: all decoder nets 7.3 mV; the tap gates (swb) alone 16.6
+  mV; the code lines and their inverters alone 17.3 mV; the ladder, inm and the Miller drivers'
+  nets changed nothing. At the step from code 3 to 4 the new tap's gate (swb4) fell 0.4 ns after
+  the old one's (swb3) rose, against 0.1 ns on the schematic: the old tap turns off on the first
+  input to change and the new one turns on on the last, through the second inverter of each bit
+  and the three-high nmos stack, both slowed by about 23 fF of wiring on each line. Fixes, each
+  on the scratch deck at ff_hot: each bit's true polarity from its own lightly loaded inverter
+  (Xi0n to Xi2n) instead of from the loaded complement, 15.4 mV; the nand3 stack at 3 um instead
+  of 1 um, steps 2 to 7 at 2.8 to 5.6 mV but step 1 at 12.4 mV; Miller unit 0's gate from its own
+  nand3 (Xg0), so that swb0 carries the same load as the other tap gates, 13.1 to 12.4 mV at step 1. Step
+  1 was the bias: the street of swb0 ran 1.6 um beside the ib trunk for about 80 um (3.9 fF), so
+  each edge of tap 0's gate kicked ib and with it the tail and the sink. A vdd line on met4 between
+  ib and the street took the coupling to 0.35 fF and step 1 to 4.6 mV; all seven steps are then
+  2.8 to 5.6 mV on the scratch deck at ff_hot. The tap gates' street also runs at 1.4 um pitch in
+  the order 0 4 1 5 2 6 3 7, so that the gates of successive codes, which switch together, are
+  never side by side, and the decoder's tracks are 0.7 um apart.
+- **Drawn: inm's wiring.** The first extraction put 53 fF on inm (the sum of every extracted
+  capacitor on the net, as for the LNA core's inn): 19 fF to the taps inside the tap switches,
+  where each inm strip ran beside tap strips on met1, 11 fF to the substrate, 11 fF to d1 and tail
+  in the pair. The tap switches' and the pair's source and drain strips are now on li with met1
+  only at their contacts, and the pair's gate bars 0.55 um off the diffusion: 36.3 fF (12.5 fF to
+  the substrate, 7.8 fF to d1 and tail, 8.5 fF to the taps, 4.3 fF to the tap gates, 2.4 fF to in,
+  1.8 fF to vdd). The budget of 30 fF is not met; most of what remains is the pair's gate bar,
+  the 45 um line from the pair to the switches and the devices' own strips. Its effect is small:
+  inm carries the pair's 0.39 pF of gate.
 - **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
   channel figure at 0.4 Vpp is -44.95 dB at its worst corner, ss_hot, and -46.3 dB at worst over
   10 mismatch samples at tt.
