@@ -79,6 +79,43 @@ wiring (`signoff sim signoff/rousonic.toml noise --corner ss_hot --schematic`), 
 adds 0.08 nV/rtHz to the stretch row's 0.15 nV/rtHz miss; the first landing's schematic, with a
 20 fF wiring estimate on inn, read 6.14.
 
+The TGC's layout (layout/tgc.py, picture in doc/img/tgc_layout.png) is 159.5 x 125.6 um
+(20030 um2): the two nmos rows (tail and sink interleaved, the input pair common centroid) and
+the pmos rows (loads interleaved, second stage, bias mirror) at the left; the 81 ladder units in
+9 rows with a dummy at each end, the tap switches in a column beside them; the Miller capacitors
+in one row above with their switches over them; the decoder and the Miller drivers in a row at the
+top. `signoff run signoff/tgc.toml` ends SIGNOFF PASS: DRC in both decks, LVS, extraction, and
+the TGC's code-7 gain on benches/block/tgc.sp, 19.65 dB at worst (ss_cold) against the
+architecture's 19.55 dB; its fault_tgc_layout is caught by LVS. On that bench the drawn TGC's
+steps and range stay within 0.01 dB of its schematic at ss_cold and ff_hot. The extraction puts
+36 fF on inm, over its 30 fF budget (doc/design-notes.md, TGC).
+
+With the TGC's layout key in signoff/rousonic.toml, these channel benches were rerun on the
+extracted TGC and LNA core together on 2026-12-22 with `signoff sim signoff/rousonic.toml BENCH
+--corner tt,ss_cold,ss_hot,ff_hot` (not through `make signoff`; the table above is the earlier
+run's). Worst figures, with their corner:
+
+| rows | worst on the extracted TGC and LNA core |
+|---|---|
+| gain, step_min, step_max, range | 39.15 dB (ss_hot) and 40.96 dB (ff_hot); 1.950 dB (ff_hot); 2.204 dB (ss_hot); 14.41 dB (ff_hot) |
+| f_low, f_high | 0.349 MHz (ff_hot); 24.1 MHz (ss_cold) |
+| gain_mc, step_min_mc, step_max_mc (10 samples a corner) | 39.05 to 41.02 dB; 1.929 dB; 2.220 dB |
+| tgc_pm | 61.6 deg (ff_hot, code 7) |
+| echo, echo_step_min, echo_step_max, echo_glitch, echo_recovery | 39.07 dB (ss_hot); 1.947 dB (ff_hot); 2.204 dB (ss_hot); 5.67 mV (ff_hot); 2.23 us (ss_cold) |
+| offset (30 samples, tt) | -38.5 to +31.7 mV at 3 sigma |
+| thd, thd_supply | -44.0 dB (ss_hot); -40.43 dB (ff_hot, 1.62 V) |
+| noise, noise_stretch | 6.15 nV/rtHz (ss_hot), the stretch row still missed as before |
+| idd | 1.76 mA at tt |
+| psrr_code7, psrr_code0 | 36.8 dB (ff_hot); 33.0 dB (ss_hot) |
+| model_gain, model_step_min, model_step_max, model_range | 0.099 dB (ss_cold); 1.950 dB (ff_hot); 2.204 dB (ss_hot); 14.41 dB (ff_hot) |
+
+The committed headroom bench stops on the extracted TGC, since it reads the tap switch's
+on-resistance by instance name (`@m.xdut.xtgc.xms0...`); with that line taken out of a copy, it
+reads 37.2 mV at ff_hot, 1.62 V (the LNA core's XM6, as before) and at least 96.8 mV on every TGC
+device at ss_cold and ff_hot, 1.62 V, the only crossings run. fault_tgc, now planted in
+cells/tgc.spice and layout/tgc.py together, passes LVS and reads 1.18 dB on model_step_min at
+ss_cold.
+
 The crossings of supply, temperature and passives were run once outside CI (`make crossings`);
 doc/crossings.md holds their tables and names the run. Every specification row run there holds
 at every crossing. The stretch noise row is missed at the hot crossings, and the TGC block's upper
