@@ -11,6 +11,7 @@ LAYER = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
 
 # rules in nm
@@ -82,14 +83,16 @@ def contacts(length, size, pitch, margin):
 
 
 class Mos:
-    """gates over one diffusion; u runs along the row, v across it"""
+    """gates over one diffusion; u runs along the row, v across it; with li_only the strips stay
+    on li and meet met1 only where land puts a contact"""
 
-    def __init__(self, lay, x, y, kind, w, l, nets, top=(), bottom=(), vertical=False, implant=True):
-        self.lay, self.x, self.y, self.w = lay, x, y, w
+    def __init__(self, lay, x, y, kind, w, l, nets, top=(), bottom=(), vertical=False, implant=True, sd=SD,
+                 li_only=False, gap=GAP):
+        self.lay, self.x, self.y, self.w, self.sd, self.li_only, self.gap = lay, x, y, w, sd, li_only, gap
         self.kind, self.nets, self.vertical = kind, nets, vertical
         self.n = len(nets) - 1
         self.ls = list(l) if isinstance(l, (list, tuple)) else [l] * self.n
-        self.length = sum(self.ls) + (self.n + 1) * SD
+        self.length = sum(self.ls) + (self.n + 1) * sd
         self.top, self.bottom = set(top), set(bottom)
         self.strip = {}
         self.draw(implant)
@@ -103,10 +106,10 @@ class Mos:
         self.lay.rect(layer, x0, y0, x1, y1)
 
     def gate_u(self, i):
-        return (i + 1) * SD + sum(self.ls[:i])
+        return (i + 1) * self.sd + sum(self.ls[:i])
 
     def strip_u(self, j):
-        return j * SD + sum(self.ls[:j]) + SD // 2
+        return j * self.sd + sum(self.ls[:j]) + self.sd // 2
 
     def draw(self, implant):
         w, length = self.w, self.length
@@ -117,8 +120,8 @@ class Mos:
                 self.rect("lvtn", -180, -180, length + 180, w + 180)
         for i in range(self.n):
             u0 = self.gate_u(i)
-            v0 = -(GAP + BAR) if i in self.bottom else -ENDCAP
-            v1 = w + GAP + BAR if i in self.top else w + ENDCAP
+            v0 = -(self.gap + BAR) if i in self.bottom else -ENDCAP
+            v1 = w + self.gap + BAR if i in self.top else w + ENDCAP
             self.rect("poly", u0, v0, u0 + self.ls[i], v1)
         count, first = contacts(w, 170, 340, 60)
         column = (count - 1) * 340 + 170
@@ -133,6 +136,9 @@ class Mos:
             if hi - lo < 350:
                 lo, hi = (lo + hi) // 2 - 175, (lo + hi) // 2 + 175
             self.rect("li", u - 85, lo, u + 85, hi)
+            if self.li_only:
+                self.strip[j] = (lo, hi)
+                continue
             for k in range(mcount):
                 self.rect("mcon", u - 85, mfirst + k * 360, u + 85, mfirst + k * 360 + 170)
             lo, hi = mfirst - 60, mfirst + mspan + 60
@@ -150,7 +156,17 @@ class Mos:
         # lengthen strip j to reach v, beyond the diffusion if need be
         lo, hi = self.strip[j]
         u = self.strip_u(j)
-        self.rect("met1", u - 130, min(lo, v - 160), u + 130, max(hi, v + 160))
+        if self.li_only:
+            self.rect("li", u - 85, min(lo, v - 85), u + 85, max(hi, v + 85))
+        else:
+            self.rect("met1", u - 130, min(lo, v - 160), u + 130, max(hi, v + 160))
+
+    def land(self, j, v):
+        # contact from an li strip up to a met1 pad at v
+        self.extend(j, v)
+        u = self.strip_u(j)
+        self.rect("mcon", u - 85, v - 85, u + 85, v + 85)
+        self.rect("met1", u - 160, v - 160, u + 160, v + 160)
 
     def bar(self, gates, side, tie=()):
         """poly bar joining the gates on side top or bottom; returns its met1 strap (u0, u1, v)"""
@@ -159,7 +175,7 @@ class Mos:
         if u1 - u0 < 450:
             mid = (u0 + u1) // 2
             u0, u1 = mid - 225, mid + 225
-        v0 = self.w + GAP if side == "top" else -(GAP + BAR)
+        v0 = self.w + self.gap if side == "top" else -(self.gap + BAR)
         vc = v0 + BAR // 2
         self.rect("poly", u0, v0, u1, v0 + BAR)
         count, first = contacts(u1 - u0, 170, 340, 80)
@@ -181,6 +197,8 @@ class Mos:
         for j in tie:
             u = self.strip_u(j)
             self.extend(j, vc)
+            if self.li_only:
+                self.rect("li", min(lu0, u - 85), vc - 115, max(lu1, u + 85), vc + 115)
             su0, su1 = min(su0, u - 130), max(su1, u + 130)
         self.rect("met1", su0, vc - 145, su1, vc + 145)
         return su0, su1, vc
@@ -197,12 +215,68 @@ class Mos:
             if name != net:
                 continue
             lo, hi = self.strip[j]
-            if not lo + 160 <= v <= hi - 160:
+            if self.li_only:
+                self.land(j, v)
+            elif not lo + 160 <= v <= hi - 160:
                 self.extend(j, v)
             x, y = self.at(j, v)
             self.lay.via(x, y, 1, 2)
             xs.append(x)
         return xs
+
+
+class Resistor:
+    """res_high_po unit, body along y centred on (x, y): poly heads with slotted contacts, met1 on
+    each head; rpm and psdm are drawn once over the array by array_implants"""
+
+    HEAD = 2080     # head beyond the body: 2.16 um of contact region less the 80 nm polyres overlap
+
+    def __init__(self, lay, x, y, w, l):
+        self.lay, self.x, self.y, self.w, self.l = lay, x, y, w, l
+        h, e = w // 2, l // 2 + self.HEAD
+        lay.rect("poly", x - h, y - e, x + h, y + e)
+        lay.rect("polyres", x - h, y - l // 2, x + h, y + l // 2)
+        lay.rect("npc", x - h - 95, y - e - 95, x + h + 95, y + e + 95)
+        count = (w - 2 * 285 - 190) // 710 + 1
+        first = snap((w - (count - 1) * 710 - 190) // 2)
+        mcount, mfirst = contacts(w - 160, 170, 360, 0)
+        for sign in (1, -1):
+            b0, b1 = sorted((y + sign * (l // 2), y + sign * (l // 2 + 2000)))
+            for k in range(count):
+                lay.rect("licon", x - h + first + k * 710, b0, x - h + first + k * 710 + 190, b1)
+            c0, c1 = sorted((y + sign * (l // 2 - 80), y + sign * e))
+            lay.rect("li", x - h, c0, x + h, c1)
+            for row in range(6):
+                v = y + sign * (l // 2 + 10 + row * 360)
+                for k in range(mcount):
+                    u = x - h + 80 + mfirst + k * 360
+                    lay.rect("mcon", u, v, u + 170, v + sign * 170)
+            m0, m1 = sorted((y + sign * (l // 2 - 25), y + sign * (l // 2 + 2020)))
+            lay.rect("met1", x - h + 20, m0, x + h - 20, m1)
+        self.ends = {"bottom": (x, y - l // 2 - 1000), "top": (x, y + l // 2 + 1000)}
+
+
+def array_implants(lay, x0, y0, x1, y1):
+    # p+ implant and the resistor marker over the poly of a resistor array
+    lay.rect("psdm", x0 - 110, y0 - 110, x1 + 110, y1 + 110)
+    lay.rect("rpm", x0 - 200, y0 - 200, x1 + 200, y1 + 200)
+
+
+def mim(lay, x0, y0, side, reach):
+    """cap_mim_m3_1 of side x side from (x0, y0): bottom plate met3 (the caller may widen it),
+    top plate through via3 to two met4 stripes that rise to y = reach; returns the stripes' x"""
+    x1, y1 = x0 + side, y0 + side
+    lay.rect("capm", x0, y0, x1, y1)
+    lay.rect("met3", x0 - 140, y0 - 140, x1 + 140, y1 + 140)
+    count, first = contacts(side, 200, 400, 200)
+    xs = []
+    for i in (1, 3):
+        x = x0 + snap(side * i // 4)
+        lay.rect("met4", x - 250, y0 + first - 150, x + 250, reach)
+        for k in range(count):
+            lay.box("via3", x, y0 + first + k * 400 + 100, 200)
+        xs.append(x)
+    return xs
 
 
 def tap_strip(lay, x0, y0, x1, y1, kind):
