@@ -185,6 +185,10 @@ to the channel input.
   The design stays as it was: 20.8 MHz at ss_cold is the best figure that keeps every met row. The
   budget's purposes are held by the specification's rows (the channel's f_high at least 25.3 MHz,
   steps 1.94 to 2.17 dB, range at least 14.31 dB), and signoff/pending keeps the miss.
+  On the drawn TGC, with Rz at 1.45 kOhm, the block bench reads 21.2 MHz at ss_cold (1.62 V, code
+  0; 23.6 MHz at 1.98 V), 22.1 MHz at ss_hot and 45.6 MHz or more at the slow crossings with
+  passives low (`signoff sim signoff/tgc.toml tgc` and `signoff sim benches/block/crossings.toml
+  tgc --at vdd=1.62,1.98`, extracted TGC): still under the 30 MHz budget.
 - **Drawn: phase margin lost to the ladder's heads.** On the first extraction of layout/tgc.py the
   channel's tgc_loop read 59.7 deg at ff_hot, code 7, against 62.0 deg on the schematic without
   wire estimates (`signoff sim signoff/rousonic.toml tgc_loop --corner ff_hot`, with and without
