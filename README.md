@@ -103,7 +103,7 @@ run's). Worst figures, with their corner:
 | tgc_pm | 61.6 deg (ff_hot, code 7) |
 | echo, echo_step_min, echo_step_max, echo_glitch, echo_recovery | 39.07 dB (ss_hot); 1.947 dB (ff_hot); 2.204 dB (ss_hot); 5.67 mV (ff_hot); 2.23 us (ss_cold) |
 | offset (30 samples, tt) | -38.5 to +31.7 mV at 3 sigma |
-| thd, thd_supply | -44.0 dB (ss_hot); -40.43 dB (ff_hot, 1.62 V) |
+| thd, thd_supply, thd_mc | -44.0 dB (ss_hot); -40.43 dB (ff_hot, 1.62 V); -45.6 dB over 6 of the 10 samples at tt (the run was stopped there) |
 | noise, noise_stretch | 6.15 nV/rtHz (ss_hot), the stretch row still missed as before |
 | idd | 1.76 mA at tt |
 | psrr_code7, psrr_code0 | 36.8 dB (ff_hot); 33.0 dB (ss_hot) |
