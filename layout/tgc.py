@@ -278,9 +278,9 @@ def build():
     lay.wire("met2", x_left, y_in, pair.x + in_bar[0] + 160, y_in)
     lay.label("met2", "in", x_left, y_in, port=True)
     y_inm = y_p + inm_bar[2]
-    pair.strap(inm_bar, p_right - 900 - pair.x)
-    via(p_right - 900, y_inm, 1, 2)
-    lay.wire("met2", p_right - 900, y_inm, x_inm, y_inm, 200)
+    x_up = pair.x + inm_bar[1] - 160
+    via(x_up, y_inm, 1, 2)
+    lay.wire("met2", x_up, y_inm, x_inm, y_inm, 140)      # minimum width
     lay.label("met2", "inm", p_right + 2000, y_inm)
     p_top = y_inm + 1800 + TAP
     ring(lay, 0, 0, p_right, p_top, "p")
@@ -388,7 +388,7 @@ def build():
         via(x_t, yc, 2, 3)
         switches[j] = yc
     sw_top = y_sw[0] + sw.length
-    lay.wire("met2", x_inm, y_sw[7], x_inm, sw_top, 200)
+    lay.wire("met2", x_inm, y_sw[7], x_inm, sw_top, 140)
     nw_sw = (x_sw - 600, 1500, x_sw + ws + 1500, sw_top + 1600)
     tap_strip(lay, nw_sw[0] + 300, sw_top + 800, nw_sw[2] - 300, sw_top + 800 + TAP, "n")
     tap_strip(lay, x_sw + ws + 600, nw_sw[1] + 300, x_sw + ws + 600 + TAP, sw_top + 800, "n")

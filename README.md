@@ -96,7 +96,7 @@ top. `signoff run signoff/tgc.toml` ends SIGNOFF PASS: DRC in both decks, LVS, e
 the TGC's code-7 gain on benches/block/tgc.sp, 19.65 dB at worst (ss_cold) against the
 architecture's 19.55 dB; its fault_tgc_layout is caught by LVS. On that bench the drawn TGC's
 steps and range stay within 0.01 dB of its schematic at ss_cold and ff_hot. The extraction puts
-36 fF on inm, over its 30 fF budget (doc/design-notes.md, TGC).
+36.0 fF on inm, over its 30 fF budget (doc/design-notes.md, TGC).
 
 With the TGC's layout key in signoff/rousonic.toml, these channel benches were rerun on the
 extracted TGC and LNA core together on 2026-12-22 with `signoff sim signoff/rousonic.toml BENCH

@@ -328,6 +328,28 @@ Shares of the output noise power in percent, from `signoff sim signoff/rousonic.
   1.8 fF to vdd). The budget of 30 fF is not met; most of what remains is the pair's gate bar,
   the 45 um line from the pair to the switches and the devices' own strips. Its effect is small:
   inm carries the pair's 0.39 pF of gate.
+- **Drawn: inm's wiring, third attempt.** Each trial below was read as the sum of every capacitor
+  on inm in `signoff extract signoff/tgc.toml tgc` (extracted layout). Kept: the gate strap ends at
+  the pair's last a gate and goes up to met2 there, and inm's met2 lines (pair to switches, and
+  along the switch column) are 0.14 um wide instead of 0.2 um: 36.0 fF (12.3 fF to vss, 4.0 fF to
+  d1, 3.8 fF to tail, 6.7 fF to t0..t7, 3.7 fF to swb0..7, 2.4 fF to in, 1.8 fF to vdd, 1.4 fF to
+  n1, nb and out). `signoff run signoff/tgc.toml --only drc,lvs` passes. Tried and dropped:
+  - the line on met3 from past the nb trunk and on met4 along the switch column: 38.6 fF. Met3's
+    0.3 um minimum width has as much fringe as met2, and the line crosses the met4 street of tap
+    gates 4 to 7 (1.8 fF to swb7 instead of 0.6 fF);
+  - gate bars 0.9 um off the diffusion instead of 0.55 um: 36.4 fF. 0.9 fF less to in, 1.4 fF
+    more to vss from the longer gate ends;
+  - the pair's tail and d1 tracks on met3: 36.6 fF. The coupling to d1 and tail stayed the same,
+    so it comes from the devices' own strips beside the gates, not from the tracks.
+  A 10 um stub of 0.14 um met2 on the line added 0.78 fF, about 0.08 fF per um. So the 45 um line
+  is about 3.5 fF. The switch column's 32 um line lies over the n-well, which holds the 1.8 fF to
+  vdd at most. With no wiring at all, inm would still carry about 31 fF. That is why this attempt stopped
+  at 36.0 fF. The rest is in the devices: the pair's gate bar, li strips beside the gates in the
+  pair and in the tap switches, and the switches' gates. To get under 30 fF the devices have to
+  change. Narrower tap switches would do it, at the cost of more Ron and noise (a schematic
+  change, not run). So would a floorplan with the switch column beside the pair, which moves
+  the long lines onto the taps (not drawn). The channel benches were not rerun: the budget is
+  still not met, and the change is 0.3 fF.
 - **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
   channel figure at 0.4 Vpp is -44.95 dB at its worst corner, ss_hot, and -46.3 dB at worst over
   10 mismatch samples at tt.
