@@ -348,8 +348,11 @@ Shares of the output noise power in percent, from `signoff sim signoff/rousonic.
   pair and in the tap switches, and the switches' gates. To get under 30 fF the devices have to
   change. Narrower tap switches would do it, at the cost of more Ron and noise (a schematic
   change, not run). So would a floorplan with the switch column beside the pair, which moves
-  the long lines onto the taps (not drawn). The channel benches were not rerun: the budget is
-  still not met, and the change is 0.3 fF.
+  the long lines onto the taps (not drawn). The channel, rerun on the extracted LNA core and TGC
+  (bias and buffer from the schematic): `signoff sim signoff/rousonic.toml tgc_loop --corner
+  ff_hot` gives 61.8 deg of phase margin at code 7 (61.6 deg before). `echo --corner ff_hot` gives
+  a 5.69 mV glitch and steps of 1.95 to 2.14 dB. `ac --corner ss_cold` gives f_high 25.0 MHz and
+  steps of 2.00 to 2.20 dB (1.98 to 2.21 dB over 10 mismatch samples).
 - **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
   channel figure at 0.4 Vpp is -44.95 dB at its worst corner, ss_hot, and -46.3 dB at worst over
   10 mismatch samples at tt.
