@@ -55,31 +55,34 @@ devices are renumbered and fingers split. The TGC, the buffer and the bias block
 the instance they sit in, and the bench's source, supply, reference and code-pin resistors with
 the PMUT's motional branch make the group "bench". The run fails when a group or one of the core's
 net patterns matches no device, when a core device of a group has no contribution, and when the
-groups miss the output noise power by more than 0.1 %. The bench has no row; signoff's spec check
-runs only the benches that a row uses, so it runs under `make sim-noise_shares` and not in `signoff
-run`.
+groups miss the output noise power by more than 0.1 %. It also prints the LNA's own part of the
+input-referred noise, the total scaled by the square root of the LNA groups' share, which the own
+row lna_noise_budget holds to the architecture's 5.6 nV/rtHz; signoff's spec check runs only the
+benches that a row uses, so that row is what brings the bench into `signoff run`.
 
-Shares of the output noise power in percent, from `signoff sim signoff/rousonic.toml noise_shares
---corner tt,ss_cold,ss_hot,ff_hot` (extracted LNA core, the other blocks on their schematics):
+Shares of the output noise power in percent, from the noise_shares bench in `make signoff` of
+2026-12-22 (extracted LNA core and TGC, the buffer and bias block on their schematics), on the
+resized LNA core:
 
 | group | devices | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| input pair | XM1, XM2 | 61.57 | 59.17 | 62.75 | 63.84 |
-| folding sources | XM4, XM5 | 18.76 | 19.60 | 18.32 | 17.38 |
-| tail and its bias | XM3, the nb diode XM14, the ib mirror XM13 | 7.21 | 8.23 | 6.25 | 6.20 |
-| NMOS mirror | XM10, XM11 | 6.33 | 6.89 | 6.66 | 5.92 |
-| TGC | every device | 2.98 | 3.56 | 3.52 | 2.50 |
-| feedback resistor and reset switch | XM19, XM22 | 1.05 | 0.57 | 0.62 | 1.69 |
-| bias block | every device | 0.69 | 0.67 | 0.59 | 0.78 |
-| cascode biases | XM15 to XM18 | 0.67 | 0.71 | 0.67 | 0.73 |
-| rest of the LNA | Rin, the input reset switch, both reset drivers | 0.54 | 0.34 | 0.37 | 0.73 |
-| PMOS cascodes | XM6, XM7 | 0.09 | 0.12 | 0.14 | 0.08 |
-| buffer | every device | 0.08 | 0.09 | 0.08 | 0.06 |
-| ib diode | XM12 | 0.05 | 0.04 | 0.03 | 0.07 |
-| NMOS cascodes | XM8, XM9 | 0.003 | 0.003 | 0.003 | 0.004 |
-| bench | | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| input pair | XM1, XM2 | 60.21 | 58.91 | 62.85 | 61.88 |
+| folding sources | XM4, XM5 | 17.59 | 18.65 | 17.55 | 16.21 |
+| tail and its bias | XM3, the nb diode XM14, the ib mirror XM13 | 9.80 | 9.83 | 7.09 | 9.09 |
+| NMOS mirror | XM10, XM11 | 4.86 | 5.22 | 5.18 | 4.61 |
+| TGC | every device | 3.65 | 4.46 | 4.43 | 3.02 |
+| feedback resistor and reset switch | XM19, XM22 | 1.29 | 0.71 | 0.78 | 2.04 |
+| bias block | every device | 0.75 | 0.72 | 0.56 | 0.80 |
+| cascode biases | XM15 to XM18 | 0.91 | 0.73 | 0.78 | 1.19 |
+| rest of the LNA | Rin, the input reset switch, both reset drivers | 0.66 | 0.43 | 0.46 | 0.89 |
+| PMOS cascodes | XM6, XM7 | 0.12 | 0.15 | 0.17 | 0.11 |
+| buffer | every device | 0.09 | 0.12 | 0.11 | 0.07 |
+| ib diode | XM12 | 0.06 | 0.06 | 0.04 | 0.07 |
+| NMOS cascodes | XM8, XM9 | 0.002 | 0.001 | 0.001 | 0.002 |
+| bench |  | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | other | the core layout's dummies | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| input-referred noise (nV/rtHz) | | 5.05 | 5.14 | 6.15 | 5.23 |
+| input-referred noise (nV/rtHz) | | 4.56 | 4.59 | 5.47 | 4.75 |
+| the LNA's own part (nV/rtHz), row lna_noise_budget | | 4.45 | 4.46 | 5.33 | 4.66 |
 
 ## LNA
 
