@@ -60,22 +60,22 @@ the internal node `cin` first. Like every ngspice device, the model is silent in
 benches/model/model.py runs four decks on the netlist of the corner (benches/model/lna.sp,
 tgc.sp, buf.sp, channel.sp) and model/fit.py takes the parameters from their results. Each
 block bench holds the block between the bias block and its next stage, as the block benches
-of benches/block/ do. The values below are from the tt run of 2026-12-21 named under Agreement.
+of benches/block/ do. The values below are from the tt run of 2026-12-22 named under Agreement.
 
 | parameter | meaning | taken from | tt |
 |---|---|---|---|
-| c_in | input capacitance into the virtual ground | LNA run through C0: the reactance the source sees at 7.58 MHz is C0 in series with c_in | 7.927 pF |
-| c_f | feedback capacitance | LNA run: c_f makes C0 c_in/(C0 + c_in)/c_f times the band shape equal the LNA's gain at 7.58 MHz | 0.3114 pF |
-| f_lna_low | high-pass corner of the feedback resistor | LNA run: corners of the band shape whose -3 dB points, against the gain at 7.58 MHz, are the LNA's | 0.238 MHz |
-| f_lna_high | closed-loop pole of the LNA | as f_lna_low | 97.9 MHz |
-| g_code0 to g_code7 | TGC gain at each code | TGC run, every code: the gain at 7.58 MHz times the pole's loss there | 1.914 to 10.07 |
-| f_tgc | TGC pole | TGC run at code 7: the single pole with the TGC's -3 dB point, against its gain at 10 kHz | 36.7 MHz |
+| c_in | input capacitance into the virtual ground | LNA run through C0: the reactance the source sees at 7.58 MHz is C0 in series with c_in | 7.944 pF |
+| c_f | feedback capacitance | LNA run: c_f makes C0 c_in/(C0 + c_in)/c_f times the band shape equal the LNA's gain at 7.58 MHz | 0.3120 pF |
+| f_lna_low | high-pass corner of the feedback resistor | LNA run: corners of the band shape whose -3 dB points, against the gain at 7.58 MHz, are the LNA's | 0.237 MHz |
+| f_lna_high | closed-loop pole of the LNA | as f_lna_low | 128.1 MHz |
+| g_code0 to g_code7 | TGC gain at each code | TGC run, every code: the gain at 7.58 MHz times the pole's loss there | 1.884 to 10.08 |
+| f_tgc | TGC pole | TGC run at code 7: the single pole with the TGC's -3 dB point, against its gain at 10 kHz | 35.7 MHz |
 | g_buf | buffer gain | buffer run into 2 pF: the gain at 7.58 MHz times the output pole's loss there | 0.978 |
 | r_out | output resistance | buffer run: the output pole r_out times 2 pF at the buffer's upper corner | 162 Ohm |
 | v_mid | output level with no signal | buffer run: the output with the input at vref | 0.434 V |
 | v_sw | clipping swing about v_mid | buffer run, input swept from 0 V to vdd: the distance from v_mid to the nearer end of the output's range | 0.434 V |
 | n_clip | sharpness of the clipping knee | buffer run, the same sweep: least-squares fit of the limiter on the side whose end sets v_sw, held to 1 to 8 | 4.39 |
-| e_n | white input-referred noise | channel `.noise` at code 7: through the density at 7.58 MHz | 4.88 nV/rtHz |
+| e_n | white input-referred noise | channel `.noise` at code 7: through the density at 7.58 MHz | 4.14 nV/rtHz |
 | f_corner | 1/f corner | channel `.noise`: least-squares fit of the density from 3.79 to 15.2 MHz, the echo's band | 0.54 MHz |
 
 C0 is the bench's fixed 5.72 pF, read from the PMUT model's subcircuit, and does not follow the
@@ -120,54 +120,49 @@ channel's bench (the same PMUT C0 source, supplies, reference, code pins and 2 p
 is held by the specification's model_gain row at 0.5 dB. The bench's own rows hold the model's
 smallest and largest step and its range to the specification's limits.
 
-Runs of 2026-12-21: `signoff sim signoff/rousonic.toml model --corner tt,ss_cold -j 2 --out
-build/model_work/corners_a` and the same with `--corner ss_hot,ff_hot` into
-build/model_work/corners_b, with the tanh clipping the model had then. With the limiter the
-bench was run again the same day, one corner a run: `signoff sim signoff/rousonic.toml model
---corner tt --out build/clip_work/tt`, and likewise ss_cold, ss_hot and ff_hot into
-build/clip_work/ss_cold, ss_hot and ff_hot. These printed every figure of the two tables below
-as before to the digits shown, and the two n_clip rows are theirs. The transistor figures come
-from the channel with the extracted LNA core and the TGC, buffer and bias block on their
-schematics, the model figures from the model with the parameters fitted at the same corner.
+Run: the model bench in `make signoff` of 2026-12-22 (`signoff run signoff/rousonic.toml`), on
+the resized LNA core and the drawn TGC. The transistor figures come from the channel with the LNA
+core and the TGC extracted from their layouts and the buffer and bias block on their schematics,
+the model figures from the model with the parameters fitted at the same corner.
 
 gain_err_db per corner:
 
 | corner | model gain, code 7 (dB) | transistor gain, code 7 (dB) | gain_err_db |
 |---|---|---|---|
-| tt | 40.224 | 40.148 | 0.075 |
-| ss_cold | 39.277 | 39.188 | 0.090 |
-| ss_hot | 39.269 | 39.181 | 0.089 |
-| ff_hot | 41.014 | 40.953 | 0.061 |
+| tt | 40.217 | 40.133 | 0.084 |
+| ss_cold | 39.267 | 39.167 | 0.099 |
+| ss_hot | 39.253 | 39.155 | 0.098 |
+| ff_hot | 41.005 | 40.935 | 0.069 |
 
-The model equals the product of the three block runs at 7.58 MHz, so its 0.06 to 0.09 dB above
+The model equals the product of the three block runs at 7.58 MHz, so its 0.07 to 0.10 dB above
 the transistors is the difference between the assembled channel and its blocks as they are
 driven and loaded on their benches.
 
 Model figures per corner (source: model), with the transistor channel's passband and noise
-beside them (source: extracted LNA core):
+beside them (source: extracted LNA core and TGC):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain at code 0, model (dB) | 25.80 | 24.61 | 24.66 | 26.71 |
-| smallest step, model (dB) | 1.951 | 1.983 | 1.971 | 1.940 |
-| largest step, model (dB) | 2.137 | 2.169 | 2.171 | 2.113 |
-| range, model (dB) | 14.43 | 14.67 | 14.61 | 14.31 |
-| lower -3 dB point at code 7, model (MHz) | 0.235 | 0.139 | 0.164 | 0.346 |
-| lower -3 dB point, transistors (MHz) | 0.231 | 0.136 | 0.159 | 0.348 |
-| upper -3 dB point at code 7, model (MHz) | 33.0 | 24.7 | 24.7 | 42.8 |
-| upper -3 dB point, transistors (MHz) | 34.4 | 25.3 | 25.3 | 45.8 |
-| input noise at 7.58 MHz, model `.noise` (nV/rtHz) | 5.051 | 5.144 | 6.150 | 5.226 |
+| gain at code 0, model (dB) | 25.65 | 24.44 | 24.46 | 26.60 |
+| smallest step, model (dB) | 1.967 | 2.003 | 1.993 | 1.951 |
+| largest step, model (dB) | 2.165 | 2.197 | 2.204 | 2.133 |
+| range, model (dB) | 14.57 | 14.83 | 14.79 | 14.41 |
+| lower -3 dB point at code 7, model (MHz) | 0.235 | 0.140 | 0.164 | 0.345 |
+| lower -3 dB point, transistors (MHz) | 0.230 | 0.135 | 0.159 | 0.348 |
+| upper -3 dB point at code 7, model (MHz) | 33.5 | 24.3 | 24.5 | 44.3 |
+| upper -3 dB point, transistors (MHz) | 34.6 | 25.0 | 25.0 | 46.4 |
+| input noise at 7.58 MHz, model `.noise` (nV/rtHz) | 4.558 | 4.587 | 5.466 | 4.752 |
 | output clipping, model (V) | 0 to 0.869 | 0 to 0.818 | 0 to 0.879 | 0 to 0.926 |
 | n_clip, fitted | 4.39 | 4.67 | 3.94 | 3.77 |
 | rms error of the n_clip fit (mV) | 0.89 | 0.67 | 1.03 | 1.46 |
-| c_in, c_f (pF) | 7.927, 0.3114 | 8.832, 0.3544 | 8.752, 0.3538 | 7.002, 0.2720 |
-| f_tgc (MHz) | 36.7 | 26.6 | 26.7 | 49.4 |
-| e_n (nV/rtHz), f_corner (MHz) | 4.88, 0.54 | 5.02, 0.37 | 6.02, 0.34 | 4.97, 0.79 |
+| c_in, c_f (pF) | 7.944, 0.3120 | 8.894, 0.3548 | 8.807, 0.3544 | 7.005, 0.2728 |
+| f_tgc (MHz) | 35.7 | 25.4 | 25.6 | 48.2 |
+| e_n (nV/rtHz), f_corner (MHz) | 4.14, 1.62 | 4.18, 1.56 | 5.09, 1.16 | 4.28, 1.76 |
 
 The fit takes each code's gain at 7.58 MHz, so the model's steps and range follow the TGC's
 block run. They lie within 0.01 dB of the transistor ac bench's figures in the Results section
-of the channel's overview (1.95, 2.14 and 14.42 dB at tt, and the worst corners listed there).
-The model's upper -3 dB point lies 3 to 7% below the transistor channel's, since the LNA's
+of the channel's overview (1.97, 2.16 and 14.56 dB at tt, and the worst corners listed there).
+The model's upper -3 dB point lies 2 to 5% below the transistor channel's, since the LNA's
 peaking is left out. Each run also writes model_ac.txt in its run folder: the model's gain in
 dB at every code (model_code0 to model_code7) and the transistor channel's at code 7
 (channel_code7), from 10 kHz to 1 GHz.
@@ -194,7 +189,10 @@ On transistors code 7 falls by 1.01 dB at tt (40.148 to 39.138 dB) rather than t
 the fault at every corner, and its range row at tt and ff_hot. The entry in
 signoff/rousonic.toml names `spec:model_step_min`. In the faults check of `make signoff` of
 2026-12-21, on the model with the limiter, the row caught it at all four corners: the model's
-smallest step read 1.00 to 1.15 dB.
+smallest step read 1.00 to 1.15 dB. Since the TGC is drawn, the patch moves the switch in
+cells/tgc.spice and layout/tgc.py together and its [[fault]] remakes the GDS, so the channel
+simulates the patched extraction; in the faults check of `make signoff` of 2026-12-22 the row
+caught it at all four corners at 1.01 to 1.18 dB.
 
 ## Records on the model
 
@@ -204,7 +202,9 @@ pictures beside itself from the records' folder. The figures below are from
 `make records RECORDS_OUT=build/clip_work/records` of 2026-12-21, on the model with the limiter
 (n_clip = 4.39; source: model, tt parameters), and both pictures in doc/img/ are drawn from that
 run. The tanh figures quoted for comparison are from `make records
-RECORDS_OUT=build/model_work/records` of the same day, on the model with tanh clipping.
+RECORDS_OUT=build/model_work/records` of the same day, on the model with tanh clipping. Both
+were run on the design before the LNA core was resized and the TGC drawn, and were not run again
+on this design.
 
 ### Echoes across depth
 
