@@ -364,7 +364,7 @@ def test_missing_layout_picture_of_a_second_block_fails(case, capsys):
     (case.parent / "doc" / "img" / "tgc_layout.png").unlink()
     status, doc = generate(case, runs=("run_chan", "run_core", "run_tgc"))
     assert status == 1
-    assert "draw it with doc/img/tgc_layout.py" in capsys.readouterr().err
+    assert "draw it with doc/img/layout.py tgc" in capsys.readouterr().err
     assert not doc.exists()
 
 

@@ -878,7 +878,7 @@ def write(runs, doc, images, bench_runs=()):
     for run, cell in layouts:
         png = images / f"{cell}_layout.png"
         if not png.is_file():
-            raise DatasheetError(f"no {png}: draw it with doc/img/{cell}_layout.py")
+            raise DatasheetError(f"no {png}: draw it with doc/img/layout.py {cell}")
 
     # numbers and curves first, so that a bad input stops before anything is written
     per_code = code_gains(channel)

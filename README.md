@@ -195,4 +195,4 @@ routes it with a 25 ns (40 MHz) clock at its slow and fast corners with a 5% der
 | sizing/ | gm/ID tables swept from ngspice and the script that sweeps them |
 | signoff/ | configurations of the channel and of the drawn LNA core and TGC, the locked limits and the pending list |
 | tests/ | tests of the measurement code; cases/ their inputs; faults/ the planted faults' patches |
-| doc/ | the datasheet (generated), the model, design notes, the crossings, the review table, the design review; img/ the datasheet's curves, the model's records, the layouts' pictures and lna_core_layout.py and tgc_layout.py, which draw them from the built GDS (`$PYTHON_EXE doc/img/lna_core_layout.py`) |
+| doc/ | the datasheet (generated), the model, design notes, the crossings, the review table, the design review; img/ the datasheet's curves, the model's records, the layouts' pictures and layout.py, which draws them from the built GDS (`$PYTHON_EXE doc/img/layout.py`) |
