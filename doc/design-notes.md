@@ -192,7 +192,8 @@ resized LNA core:
   bottom plate, against 1.2 um in KLayout's capm.2b_a and 1.34 um in Magic's capm.11. The
   inverter moved 1 um to the right.
 - **Open: the MOS feedback resistor's distortion.** At ff, 85 C, 1.62 V the channel's THD at
-  0.4 Vpp is -40.97 dB, 1 dB inside the limit. Harmonics taken at each node of that thd run (ten
+  0.4 Vpp was -40.97 dB, 1 dB inside the limit, with the TGC on its schematic; with the TGC
+  extracted it reads -40.45 dB (`make signoff` of 2026-12-22, row thd_supply), 0.45 dB inside. Harmonics taken at each node of that thd run (ten
   cycles at the end of the record) give -45.5 dB at the LNA output, which carries only 40 mVpp,
   and -40.8 dB at the TGC output. With XM19 replaced by an ideal 1.6 MOhm resistor in the same
   deck the LNA output reads -59.8 dB and the channel -46.0 dB, so the MOS resistor is the main
