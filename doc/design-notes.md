@@ -357,6 +357,13 @@ resized LNA core:
   ff_hot` gives 61.8 deg of phase margin at code 7 (61.6 deg before). `echo --corner ff_hot` gives
   a 5.69 mV glitch and steps of 1.95 to 2.14 dB. `ac --corner ss_cold` gives f_high 25.0 MHz and
   steps of 2.00 to 2.20 dB (1.98 to 2.21 dB over 10 mismatch samples).
+- **Open: code 1's phase margin at one crossing.** The crossings run of 2026-12-22 (doc/crossings.md,
+  tgc_loop on the extracted TGC) reads 50.0 deg at code 1 at ss, 0 C, passives low, 1.98 V, with
+  the crossover at 24.1 MHz, against 80.3 deg at code 0 and 72.0 deg at code 2 at that crossing
+  and 80.1 deg at code 1 at 1.62 V. No other code or crossing reads under 61.8 deg. A margin and a
+  crossover that fall at one code alone point at that code's Miller unit or tap switch (a switch
+  gate left between its rails at the operating point would do it); this was not examined, and the
+  case stays listed in signoff/pending.
 - **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
   channel figure at 0.4 Vpp is -44.95 dB at its worst corner, ss_hot, and -46.3 dB at worst over
   10 mismatch samples at tt.

@@ -13,7 +13,7 @@ doc/design_review.rst.
 |---|---|---|---|---|
 | R1 | TGC tap switches off at the 1.0 V level | switches are pfet_01v8_lvt 16/0.35; headroom bench, `ron_tap_ohm` (the code-0 switch found by its nets on the extracted TGC), every corner; tgc_loop and noise at every corner and crossing | Ron 572 to 969 Ohm at both supplies of every corner (969 at ss_cold, 1.98 V); TGC margin at least 61.8 deg; noise at most 5.47 nV/rtHz | closed |
 | R2 | PMOS stacked against 1.0 V without headroom | headroom bench with the near echo at code 0, own row `headroom` (at least 20 mV) at both supplies of every corner; thd and echo at ss_cold | least margin 35.2 mV (ff_hot, 1.62 V); thd -44.4 dB and echo 39.10 dB at ss_cold | closed |
-| R3 | TGC phase margin at code 0 with a fixed Miller capacitor | Miller capacitance selected by the code; tgc_loop, all eight codes, every corner and every crossing, on the extracted TGC | worst 61.8 deg (ff_hot) | closed |
+| R3 | TGC phase margin at code 0 with a fixed Miller capacitor | Miller capacitance selected by the code; tgc_loop, all eight codes, every corner and every crossing, on the extracted TGC | worst 61.8 deg (ff_hot) at the corners; 50.0 deg at code 1 at one crossing (ss, 0 C, passives low, 1.98 V) | closed at the corners; the crossing's case is open in signoff/pending |
 | R4 | no margin on range and code-7 gain at ss_hot | ac at every corner and crossing; gain_mc, step_min_mc, step_max_mc (10 samples at tt) | range at least 14.40 dB; gain 39.16 to 40.94 dB; mismatch gain 40.06 to 40.20 dB | closed |
 | R5 | LNA DC loop start-up and overload recovery | reset switches held by por; startup at every corner against the operating point at full supply; echo's `recovery_us`, own row `echo_recovery` | start-up at most 2.03 us; recovery at most 2.22 us | closed |
 | R6 | echo amplitude taken against the pre-fire baseline | windowed half peak-to-peak after the code step has settled; tests/test_measure.py, `test_echo_amplitudes_on_a_stepped_baseline` and `test_echo_window_that_holds_the_step_is_caught_by_amplitude` | known burst on a stepped baseline read within 1 % | closed |
