@@ -2,7 +2,7 @@ import pathlib
 import re
 import sys
 
-from draw import TAP, Layout, Mos, abba, alternate, check_sizes, contacts, nm, ring, snap, span, tap_strip, write
+from draw import TAP, Layout, Mos, abba, alternate, check_sizes, mim, nm, ring, span, tap_strip, write
 
 # sizes as in cells/lna_core.spice: total w (um), l (um), fingers
 RFB_L = 20
@@ -159,20 +159,12 @@ def build():
     # feedback capacitor left of the pair: top plate (capm, via3, met4) on inn, bottom plate (met3) on out
     side = nm(CF_SIDE)
     cx0, cy0 = 4000, y1 - 400
-    cx1, cy1 = cx0 + side, cy0 + side
-    lay.rect("capm", cx0, cy0, cx1, cy1)
-    lay.rect("met3", cx0 - 140, cy0 - 140, cx1 + 140, cy1 + 140)
-    lay.rect("met3", x_trunk, cy0 + 5000, cx0 - 140, cy0 + 6000)
     # the top plate is reached by two met4 stripes joined off the plate: met4 over the bottom
     # plate only adds inn-to-out capacitance in the extraction, which the capm shields in silicon
-    count, first = contacts(side, 200, 400, 200)
-    hub_y = cy1 + 800
-    for i in (1, 3):
-        x = cx0 + snap(side * i // 4)
-        lay.rect("met4", x - 250, cy0 + first - 150, x + 250, hub_y + 300)
-        for k in range(count):
-            lay.box("via3", x, cy0 + first + k * 400 + 100, 200)
-    lay.rect("met4", cx0 + snap(side // 4) - 250, hub_y - 300, x_hub + 250, hub_y + 300)
+    hub_y = cy0 + side + 800
+    stripes = mim(lay, cx0, cy0, side, hub_y + 300)
+    lay.rect("met3", x_trunk, cy0 + 5000, cx0 - 140, cy0 + 6000)
+    lay.rect("met4", stripes[0] - 250, hub_y - 300, x_hub + 250, hub_y + 300)
     via(x_hub, hub_y, 3, 4)
 
     # reset inverter, nmos half between cf and the pair

@@ -2,7 +2,7 @@ import pathlib
 import re
 import sys
 
-from draw import (GAP, TAP, Layout, Mos, Resistor, abba, alternate, array_implants, check_sizes, mim, nm, ring,
+from draw import (TAP, Layout, Mos, Resistor, abba, alternate, array_implants, check_sizes, mim, nm, ring,
                   snap, span, tap_strip, write)
 
 # sizes as in cells/tgc.spice: total w (um), l (um), fingers
