@@ -308,6 +308,16 @@ def abba(count):
     return ["A" if k % 4 in (0, 3) else "B" for k in range(2 * count)]
 
 
+def centroid(count, a, b, common):
+    """strip nets and gate roles of a common-centroid pair of 2 count fingers a side, sharing the
+    net common, with a dummy gate at each end"""
+    nets, roles = [common, common], ["dummy"]
+    for side in abba(count):
+        nets += [a if side == "A" else b, common]
+        roles += [side, side]
+    return nets + [common], roles + ["dummy"]
+
+
 def alternate(first, second, nf):
     return [first if j % 2 == 0 else second for j in range(nf + 1)]
 

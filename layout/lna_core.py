@@ -2,7 +2,7 @@ import pathlib
 import re
 import sys
 
-from draw import TAP, Layout, Mos, abba, alternate, check_sizes, mim, nm, ring, span, tap_strip, write
+from draw import TAP, Layout, Mos, abba, alternate, centroid, check_sizes, mim, nm, ring, span, tap_strip, write
 
 # sizes as in cells/lna_core.spice: total w (um), l (um), fingers
 RFB_L = 20
@@ -121,12 +121,7 @@ def build():
 
     # input pair: dummy, A A B B B B A A ..., dummy; one orientation, common centroid
     px = x_pair
-    nets, gates = ["tail", "tail"], ["dummy"]
-    for side in abba(nf1 // 2):
-        nets += ["fa" if side == "A" else "fb", "tail"]
-        gates += [side, side]
-    nets.append("tail")
-    gates.append("dummy")
+    nets, gates = centroid(nf1 // 2, "fa", "fb", "tail")
     a_gates = [i for i, g in enumerate(gates) if g == "A"]
     b_gates = [i for i, g in enumerate(gates) if g == "B"]
     last = len(gates) - 1

@@ -2,7 +2,7 @@ import pathlib
 import re
 import sys
 
-from draw import (TAP, Layout, Mos, Resistor, abba, alternate, array_implants, check_sizes, mim, nm, ring,
+from draw import (TAP, Layout, Mos, Resistor, abba, alternate, array_implants, centroid, check_sizes, mim, nm, ring,
                   snap, span, tap_strip, write)
 
 # sizes as in cells/tgc.spice: total w (um), l (um), fingers
@@ -249,12 +249,7 @@ def build():
 
     w1, l1, nf1 = fingers("XM1")
     y_p = 11500
-    nets, roles = ["tail", "tail"], ["dummy"]
-    for side in abba(nf1 // 2):
-        nets += ["d1" if side == "A" else "n1", "tail"]
-        roles += [side, side]
-    nets.append("tail")
-    roles.append("dummy")
+    nets, roles = centroid(nf1 // 2, "d1", "n1", "tail")
     a_gates = [i for i, g in enumerate(roles) if g == "A"]
     b_gates = [i for i, g in enumerate(roles) if g == "B"]
     last = len(roles) - 1
