@@ -299,9 +299,11 @@ def step_glitch(time, value, step, window, quiet):
 
 
 def run(main):
-    """Run a post script's main on $SIGNOFF_DIR (or the current folder); fail on any error."""
+    """Run a post script's main on $SIGNOFF_DIR (or the current folder); fail on any error,
+    and on a deck whose log shows a failed operating point."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        deck_log(folder)
         main(folder)
     except MeasureError as error:
         sys.stderr.write(f"measure: {error}\n")
@@ -380,6 +382,32 @@ def config_files(path, root):
     yield from visit(Path(path), False)
 
 
+# ngspice logs
+
+TRANSIENT_OP = "transient op started"
+
+
+def true_operating_point(lines, source):
+    """Fail where ngspice gave up on the operating point (gmin and source stepping) and took
+    its transient one instead: every figure of that run would come from a false point."""
+    for line in lines:
+        if TRANSIENT_OP in line.lower():
+            raise MeasureError(f"{source}: the operating point failed and ngspice fell back to its "
+                               "transient one, so the run's figures are a false point's")
+
+
+def deck_log(folder, name="run.log"):
+    """The lines of a deck's log, which signoff writes beside the deck; fails where it is missing
+    or shows a failed operating point."""
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise MeasureError(f"no ngspice log {path}")
+    with open(path, errors="replace") as log:
+        lines = log.read().splitlines()
+    true_operating_point(lines, path)
+    return lines
+
+
 # commands
 
 def environment(name):
@@ -404,6 +432,7 @@ def ngspice(folder, deck_name):
     errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
     if errors:
         raise MeasureError(f"ngspice on {deck_name}: {errors[0]}")
+    true_operating_point(lines, f"{name}.log")
     return lines
 
 
