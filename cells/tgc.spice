@@ -79,20 +79,31 @@ XRz n1 nz vss sky130_fd_pr__res_high_po w=1 l=3.0
 * code 7 part: 15 half units, 0.91 pF
 XCc7 nz out sky130_fd_pr__cap_mim_m3_1 w=21.16 l=21.16
 * unit j joins for code <= j; switch width follows its capacitor, Ron.C about 0.3 ns
+* an off unit's plate is tied to out by a small nfet on the same gate, so it keeps a dc path;
+* with both plates on out its capacitor carries no signal, so the loop cannot see the tie, and
+* left floating the plates made the operating point fail at ss, 0 C, 1.98 V; lvt for 2.9 MOhm
+* at ss, 0 C, 1.62 V with its source at 1.0 V
 XMc0 nc0 miller0 nz vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 XCc0 nc0 out sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+XMk0 nc0 miller0 out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMc1 nc1 miller1 nz vdd sky130_fd_pr__pfet_01v8_lvt w=19.5 l=0.35 nf=3 ad=5.655 as=5.655 pd=40.74 ps=40.74
 XCc1 nc1 out sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
+XMk1 nc1 miller1 out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMc2 nc2 miller2 nz vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 XCc2 nc2 out sky130_fd_pr__cap_mim_m3_1 w=17.24 l=17.24
+XMk2 nc2 miller2 out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMc3 nc3 miller3 nz vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XCc3 nc3 out sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
+XMk3 nc3 miller3 out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMc4 nc4 miller4 nz vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
 XCc4 nc4 out sky130_fd_pr__cap_mim_m3_1 w=13.32 l=13.32
+XMk4 nc4 miller4 out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMc5 nc5 miller5 nz vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XCc5 nc5 out sky130_fd_pr__cap_mim_m3_1 w=12.14 l=12.14
+XMk5 nc5 miller5 out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMc6 nc6 miller6 nz vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCc6 nc6 out sky130_fd_pr__cap_mim_m3_1 w=10.84 l=10.84
+XMk6 nc6 miller6 out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * feedback ladder: 75 units of 213 Ohm (16.0 kOhm), taps at 7.5 9.5 12 15 19 24 30.5 38.5 units from vref
 * for 5.79 to 20.00 dB; a half unit is two units in parallel
