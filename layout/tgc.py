@@ -2,8 +2,8 @@ import pathlib
 import re
 import sys
 
-from draw import (TAP, Layout, Mos, Resistor, abba, alternate, array_implants, centroid, check_sizes, mim, nm, ring,
-                  snap, span, tap_strip, write)
+from draw import (SD, TAP, Layout, Mos, Resistor, abba, alternate, array_implants, centroid, check_sizes, mim, nm,
+                  ring, snap, span, tap_strip, write)
 
 # sizes as in cells/tgc.spice: total w (um), l (um), fingers
 SIZE = {
@@ -15,6 +15,7 @@ SIZE = {
     "XRz": (1, 3.0, 1), "XRl1": (4, 1.35, 1),
 }
 SIZE.update({f"XMs{j}": (16, 0.35, 4) for j in range(8)})
+SIZE.update({f"XMk{j}": (0.42, 0.35, 1) for j in range(7)})
 DRIVER_L = [0.35, 0.43, 0.56, 0.7, 0.92, 1.1, 1.4]
 SIZE.update({f"XMd{j}": (0.42, length, 1) for j, length in enumerate(DRIVER_L)})
 # miller capacitor sides, placed left to right: the left group, then the right group
@@ -460,7 +461,9 @@ def build():
     # right group over the ladder
     y_cap = lad_top + 1200
     tall = max(nm(s) for s in CAP_SIDE.values())
-    y_strip = y_cap + tall + 1800           # n-well of the miller switches
+    y_tie = y_cap + tall + 100              # plate ties, over the capacitors' top edge
+    y_sub = y_tie + 1300                    # their p-tap strip, on vss
+    y_strip = y_sub + TAP + 400             # n-well of the miller switches
     y_msw = y_strip + 1400                  # their diffusion
     v_nc, v_nz = 1000, 3000
     y_nz = y_msw + v_nz
@@ -491,10 +494,13 @@ def build():
     for stripe in caps["7"][2]:
         via(stripe, y_nz, 3, 4)
 
-    # miller switches above their capacitors
+    # miller switches above their capacitors; right of each right stripe, the nfet that ties the
+    # plate to out while the switch is off, its gate on the switch's strap
     width = cap_right + 1500
     tap_strip(lay, 300, y_strip, width - 300, y_strip + TAP, "n")
     via(x_vdd, y_strip + 205, 1, 4)
+    tap_strip(lay, 300, y_sub, width - 300, y_sub + TAP, "p")
+    via(x_vss, y_sub + 205, 1, 4)
     msw = {}
     strip_top = 0
     for j in range(7):
@@ -510,8 +516,21 @@ def build():
         span(lay, "met2", xs + stripes, y_msw + v_nc, 400)
         for stripe in stripes:
             via(stripe, y_msw + v_nc, 2, 4)
-        msw[j] = (m, m.bar(range(nfc), "top"))
+        bar = m.bar(range(nfc), "top")
+        msw[j] = (m, bar)
         strip_top = max(strip_top, y_msw + wc + 690)
+        wk, lk, _ = fingers(f"XMk{j}")
+        tie = Mos(lay, stripes[1] - SD // 2, y_tie, "nlvt", wk, lk, [f"nc{j}", "out"], top={0})
+        (xd, yd), (xt, yt) = tie.at(0), tie.at(1)
+        via(xd, yd, 1, 2)
+        lay.wire("met2", xd, yd, xd, y_msw + v_nc, 200)
+        via(xt, yt, 1, 3)
+        tie_bar = tie.bar([0], "top")
+        tie.strap(tie_bar, tie.strip_u(1))
+        m.strap(bar, xt - m.x)
+        via(xt, y_tie + tie_bar[2], 1, 2)
+        via(xt, y_msw + bar[2], 1, 2)
+        lay.wire("met2", xt, y_tie + tie_bar[2], xt, y_msw + bar[2], 200)
     lay.rect("met3", 2500, y_nz - 250, width - 2500, y_nz + 250)
     lay.label("met3", "nz", 2600, y_nz)
     lay.wire("met2", xz, rz.ends["top"][1], xz, y_nz)
