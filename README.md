@@ -78,14 +78,15 @@ LNA's own noise through C0 on the extracted core, 4.15 to 5.29 nV/rtHz over the 
 (benches/block/lna_alone.sp, at most 6.5). The extraction puts 29 fF of wiring on inn and 58 fF
 on out.
 
-The TGC (layout/tgc.py, picture in doc/img/tgc_layout.png) is 159.5 x 125.6 um (20030 um2): the
+The TGC (layout/tgc.py, picture in doc/img/tgc_layout.png) is 159.5 x 126.0 um (20096 um2): the
 two NMOS rows (tail and sink interleaved, the input pair common centroid) and the PMOS rows (loads
 interleaved, second stage, bias mirror) at the left; the 81 ladder units in 9 rows with a dummy at
 each end, the tap switches in a column beside them; the Miller capacitors in one row above with
-their switches over them; the decoder and the Miller drivers in a row at the top. `signoff run
-signoff/tgc.toml` ends SIGNOFF PASS: DRC in both decks, LVS, extraction, and the TGC's code-7
-gain on benches/block/tgc.sp, 19.65 dB at worst (ss_cold) against the architecture's 19.55 dB.
-The extraction puts 36.0 fF on inm, over its 30 fF budget (signoff/pending).
+their switches over them and each unit's plate tie between the two; the decoder and the Miller
+drivers in a row at the top. `signoff run signoff/tgc.toml` ends SIGNOFF PASS: DRC in both decks,
+LVS, extraction, and the TGC's code-7 gain on benches/block/tgc.sp, 19.65 dB at worst (ss_cold)
+against the architecture's 19.55 dB. The extraction puts 36.0 fF on inm, over its 30 fF budget
+(signoff/pending).
 
 The noise_shares bench splits the output noise power at 7.58 MHz, code 7, by group of devices,
 found by their nets on the extracted core; its own row lna_noise_budget holds the LNA's part to
