@@ -4,8 +4,9 @@ Design review
 Each review reported only faults that it could show with a failing case. The first two read the
 requirements and the plan before any circuit existed, and nothing was simulated in them except a
 check of the tap-switch resistances in R1. The third read the landed channel, the fourth the
-plan for the drawn core, the fifth the landed model and drawn core, and the sixth the plan for the
-whole channel drawn. The state of each finding and the run that shows it are in doc/review.md.
+plan for the drawn core, the fifth the landed model and drawn core, the sixth the plan for the
+whole channel drawn, and the seventh the landed TGC. The state of each finding and the run that
+shows it are in doc/review.md.
 
 First review
 ------------
@@ -158,4 +159,26 @@ W4 fault_lna edits XM9 in cells/lna.spice, which moves    medium   plant it in c
 W5 the wiring between blocks enters no row once the wire  medium   the benches' fixture carries that wiring,
    estimates leave the cells                                       sized from the strip's extraction; noise and
                                                                    gain judged on the strip's flat extraction
+== ===================================================== ======== ==============================================
+
+Review of the drawn TGC's landing
+---------------------------------
+
+Held on the landed channel by reading the TGC's schematic and layout, the resized LNA core and its
+noise shares, and the echo waveform at tt, by rerunning the crossings and the tgc_loop bench at
+the one crossing that missed, by a transient of the code's return from 7 to 0, and by the supply,
+sensor-spread and overload benches on the extracted blocks.
+
+== ===================================================== ======== ==============================================
+#  failing case                                           severity fix
+== ===================================================== ======== ==============================================
+X1 tgc_loop at ss, 0 C, passives low, 1.98 V, code 1:     high     every bench fails when its log shows the
+   gmin and source stepping failed, ngspice fell back to           transient operating point; every node gets a
+   its transient operating point and left the LNA output           DC path at every code (the off Miller plates
+   at 1.129 V; the bench printed 50.0 deg, which with a            nc0 to nc6 floated)
+   true point is 75.9 deg
+X2 supply ripple reaches the output more than before:     low      none in this round; the psrr rows still hold
+   +4.8 dB at code 7, tt, on the extracted blocks
+X3 THD at ff, 85 C, 1.62 V keeps the least margin:        low      none in this round; a more linear feedback
+   -40.45 dB, set by the MOS feedback resistor                     resistor is later work
 == ===================================================== ======== ==============================================

@@ -45,23 +45,23 @@ their high corner with ss and their low corner with ff. Noise is a `.noise` resu
 | gain at 7.58 MHz, code 7 | 38 to 42 dB | 40.13 | 39.16 (ss_hot), 40.94 (ff_hot) | extracted LNA core and TGC |
 | smallest, largest gain step | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted LNA core and TGC |
 | gain range, code 7 over code 0 | at least 13.5 dB | 14.56 | 14.40 (ff_hot) | extracted LNA core and TGC |
-| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.6 MHz | 0.35 (ff_hot), 25.0 MHz (ss_hot) | extracted LNA core and TGC |
-| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -46.2 | -44.2 (ss_hot) | extracted LNA core and TGC |
+| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.7 MHz | 0.35 (ff_hot), 25.0 MHz (ss_hot) | extracted LNA core and TGC |
+| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -46.2 | -44.1 (ss_hot) | extracted LNA core and TGC |
 | idle supply current, from a transient | at most 2.5 mA at tt | 1.91 (3.44 mW) | | extracted LNA core and TGC |
 | echo gain through the PMUT model, code 7 | 38 to 42 dB | 40.07 | 39.09 (ss_hot), 40.86 (ff_hot) | extracted LNA core and TGC |
-| echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.96 to 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted LNA core and TGC |
+| echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.97 to 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted LNA core and TGC |
 | recovery after a 10x overload echo (own row) | at most 3 us | 1.55 | 2.22 (ss_cold) | extracted LNA core and TGC |
-| largest output glitch at a code step (own row) | at most 10 mV | 4.12 | 5.69 (ff_hot) | extracted LNA core and TGC |
+| largest output glitch at a code step (own row) | at most 10 mV | 4.03 | 5.74 (ff_hot) | extracted LNA core and TGC |
 | LNA loop phase margin | at least 60 deg | 68.9 | 66.2 (ss_cold) | extracted LNA core and TGC |
 | TGC loop phase margin, worst code | at least 60 deg | 66.5 | 61.8 (ff_hot) | extracted LNA core and TGC |
 | start-up after a 1 us supply ramp | at most 10 us | 1.73 | 2.03 (ss_cold) | extracted LNA core and TGC |
 | start-up after a 100 us supply ramp, from its end (own row) | at most 10 us | 0 | 0 | extracted LNA core and TGC |
 | least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 68.8, 99.4 | 35.2 (ff_hot, 1.62 V) | extracted LNA core and TGC |
 | THD at 1.62 and 1.98 V (own row) | at most -40 dB | -44.8, -46.4 | -40.45 (ff_hot, 1.62 V) | extracted LNA core and TGC |
-| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -39.3 to +32.4 | | extracted LNA core and TGC |
-| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -46.7 to -45.9 | | extracted LNA core and TGC |
-| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 40.06 to 40.20 | | extracted LNA core and TGC |
-| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.95, 2.18 | | extracted LNA core and TGC |
+| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -47.2 to +42.3 | | extracted LNA core and TGC |
+| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -46.8 to -45.5 | | extracted LNA core and TGC |
+| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 40.11 to 40.18 | | extracted LNA core and TGC |
+| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.94, 2.18 | | extracted LNA core and TGC |
 | supply rejection at 7.58 MHz referred to the input, code 7 and code 0 (own rows) | at least 30 dB | 35.4, 33.5 | 34.7 (ff_hot), 32.5 (ss_hot) | extracted LNA core and TGC |
 | model against transistors: gain difference at 7.58 MHz, code 7 | at most 0.5 dB | 0.084 | 0.099 (ss_cold) | model fitted at the corner, against the extracted LNA core and TGC |
 | model: smallest, largest gain step (own rows) | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | model |

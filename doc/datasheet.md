@@ -72,18 +72,18 @@ flow" its routed netlist from the stock flow, and "layout" the drawn GDS.
 | `step_max` | Largest of the seven 2 dB gain steps at 7.58 MHz | at most 2.4 | 2.13 (ff_hot) | 2.16 | 2.20 (ss_hot) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `range` | Gain range, code 7 over code 0, at 7.58 MHz | at least 13.5 | 14.40 (ff_hot) | 14.56 | 14.83 (ss_cold) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `f_low` | Lower -3 dB point at code 7 (extracted LNA core) | at most 2 | 0.135 (ss_cold) | 0.230 | 0.348 (ff_hot) | MHz | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `f_high` | Upper -3 dB point at code 7 (extracted LNA core) | at least 11 | 25.0 (ss_hot) | 34.6 | 46.4 (ff_hot) | MHz | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `thd` | THD at 0.4 Vpp output, 7.58 MHz, code 7 | at most -40 | -47.13 (ff_hot) | -46.16 | -44.17 (ss_hot) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `f_high` | Upper -3 dB point at code 7 (extracted LNA core) | at least 11 | 25.0 (ss_hot) | 34.7 | 46.4 (ff_hot) | MHz | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `thd` | THD at 0.4 Vpp output, 7.58 MHz, code 7 | at most -40 | -47.13 (ff_hot) | -46.16 | -44.14 (ss_hot) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `idd` | Supply current, idle, from a transient | at most 2.5 |  | 1.91 |  | mA | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `noise_stretch` | Stretch: input-referred noise at 7.58 MHz, code 7 | at most 6 | 4.56 (tt) | 4.56 | 5.47 (ss_hot) | nV/rtHz | extracted LNA core and TGC, other blocks schematic | stretch, met | rousonic, 2026-12-22 |
-| `gain_mc` | Gain at 7.58 MHz, code 7, over 10 mismatch samples [least and greatest of 10 samples, tt] | 38 to 42 | 40.06 (sample 2) | 40.11 (mean) | 40.20 (sample 4) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `step_min_mc` | Smallest gain step over 10 mismatch samples [least and greatest of 10 samples, tt] | at least 1.6 | 1.95 (sample 8) | 1.96 (mean) | 1.98 (sample 4) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `step_max_mc` | Largest gain step over 10 mismatch samples [least and greatest of 10 samples, tt] | at most 2.4 | 2.15 (sample 2) | 2.17 (mean) | 2.18 (sample 10) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `gain_mc` | Gain at 7.58 MHz, code 7, over 10 mismatch samples [least and greatest of 10 samples, tt] | 38 to 42 | 40.11 (sample 2) | 40.14 (mean) | 40.18 (sample 1) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `step_min_mc` | Smallest gain step over 10 mismatch samples [least and greatest of 10 samples, tt] | at least 1.6 | 1.94 (sample 7) | 1.97 (mean) | 2.01 (sample 5) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `step_max_mc` | Largest gain step over 10 mismatch samples [least and greatest of 10 samples, tt] | at most 2.4 | 2.16 (sample 5) | 2.17 (mean) | 2.18 (sample 9) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `echo_tt` | Echo through the PMUT model, whole channel with sequencer, typical corner | 38 to 42 |  | 40.07 |  | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `echo` | Echo through the PMUT model, whole channel with sequencer, every corner | 38 to 42 | 39.09 (ss_hot) | 40.07 | 40.86 (ff_hot) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `lna_pm` | LNA loop phase margin | at least 60 | 66.2 (ss_cold) | 68.9 | 71.8 (ff_hot) | deg | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `tgc_pm` | TGC loop phase margin, worst of the eight codes | at least 60 | 61.8 (ff_hot) | 66.5 | 70.6 (ss_cold) | deg | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `startup` | Start-up after a 1 us supply ramp: reference current within 5% and LNA output within 10 mV of final, the later | at most 10 | 1.73 (ff_hot) | 1.73 | 2.02 (ss_cold) | us | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `startup` | Start-up after a 1 us supply ramp: reference current within 5% and LNA output within 10 mV of final, the later | at most 10 | 1.73 (ff_hot) | 1.73 | 2.03 (ss_cold) | us | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `model_gain` | Verilog-A model against transistors: \|gain difference\| at 7.58 MHz, code 7 | at most 0.5 | 0.07 (ff_hot) | 0.08 | 0.10 (ss_cold) | dB | model against transistors (extracted LNA core and TGC, other blocks schematic) | met | rousonic, 2026-12-22 |
 | `seq_bench` | Sequencer self-checking bench: failed checks | at most 0 |  | 0 |  |  | RTL in Icarus | met | rousonic, 2026-12-22 |
 | `seq_reset` | Sequencer reset test: outputs unknown after reset | at most 0 |  | 0 |  |  | RTL in Icarus | met | rousonic, 2026-12-22 |
@@ -95,23 +95,23 @@ flow" its routed netlist from the stock flow, and "layout" the drawn GDS.
 
 | row | figure | limit | min | typ (tt) | max | unit | source | status | run |
 |---|---|---|---|---|---|---|---|---|---|
-| `echo_step_min` | Echo: smallest of the seven echo-to-echo steps, equal echoes at successive codes | at least 1.6 | 1.95 (ff_hot) | 1.96 | 2.00 (ss_cold) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `echo_step_max` | Echo: largest of the seven echo-to-echo steps, equal echoes at successive codes | at most 2.4 | 2.14 (ff_hot) | 2.16 | 2.20 (ss_hot) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `echo_recovery` | Echo: output back within 10 mV of its baseline after a 10x overload echo at code 7 | at most 3 | 1.14 (ff_hot) | 1.55 | 2.22 (ss_cold) | us | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `echo_glitch` | Echo: largest excursion of the output beyond its settled levels in the 200 ns after each code step, at most 2.5% of the ADC's 0.4 Vpp swing | at most 10 | 4.1 (ss_cold) | 4.1 | 5.7 (ff_hot) | mV | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `echo_step_min` | Echo: smallest of the seven echo-to-echo steps, equal echoes at successive codes | at least 1.6 | 1.95 (ff_hot) | 1.97 | 2.00 (ss_cold) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `echo_step_max` | Echo: largest of the seven echo-to-echo steps, equal echoes at successive codes | at most 2.4 | 2.13 (ff_hot) | 2.16 | 2.20 (ss_hot) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `echo_recovery` | Echo: output back within 10 mV of its baseline after a 10x overload echo at code 7 | at most 3 | 1.13 (ff_hot) | 1.55 | 2.22 (ss_cold) | us | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `echo_glitch` | Echo: largest excursion of the output beyond its settled levels in the 200 ns after each code step, at most 2.5% of the ADC's 0.4 Vpp swing | at most 10 | 4.0 (tt) | 4.0 | 5.7 (ff_hot) | mV | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `headroom` | Least saturation margin of the stacked devices with the near echo (0.22 Vpp at the LNA output) at code 0, at both ends of the supply range | at least 20 | 35.2 (ff_hot, 1.62 V) | 68.8 (1.62 V), 99.4 (1.98 V) | 99.5 (ff_hot, 1.98 V) | mV | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `thd_supply` | THD at 0.4 Vpp output, 7.58 MHz, code 7, at both ends of the supply range at every corner | at most -40 | -47.13 (ff_hot, 1.98 V) | -44.81 (1.62 V), -46.42 (1.98 V) | -40.45 (ff_hot, 1.62 V) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `thd_supply` | THD at 0.4 Vpp output, 7.58 MHz, code 7, at both ends of the supply range at every corner | at most -40 | -47.13 (ff_hot, 1.98 V) | -44.80 (1.62 V), -46.41 (1.98 V) | -40.45 (ff_hot, 1.62 V) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `startup_slow` | Start-up after a 100 us supply ramp, from the end of the ramp: reference current within 5% and LNA output within 10 mV of final, the later | at most 10 | 0 (every corner) | 0 | 0 (every corner) | us | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `offset` | Output DC offset at code 7 without trim, the TGC output against vref (the buffer's input), 3 sigma about the mean over 30 mismatch samples [mean -/+ 3 sigma over 30 samples, tt] | -60 to 60 | -39.3 (mean - 3 sigma) | -3.5 (mean) | 32.4 (mean + 3 sigma) | mV | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `thd_mc` | THD at 0.4 Vpp output, 7.58 MHz, code 7, over 10 mismatch samples [least and greatest of 10 samples, tt] | at most -40 | -46.75 (sample 1) | -46.26 (mean) | -45.95 (sample 5) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `offset` | Output DC offset at code 7 without trim, the TGC output against vref (the buffer's input), 3 sigma about the mean over 30 mismatch samples [mean -/+ 3 sigma over 30 samples, tt] | -60 to 60 | -47.2 (mean - 3 sigma) | -2.5 (mean) | 42.3 (mean + 3 sigma) | mV | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `thd_mc` | THD at 0.4 Vpp output, 7.58 MHz, code 7, over 10 mismatch samples [least and greatest of 10 samples, tt] | at most -40 | -46.84 (sample 1) | -46.26 (mean) | -45.52 (sample 5) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `psrr_code7` | Supply rejection at 7.58 MHz, code 7, referred to the input: the signal's gain over the supply pin's gain to the output, input and reference quiet | at least 30 | 34.75 (ff_hot) | 35.37 | 35.97 (ss_cold) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
-| `psrr_code0` | Supply rejection at 7.58 MHz, code 0, referred to the input: the signal's gain over the supply pin's gain to the output, input and reference quiet | at least 30 | 32.49 (ss_hot) | 33.47 | 33.80 (ff_hot) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
+| `psrr_code0` | Supply rejection at 7.58 MHz, code 0, referred to the input: the signal's gain over the supply pin's gain to the output, input and reference quiet | at least 30 | 32.48 (ss_hot) | 33.46 | 33.80 (ff_hot) | dB | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `model_step_min` | Model: smallest of the seven gain steps at 7.58 MHz, the Verilog-A model's figure with parameters fitted at the corner | at least 1.6 | 1.95 (ff_hot) | 1.97 | 2.00 (ss_cold) | dB | model | met | rousonic, 2026-12-22 |
 | `model_step_max` | Model: largest of the seven gain steps at 7.58 MHz, the Verilog-A model's figure with parameters fitted at the corner | at most 2.4 | 2.13 (ff_hot) | 2.16 | 2.20 (ss_hot) | dB | model | met | rousonic, 2026-12-22 |
 | `model_range` | Model: gain range, code 7 over code 0, at 7.58 MHz, the Verilog-A model's figure with parameters fitted at the corner | at least 13.5 | 14.41 (ff_hot) | 14.57 | 14.83 (ss_cold) | dB | model | met | rousonic, 2026-12-22 |
 | `lna_noise_budget` | The LNA's own part of the input-referred noise at 7.58 MHz, code 7: the channel's noise without the shares of the TGC, buffer, bias block and bench (noise_shares bench); the limit is the architecture's LNA budget at the worst corner | at most 5.6 | 4.45 (tt) | 4.45 | 5.33 (ss_hot) | nV/rtHz | extracted LNA core and TGC, other blocks schematic | met | rousonic, 2026-12-22 |
 | `lna_noise` | LNA input-referred noise at 7.58 MHz through C0, on the extracted core; the limit is the architecture's LNA noise budget at the worst corner (5.0 nV/rtHz nominal, 6.5 worst), which the drawn inn capacitance eats into | at most 6.5 | 4.15 (ss_cold) | 4.50 | 5.29 (ss_hot) | nV/rtHz | extracted LNA core | met | lna_core, 2026-12-22 |
-| `tgc_gain7` | TGC gain at 7.58 MHz, code 7, from the LNA's output impedance into the buffer, on the extracted TGC; the limit is the architecture's TGC budget for the code-7 gain at the worst corner (20.0 dB less 0.45 dB of loop loss) | at least 19.55 | 19.65 (ss_cold) | 19.87 | 19.98 (ff_hot) | dB | extracted TGC | met | tgc, 2026-12-22 |
+| `tgc_gain7` | TGC gain at 7.58 MHz, code 7, from the LNA's output impedance into the buffer, on the extracted TGC; the limit is the architecture's TGC budget for the code-7 gain at the worst corner (20.0 dB less 0.45 dB of loop loss) | at least 19.55 | 19.65 (ss_cold) | 19.88 | 19.98 (ff_hot) | dB | extracted TGC | met | tgc, 2026-12-22 |
 
 ## Gain
 
@@ -121,7 +121,7 @@ Gain at 7.58 MHz from the source in series with C0 to out, with the motional bra
 |---|---|---|---|
 | 0 | 25.57 | 24.34 (ss_cold) | 26.53 (ff_hot) |
 | 1 | 27.71 | 26.51 (ss_cold) | 28.63 (ff_hot) |
-| 2 | 29.87 | 28.71 (ss_cold) | 30.76 (ff_hot) |
+| 2 | 29.87 | 28.70 (ss_cold) | 30.76 (ff_hot) |
 | 3 | 31.96 | 30.82 (ss_cold) | 32.82 (ff_hot) |
 | 4 | 34.05 | 32.95 (ss_cold) | 34.90 (ff_hot) |
 | 5 | 36.02 | 34.95 (ss_cold) | 36.85 (ff_hot) |
@@ -144,9 +144,9 @@ Input-referred noise against frequency at each corner, code 7 (.noise, extracted
 
 ## Offset, supply rejection and supply current
 
-Output DC offset at code 7 without trim, the TGC output against vref (extracted LNA core and TGC, other blocks schematic, run rousonic, 2026-12-22): `offset` -39.3 (mean - 3 sigma) to 32.4 (mean + 3 sigma) mV against -60 to 60, mean -/+ 3 sigma over 30 samples at tt (met).
+Output DC offset at code 7 without trim, the TGC output against vref (extracted LNA core and TGC, other blocks schematic, run rousonic, 2026-12-22): `offset` -47.2 (mean - 3 sigma) to 42.3 (mean + 3 sigma) mV against -60 to 60, mean -/+ 3 sigma over 30 samples at tt (met).
 
-Supply rejection (extracted LNA core and TGC, other blocks schematic, run rousonic, 2026-12-22): `psrr_code7` 34.75 (ff_hot) to 35.97 (ss_cold) dB against at least 30 (met); `psrr_code0` 32.49 (ss_hot) to 33.80 (ff_hot) dB against at least 30 (met).
+Supply rejection (extracted LNA core and TGC, other blocks schematic, run rousonic, 2026-12-22): `psrr_code7` 34.75 (ff_hot) to 35.97 (ss_cold) dB against at least 30 (met); `psrr_code0` 32.48 (ss_hot) to 33.80 (ff_hot) dB against at least 30 (met).
 
 Idle supply current, from a transient after power-up, and the power it draws (idd times vdd; extracted LNA core and TGC, other blocks schematic, run rousonic, 2026-12-22):
 
@@ -176,7 +176,7 @@ The LNA core (`lna_core`) is 83.4 x 87.9 um (7331 um2 as sign-off measures it), 
 
 ### TGC
 
-The TGC (`tgc`) is 159.5 x 125.6 um (20030 um2 as sign-off measures it), from the GDS checked in run tgc, 2026-12-22 (SIGNOFF PASS).
+The TGC (`tgc`) is 159.5 x 126.0 um (20096 um2 as sign-off measures it), from the GDS checked in run tgc, 2026-12-22 (SIGNOFF PASS).
 
 ![TGC layout](img/tgc_layout.png)
 

@@ -231,7 +231,12 @@ resized LNA core:
   it, near twice what the pair's Vth constant alone predicts. Loads at twice their area again
   (119/2.45) read -50.0 mV and took tgc_pm at ff_hot to 56.3 deg, so they were not kept. Each of
   these is `signoff sim signoff/rousonic.toml offset --corner tt --samples 30` on a copy with
-  that change.
+  that change. With the Miller plate ties (below) the same seeds read -47.2 to +42.3 mV in `make
+  signoff`, against -39.3 to +32.4 mV on the layout before them (rerun the same day). The ties
+  carry no DC current at code 7, where every plate they hold sits at out's level: on the schematic
+  the offset over those seeds is -44.8 to +42.7 mV with the ties' drains on their plates and the
+  same to 0.01 mV with the drains left open. The move comes from the seven added nfet_01v8_lvt,
+  which shift the kit's per-instance mismatch draws, and leaves 21 % of the 60 mV row.
 - **Phase margin with the larger pair.** The pair's gate went from 77 to 388 fF on the tap pole and
   the mirror pole from about 220 to 70 MHz, and tgc_pm at ff_hot fell from 64.9 to 46.8 deg
   (`signoff sim signoff/rousonic.toml tgc_loop --corner ff_hot` on that step). The Miller capacitors are 1.6 times larger,
@@ -357,13 +362,25 @@ resized LNA core:
   ff_hot` gives 61.8 deg of phase margin at code 7 (61.6 deg before). `echo --corner ff_hot` gives
   a 5.69 mV glitch and steps of 1.95 to 2.14 dB. `ac --corner ss_cold` gives f_high 25.0 MHz and
   steps of 2.00 to 2.20 dB (1.98 to 2.21 dB over 10 mismatch samples).
-- **Open: code 1's phase margin at one crossing.** The crossings run of 2026-12-22 (doc/crossings.md,
-  tgc_loop on the extracted TGC) reads 50.0 deg at code 1 at ss, 0 C, passives low, 1.98 V, with
-  the crossover at 24.1 MHz, against 80.3 deg at code 0 and 72.0 deg at code 2 at that crossing
-  and 80.1 deg at code 1 at 1.62 V. No other code or crossing reads under 61.8 deg. A margin and a
-  crossover that fall at one code alone point at that code's Miller unit or tap switch (a switch
-  gate left between its rails at the operating point would do it); this was not examined, and the
-  case stays listed in signoff/pending.
+- **Floating Miller plates.** The top plate of each Miller unit that a code turns off (nc0 to
+  nc6) was held only by its switch's junction leakage. At ss, 0 C, passives low, 1.98 V the
+  operating point of the tgc_loop bench at code 1 then failed in gmin and source stepping, ngspice
+  fell back to its transient point with the LNA output at 1.129 V instead of 1.000 V, and the
+  bench printed 50.0 deg at a 24.1 MHz crossover as if it were a result (crossings run of
+  2026-12-22 on the earlier layout; Benches, below). Each unit now has a small lvt nfet (XMk0 to
+  XMk6, 0.42/0.35) from its plate to `out`, gated by the unit's own switch gate, so that an off
+  plate follows out. With both plates on out the capacitor carries no signal, and the tie adds
+  only its junction to out; at ss, 0 C, 1.62 V with its source at 1.0 V it still conducts 2.9
+  MOhm. Parking the plate at vref or near nz's level was weighed first: through a switch of a few
+  kOhm the off capacitors (3.7 pF at code 7) would load out or leak into the Miller node, and a
+  device resistive enough not to needs a channel so long that its gate loads the plate again. On
+  the schematic the TGC loop's margin moved by under 0.05 deg at ff_hot, ss_cold and tt (`signoff
+  sim signoff/rousonic.toml tgc_loop --schematic`). On the extracted TGC, code 1 at that crossing
+  reads 75.9 deg at 31.9 MHz and the worst code 62.0 deg (code 7), with a true operating point;
+  ff_hot holds 61.8 deg (`signoff sim benches/block/crossings.toml tgc_loop --corner
+  ss_cold_rc_low --at vdd=1.98`, `signoff sim signoff/rousonic.toml tgc_loop --corner ff_hot`).
+  The ties sit between the capacitor row and the switches' n-well, on a p-tap strip of their own,
+  and make the cell 0.4 um taller.
 - **Open.** No committed bench measures the TGC's own THD against its -50 dB budget yet. The
   channel figure at 0.4 Vpp is -44.95 dB at its worst corner, ss_hot, and -46.3 dB at worst over
   10 mismatch samples at tt.
@@ -461,6 +478,14 @@ resized LNA core:
 
 ## Benches
 
+- **Transient operating point.** When gmin and source stepping both fail, ngspice takes the
+  point where a short transient leaves the circuit and goes on without an error, so a bench
+  prints figures of a false point. It happened once, in the tgc_loop bench at one crossing (TGC,
+  Floating Miller plates). Every post step now reads the deck's log before it measures, decks
+  that print their own figures have a post step that does only that (benches/post/op_check.py),
+  and the command benches check the logs of their own ngspice runs; a log that holds "Transient
+  op started" fails its run (tests/test_operating_point.py, on that crossing's log). Rerun on the
+  layout of that time, the tgc_loop bench failed at that crossing with that message.
 - **Reference decoupling at power-up.** `tran ... uic` started the bench's 100 nF reference
   capacitor at 0 V, which charges through 50 Ohm in 5 us and made the reset look broken. The
   power-up benches give the reference its initial condition, since the board's reference is up

@@ -1,7 +1,7 @@
 # Review table
 
 One row for each finding of the design reviews (R1 to R7, S1 to S3, L1 to L4, T1 to T5, V1 to V5,
-W1 to W5), with the test or run that shows it closed. Channel figures are from `make signoff`
+W1 to W5, X1 to X3), with the test or run that shows it closed. Channel figures are from `make signoff`
 (`signoff run` on signoff/lna_core.toml, signoff/rousonic.toml and signoff/tgc.toml) of
 2026-12-22 at the four corners, with the LNA core and the TGC extracted from their layouts and the
 buffer and bias block on their schematics, unless another run is named. Crossing figures are
@@ -13,7 +13,7 @@ doc/design_review.rst.
 |---|---|---|---|---|
 | R1 | TGC tap switches off at the 1.0 V level | switches are pfet_01v8_lvt 16/0.35; headroom bench, `ron_tap_ohm` (the code-0 switch found by its nets on the extracted TGC), every corner; tgc_loop and noise at every corner and crossing | Ron 572 to 969 Ohm at both supplies of every corner (969 at ss_cold, 1.98 V); TGC margin at least 61.8 deg; noise at most 5.47 nV/rtHz | closed |
 | R2 | PMOS stacked against 1.0 V without headroom | headroom bench with the near echo at code 0, own row `headroom` (at least 20 mV) at both supplies of every corner; thd and echo at ss_cold | least margin 35.2 mV (ff_hot, 1.62 V); thd -44.4 dB and echo 39.10 dB at ss_cold | closed |
-| R3 | TGC phase margin at code 0 with a fixed Miller capacitor | Miller capacitance selected by the code; tgc_loop, all eight codes, every corner and every crossing, on the extracted TGC | worst 61.8 deg (ff_hot) at the corners; 50.0 deg at code 1 at one crossing (ss, 0 C, passives low, 1.98 V) | closed at the corners; the crossing's case is open in signoff/pending |
+| R3 | TGC phase margin at code 0 with a fixed Miller capacitor | Miller capacitance selected by the code; tgc_loop, all eight codes, every corner and every crossing, on the extracted TGC | worst 61.8 deg (ff_hot) at the corners; at the crossings see X1 and doc/crossings.md | closed |
 | R4 | no margin on range and code-7 gain at ss_hot | ac at every corner and crossing; gain_mc, step_min_mc, step_max_mc (10 samples at tt) | range at least 14.40 dB; gain 39.16 to 40.94 dB; mismatch gain 40.06 to 40.20 dB | closed |
 | R5 | LNA DC loop start-up and overload recovery | reset switches held by por; startup at every corner against the operating point at full supply; echo's `recovery_us`, own row `echo_recovery` | start-up at most 2.03 us; recovery at most 2.22 us | closed |
 | R6 | echo amplitude taken against the pre-fire baseline | windowed half peak-to-peak after the code step has settled; tests/test_measure.py, `test_echo_amplitudes_on_a_stepped_baseline` and `test_echo_window_that_holds_the_step_is_caught_by_amplitude` | known burst on a stepped baseline read within 1 % | closed |
@@ -27,7 +27,7 @@ doc/design_review.rst.
 | L4 | figures without their benches | block benches benches/block/lna.sp, tgc.sp, buf.sp, bias.sp and lna_alone.sp; the design notes name a committed bench and its run for each figure | | closed |
 | T1 | headroom blind to the extracted core | benches/post/headroom.py finds each stacked device by the labelled nets on its drain, gate and source in the netlist that is simulated, and fails when one matches nothing; tests/test_headroom.py (a device or cell missing fails) | LNA core and TGC margins read on their extractions at every corner and supply, least 35.2 mV | closed |
 | T2 | an LNA fault in cells/lna_core.spice alone moves no figure | fault_lna patches `lna` (schematic): the input reset switch driven by por instead of porb; caught by the gain row in signoff's faults check | caught: gain 37.79 dB at ss_hot | closed |
-| T3 | offset budget understated | TGC pair at five times and loads at three times their area; own row `offset` (30 fixed seeds at tt, 3 sigma about the mean, at most 60 mV) and `thd_mc` (10 samples), on the extracted pair's fingers | -39.3 to +32.4 mV; THD at worst -45.95 dB over the samples | met, with 34 % of the row's 60 mV left |
+| T3 | offset budget understated | TGC pair at five times and loads at three times their area; own row `offset` (30 fixed seeds at tt, 3 sigma about the mean, at most 60 mV) and `thd_mc` (10 samples), on the extracted pair's fingers | -47.2 to +42.3 mV; THD at worst -45.52 dB over the samples | met, with 21 % of the row's 60 mV left; the same seeds read -39.3 to +32.4 mV before the TGC's plate ties were added, which carry no DC current but shift the kit's per-instance mismatch draws (doc/design-notes.md, TGC) |
 | T4 | the model's gain drifts with the MIM corner | the `model` bench drives the LNA's block run through C0 and fits Cin and Cf at each corner from its gain and input admittance (model/fit.py); tests/test_model_fit.py, `test_lna_reads_c_in_and_c_f_at_each_cap_corner` and `test_lna_cap_low_is_not_read_as_nominal`; row model_gain at every corner | model against transistors within 0.069 (ff_hot) to 0.099 dB (ss_cold) | closed |
 | T5 | a ladder slip at the low codes escapes every row | fault_tgc (tests/faults/fault_tgc.patch): the code-7 tap switch on the node one unit above t7; fails the own row `model_step_min` in signoff's faults check | caught: the model's smallest step 1.01 to 1.18 dB at the four corners | closed |
 | V1 | the stretch noise row misses | LNA pair 156/0.5 and folding sources 400/2 (1.3 and 1.25 times the current at the same gm/ID), tail mirror at L = 2; noise_stretch at every corner; the noise bench at every crossing (doc/crossings.md); the noise_shares bench with its own row `lna_noise_budget` | noise 4.56 to 5.47 nV/rtHz at the corners; the LNA's part at most 5.33 nV/rtHz against 5.6 | closed |
@@ -40,3 +40,6 @@ doc/design_review.rst.
 | W3 | the buffer's follower cannot be interleaved with its sink | | | open: the buffer is not drawn yet |
 | W4 | splitting `lna` breaks fault_lna | | | open: `lna_in` is not split out yet |
 | W5 | the wiring between blocks enters no row | | | open: the strip is not drawn yet |
+| X1 | a figure came from a false operating point, and no bench noticed | every post step reads its deck's log and fails on "Transient op started", decks that print their own figures have a post step for that alone (benches/post/op_check.py), and the command benches check their own ngspice logs; tests/test_operating_point.py on the failing crossing's log; each off Miller plate tied to out by a small nfet on its switch's gate (XMk0 to XMk6), drawn in layout/tgc.py; tgc_loop at every corner and crossing | code 1 at ss, 0 C, passives low, 1.98 V: 75.9 deg at 31.9 MHz (50.0 deg on the false point); no log of the sign-off or the crossings run holds a transient operating point | closed |
+| X2 | supply ripple reaches the output more than before | own rows `psrr_code7` and `psrr_code0` (at least 30 dB) | 34.7 dB (ff_hot) and 32.5 dB (ss_hot) | open: no fix in this round; the rows hold |
+| X3 | THD at ff, 85 C, 1.62 V keeps the least margin | own row `thd_supply` at both supplies of every corner | -40.45 dB at ff_hot, 1.62 V | open: no fix in this round; a more linear feedback resistor is later work |
