@@ -46,7 +46,8 @@ signoff:
 
 ci: test signoff
 
-# block and channel benches at the crossings of supply, temperature and passives (outside CI)
+# block and channel benches at the crossings of supply, temperature and passives (outside CI);
+# mismatch samples only at tt, since the tables hold none at the crossings
 CROSSINGS := benches/block/crossings.toml
 CROSSINGS_BENCHES := lna tgc buf bias ac noise thd lna_loop tgc_loop startup startup_slow headroom
 CROSSINGS_CORNERS := ss_cold,ss_hot,ff_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
@@ -56,7 +57,7 @@ JOBS ?= 2
 .PHONY: crossings
 crossings:
 	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner tt -j $(JOBS) --out $(CROSSINGS_OUT)/tt
-	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --at vdd=1.62,1.98 -j $(JOBS) --out $(CROSSINGS_OUT)/supplies
+	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --at vdd=1.62,1.98 --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/supplies
 	$(PYTHON) benches/block/crossings_table.py $(CROSSINGS_OUT)/tt $(CROSSINGS_OUT)/supplies --config $(CROSSINGS) --doc doc/crossings.md
 
 # the datasheet and its curves from the last sign-off runs of the channel and of each drawn block

@@ -192,7 +192,8 @@ signoff/rousonic.toml names `spec:model_step_min`. In the faults check of `make 
 smallest step read 1.00 to 1.15 dB. Since the TGC is drawn, the patch moves the switch in
 cells/tgc.spice and layout/tgc.py together and its [[fault]] remakes the GDS, so the channel
 simulates the patched extraction; in the faults check of `make signoff` of 2026-12-22 the row
-caught it at all four corners at 1.01 to 1.18 dB.
+caught it at all four corners at 1.01 to 1.18 dB, and at 1.01 to 1.19 dB in the later run of
+the same day on the TGC with its Miller plate ties.
 
 ## Records on the model
 

@@ -29,9 +29,9 @@ doc/design_review.rst.
 | T2 | an LNA fault in cells/lna_core.spice alone moves no figure | fault_lna patches `lna` (schematic): the input reset switch driven by por instead of porb; caught by the gain row in signoff's faults check | caught: gain 37.79 dB at ss_hot | closed |
 | T3 | offset budget understated | TGC pair at five times and loads at three times their area; own row `offset` (30 fixed seeds at tt, 3 sigma about the mean, at most 60 mV) and `thd_mc` (10 samples), on the extracted pair's fingers | -47.2 to +42.3 mV; THD at worst -45.52 dB over the samples | met, with 21 % of the row's 60 mV left; the same seeds read -39.3 to +32.4 mV before the TGC's plate ties were added, which carry no DC current but shift the kit's per-instance mismatch draws (doc/design-notes.md, TGC) |
 | T4 | the model's gain drifts with the MIM corner | the `model` bench drives the LNA's block run through C0 and fits Cin and Cf at each corner from its gain and input admittance (model/fit.py); tests/test_model_fit.py, `test_lna_reads_c_in_and_c_f_at_each_cap_corner` and `test_lna_cap_low_is_not_read_as_nominal`; row model_gain at every corner | model against transistors within 0.069 (ff_hot) to 0.099 dB (ss_cold) | closed |
-| T5 | a ladder slip at the low codes escapes every row | fault_tgc (tests/faults/fault_tgc.patch): the code-7 tap switch on the node one unit above t7; fails the own row `model_step_min` in signoff's faults check | caught: the model's smallest step 1.01 to 1.18 dB at the four corners | closed |
+| T5 | a ladder slip at the low codes escapes every row | fault_tgc (tests/faults/fault_tgc.patch): the code-7 tap switch on the node one unit above t7; fails the own row `model_step_min` in signoff's faults check | caught: the model's smallest step 1.01 to 1.19 dB at the four corners | closed |
 | V1 | the stretch noise row misses | LNA pair 156/0.5 and folding sources 400/2 (1.3 and 1.25 times the current at the same gm/ID), tail mirror at L = 2; noise_stretch at every corner; the noise bench at every crossing (doc/crossings.md); the noise_shares bench with its own row `lna_noise_budget` | noise 4.56 to 5.47 nV/rtHz at the corners; the LNA's part at most 5.33 nV/rtHz against 5.6 | closed |
-| V2 | a schematic-only TGC fault moves no figure once the TGC is drawn | fault_tgc planted in cells/tgc.spice and layout/tgc.py together, its [[fault]] remaking the GDS (`build = "make build"`), so the benches simulate the patched extraction and LVS still matches | caught by model_step_min: 1.01 to 1.18 dB at the four corners | closed |
+| V2 | a schematic-only TGC fault moves no figure once the TGC is drawn | fault_tgc planted in cells/tgc.spice and layout/tgc.py together, its [[fault]] remaking the GDS (`build = "make build"`), so the benches simulate the patched extraction and LVS still matches | caught by model_step_min: 1.01 to 1.19 dB at the four corners | closed |
 | V3 | every channel figure "met on the schematic" | the TGC drawn (layout/tgc.py, signoff/tgc.toml SIGNOFF PASS) and simulated extracted in every channel bench | signoff's table still reads "met on the schematic", since the buffer and the bias block have no layout | open: the buffer, the bias block, the input network and the strip are drawn next |
 | V4 | a quarter of the LNA core's area is empty | the core redrawn with the folding sources across its whole width and the feedback devices beside the cascodes; `lna_core.area_um2` in signoff/lna_core.toml | 83.4 x 87.9 um, 7331 um2, holding a pair 1.3 and folding sources 1.25 times wider than the 6484 um2 drawing | closed |
 | V5 | supply ripple reaches the output amplified | own rows `psrr_code7` and `psrr_code0` (at least 30 dB) | 34.7 dB (ff_hot) and 32.5 dB (ss_hot) | open: no fix in this round; the rows hold |
