@@ -5,8 +5,8 @@ Each review reported only faults that it could show with a failing case. The fir
 requirements and the plan before any circuit existed, and nothing was simulated in them except a
 check of the tap-switch resistances in R1. The third read the landed channel, the fourth the
 plan for the drawn core, the fifth the landed model and drawn core, the sixth the plan for the
-whole channel drawn, and the seventh the landed TGC. The state of each finding and the run that
-shows it are in doc/review.md.
+whole channel drawn, the seventh the landed TGC, and the eighth the plan for transmit and
+receive. The state of each finding and the run that shows it are in doc/review.md.
 
 First review
 ------------
@@ -181,4 +181,28 @@ X2 supply ripple reaches the output more than before:     low      none in this 
    +4.8 dB at code 7, tt, on the extracted blocks
 X3 THD at ff, 85 C, 1.62 V keeps the least margin:        low      none in this round; a more linear feedback
    -40.45 dB, set by the MOS feedback resistor                     resistor is later work
+== ===================================================== ======== ==============================================
+
+Review of the plan for transmit and receive
+-------------------------------------------
+
+One reviewer read the plan for sharing the column with a 10 V pulser, the cells and the bench
+fixture. Nothing was simulated; the figures are hand estimates.
+
+== ===================================================== ======== ==============================================
+#  failing case                                           severity fix
+== ===================================================== ======== ==============================================
+Y1 the LNA is released into the transducer's ring: about  high     after tx falls, the shunt stays closed for
+   0.6 V in series with C0 at the burst's end, 4 to 10            t_ring (0.25 to 0.35 us) so the ring flows to
+   times the LNA's linear input 50 to 150 ns later                 vss; the LNA is released t_gap after it opens
+Y2 receive rows judged without the pulser, whose 1 pF     medium   own rows tr_noise and tr_gain with the
+   and the switch's 0.15 pF load the column: about 6.6             pulser's 1 pF on the column; channel budget
+   nV/rtHz at ss_hot by estimate                                   2.2 mA
+Y3 the switch's gate couples supply ripple into the       medium   its driver pulls up to a reservoir charged
+   column, about -35 dB, as large as the channel's whole           from vdd through a res_high_po
+   rejection
+Y4 in_lv and the column held only by leakage, near vdd/4  medium   Rin from in_lv to vss that conducts at 0 V,
+   in ngspice, which doubles the switch's resistance               10 to 50 MOhm; a row on in_lv's DC level
+Y5 a fault on the shunt's gate moves in_lv by only tens   low      the planted fault leaves the series switch on
+   of mV during the pulse                                          through the transmit, caught by tr_in_peak
 == ===================================================== ======== ==============================================

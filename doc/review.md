@@ -1,7 +1,7 @@
 # Review table
 
 One row for each finding of the design reviews (R1 to R7, S1 to S3, L1 to L4, T1 to T5, V1 to V5,
-W1 to W5, X1 to X3), with the test or run that shows it closed. Channel figures are from `make signoff`
+W1 to W5, X1 to X3, Y1 to Y5), with the test or run that shows it closed. Channel figures are from `make signoff`
 (`signoff run` on signoff/lna_core.toml, signoff/rousonic.toml and signoff/tgc.toml) of
 2026-12-22 at the four corners, with the LNA core and the TGC extracted from their layouts and the
 buffer and bias block on their schematics, unless another run is named. Crossing figures are
@@ -43,3 +43,8 @@ doc/design_review.rst.
 | X1 | a figure came from a false operating point, and no bench noticed | every post step reads its deck's log and fails on "Transient op started", decks that print their own figures have a post step for that alone (benches/post/op_check.py), and the command benches check their own ngspice logs; tests/test_operating_point.py on the failing crossing's log; each off Miller plate tied to out by a small nfet on its switch's gate (XMk0 to XMk6), drawn in layout/tgc.py; tgc_loop at every corner and crossing | code 1 at ss, 0 C, passives low, 1.98 V: 75.9 deg at 31.9 MHz (50.0 deg on the false point); no log of the sign-off or the crossings run holds a transient operating point | closed |
 | X2 | supply ripple reaches the output more than before | own rows `psrr_code7` and `psrr_code0` (at least 30 dB) | 34.7 dB (ff_hot) and 32.5 dB (ss_hot) | open: no fix in this round; the rows hold |
 | X3 | THD at ff, 85 C, 1.62 V keeps the least margin | own row `thd_supply` at both supplies of every corner | -40.45 dB at ff_hot, 1.62 V | open: no fix in this round; a more linear feedback resistor is later work |
+| Y1 | the LNA released into the transducer's ring | | | open: the transmit/receive switch is not built yet |
+| Y2 | receive rows judged without the pulser on the column | | | open: the transmit/receive switch is not built yet |
+| Y3 | the T/R switch's gate couples supply ripple into the signal node | | | open: the transmit/receive switch is not built yet |
+| Y4 | in_lv and the column held only by leakage | | | open: the transmit/receive switch is not built yet |
+| Y5 | the planted T/R fault would not be caught by the row named for it | | | open: the transmit/receive switch is not built yet |
