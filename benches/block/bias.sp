@@ -10,9 +10,14 @@ Xpmut in src open pmut_bvd
 Ropen open 0 1T
 
 * the bias block and the blocks it feeds, wired as in rx_channel; its own supply current
-* is read through Vbias
+* is read through Vbias, and each output current through a 0 V source between its sink and
+* the block it feeds, so that no line reads a device by its instance name, which the bias
+* block's extraction renumbers and splits into fingers
 Vbias vdd vdd_bias dc 0
-Xbias ib_lna ib_tgc ib_buf por vdd_bias 0 bias
+Xbias ib_lna_sink ib_tgc_sink ib_buf_sink por vdd_bias 0 bias
+Vib_lna ib_lna ib_lna_sink dc 0
+Vib_tgc ib_tgc ib_tgc_sink dc 0
+Vib_buf ib_buf ib_buf_sink dc 0
 Xlna in lna_out vref ib_lna por vdd 0 lna
 Xtgc lna_out tgc_out vref code0 code1 code2 ib_tgc vdd 0 tgc
 Xbuf tgc_out out ib_buf vdd 0 buf
@@ -27,11 +32,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* output currents at the corner's supply: ib_lna from its sink, the others from their cascodes
+* output currents at the corner's supply, each into its sink
 op
-let ib_lna = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
-let ib_tgc = @m.xbias.xmoc2.msky130_fd_pr__nfet_01v8[id]
-let ib_buf = @m.xbias.xmoc3.msky130_fd_pr__nfet_01v8[id]
+let ib_lna = i(vib_lna)
+let ib_tgc = i(vib_tgc)
+let ib_buf = i(vib_buf)
 let ib_lna_ua = ib_lna * 1e6
 let ib_tgc_ua = ib_tgc * 1e6
 let ib_buf_ua = ib_buf * 1e6
@@ -47,11 +52,10 @@ let iref_op = ib_lna
 wrdata startup_op.txt lna_op iref_op
 
 * supply sensitivity: change over 1.62 to 1.98 V, in % of the value at the corner's supply
-save @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmoc2.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmoc3.msky130_fd_pr__nfet_01v8[id]
 dc vsupply 1.62 1.98 0.36
-let lna_sweep = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
-let tgc_sweep = @m.xbias.xmoc2.msky130_fd_pr__nfet_01v8[id]
-let buf_sweep = @m.xbias.xmoc3.msky130_fd_pr__nfet_01v8[id]
+let lna_sweep = i(vib_lna)
+let tgc_sweep = i(vib_tgc)
+let buf_sweep = i(vib_buf)
 let lna_pct = 100 * (lna_sweep[1] - lna_sweep[0]) / op1.ib_lna
 let tgc_pct = 100 * (tgc_sweep[1] - tgc_sweep[0]) / op1.ib_tgc
 let buf_pct = 100 * (buf_sweep[1] - buf_sweep[0]) / op1.ib_buf
@@ -62,10 +66,10 @@ echo "ib_buf_supply_pct = $&buf_pct"
 * power-up from 0 V in 1 us (post/startup.py); por released where it falls through vdd/2
 alterparam powered = 0
 reset
-save v(lna_out) v(por) v(vdd) @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
+save v(lna_out) v(por) v(vdd) i(vib_lna)
 tran 2n 8u uic
 let lna_out = v(lna_out)
-let iref = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vib_lna)
 wrdata startup.txt lna_out iref
 let por_high = v(por) gt v(vdd) / 2
 let last = length(por_high) - 1
