@@ -12,7 +12,8 @@ BENCHES := ac noise thd idd lna_loop tgc_loop startup startup_slow echo offset p
 all: build
 
 # sequencer elaborated from source (the echo bench compiles its own copy in its run folder)
-build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds build/gds/tgc.gds build/model/rx_channel.osdi
+build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds build/gds/tgc.gds build/gds/rx_channel.gds build/lef/rx_channel.lef \
+	build/model/rx_channel.osdi
 
 build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
 	mkdir -p build/rtl
@@ -25,6 +26,16 @@ build/gds/lna_core.gds: layout/lna_core.py layout/draw.py cells/lna_core.spice
 # the tgc's layout, drawn by its gdstk script
 build/gds/tgc.gds: layout/tgc.py layout/draw.py cells/tgc.spice
 	$(PYTHON) layout/tgc.py
+
+# the whole channel in one strip: the drawn leaves placed as subcells and joined by hand
+LEAVES_GDS := build/gds/lna_in.gds build/gds/lna_core.gds build/gds/bias.gds build/gds/tgc.gds build/gds/buf.gds
+build/gds/rx_channel.gds: layout/rx_channel.py layout/draw.py $(LEAVES_GDS)
+	$(PYTHON) layout/rx_channel.py
+
+# its LEF abstract, written by magic from the strip's GDS
+build/lef/rx_channel.lef: build/gds/rx_channel.gds layout/lef.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl > build/lef.log 2>&1
+	test -s $@
 
 # the channel's verilog-a model
 build/model/rx_channel.osdi: model/rx_channel.va

@@ -25,6 +25,7 @@ Xpmut_oc oc 0 drive pmut_bvd
 Roc oc 0 1T
 
 Xdut in out vref code0 code1 code2 vdd 0 rx_channel
+.include $ROOT/benches/lib/wiring.spice
 
 * clock, reset and fire through 100 Ohm with 0.2 ns edges
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 12.3n 25n)

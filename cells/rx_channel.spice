@@ -4,8 +4,4 @@ Xbias ib_lna ib_tgc ib_buf por vdd vss bias
 Xlna in lna_out vref ib_lna por vdd vss lna
 Xtgc lna_out tgc_out vref code0 code1 code2 ib_tgc vdd vss tgc
 Xbuf tgc_out out ib_buf vdd vss buf
-
-* wire load estimate: 100 um between blocks
-Cw_lna_out lna_out vss 15f
-Cw_tgc_out tgc_out vss 15f
 .ends
