@@ -13,6 +13,8 @@ LAYER = {
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "rpm": (86, 20), "polyres": (66, 13),
 }
+# the top metal and its cut, which only the strip's wires use
+LAYER.update({"via4": (71, 44), "met5": (72, 20)})
 
 # rules in nm
 SD = 290        # source/drain strip: 170 contact, 60 to the gate each side
