@@ -15,7 +15,4 @@ XMS out nd vss vss sky130_fd_pr__nfet_01v8 w=216 l=0.5 nf=18 ad=62.64 as=62.64 p
 * lower lvt vth (out at 0.45 V) and gm/gds 95; body to source in its own p-well
 XMF vdd in out out sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=423.2 ps=423.2
 
-* wire load estimate: gate line along the 18 sink fingers
-Cw_nd nd vss 10f
-
 .ends buf
