@@ -1,4 +1,5 @@
 rousonic block buf: gain, output level, passband and distortion of the buffer, driven like the tgc output into the 2 pF adc load
+.include $ROOT/cells/bias.spice
 .include $ROOT/benches/lib/supplies.spice
 
 * source: the tgc's closed-loop output, about 230 Ohm at 7.58 MHz and code 7 (tgc block
