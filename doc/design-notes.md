@@ -418,6 +418,19 @@ resized LNA core:
   bench in the crossings run, doc/crossings.md). The buffer's diode and mirror are now
   pfet_01v8_lvt of the same size; XMOC3 keeps 446 mV there and the buffer's THD at 0.4 Vpp
   moves from -54.3 to -53.7 dB (buffer block bench).
+- **Drawn buffer: met2 notch beside a via pad.** On the first GDS of layout/buf.py, out's drop
+  from the follower's met2 line to the sink's passed 5 nm from a via pad of that line; the pad's
+  370 nm met2 stood 35 nm out of the 300 nm line, and the notch between them failed met2.2 in
+  KLayout and Magic (`signoff run signoff/buf.toml --only drawn`). The cell's met2 lines are now
+  as wide as their via pads, 370 nm; DRC clean, LVS matching.
+- **Drawn buffer: out's capacitance.** The follower sits alone in a deep n-well tub, so out carries
+  the p-well's capacitance to the deep n-well (on vdd) as well as its wiring. In the extraction of
+  `signoff run signoff/buf.toml -j 2` of 2026-12-22 (SIGNOFF PASS, capacitance only) out has 67.1 fF in all: 42.8 fF to vdd, 13.1
+  fF to in, 6.5 fF to nd, 4.8 fF to vss. Of the 42.8 fF about 28 fF is the tub (its 235 um2 p-well
+  at Magic's 120 aF/um2, a hand figure), kept small by a p-tap strip on one side of the follower
+  only. The sink's and the follower's strips are on li, with met1 only under the vias to their
+  met2 lines, so that out's strips couple less to the vss and vdd strips between them. The 13.1 fF
+  to in is bootstrapped by the follower. The budget is 80 fF with the tub counted.
 
 ## Supply rejection
 
