@@ -11,7 +11,7 @@ LAYER = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "rpm": (86, 20), "polyres": (66, 13),
+    "rpm": (86, 20), "polyres": (66, 13), "dnwell": (64, 18),
 }
 # the top metal and its cut, which only the strip's wires use
 LAYER.update({"via4": (71, 44), "met5": (72, 20)})
