@@ -19,7 +19,13 @@ XMC1 nb vnc m1d vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.
 XMC2 pb vnc m2d vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * degeneration: 7.5 kOhm, 75 mV; gm of XM1 tracks 1/R
-XR1 nr vss vss sky130_fd_pr__res_high_po w=1 l=21.8
+* drawn as four equal units in series with a dummy at each end; each unit brings a head of
+* about 0.38 kOhm, so a unit is 4.57 um long, not 21.8/4: the same 7.3 kOhm and reference
+* current as one 1 x 21.8 um device, where 4 x 5.45 um would add 15 % and take 25 % off the current
+XR1a nr nr1 vss sky130_fd_pr__res_high_po w=1 l=4.57
+XR1b nr1 nr2 vss sky130_fd_pr__res_high_po w=1 l=4.57
+XR1c nr2 nr3 vss sky130_fd_pr__res_high_po w=1 l=4.57
+XR1d nr3 vss vss sky130_fd_pr__res_high_po w=1 l=4.57
 
 * cascode biases, 5 uA each: vpc = vdd - 0.88 V, vnc = 1.0 V
 XPB vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -73,9 +79,5 @@ XI1P stb st vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XI1N stb st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P por stb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2N por stb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire load estimate: mirror gate line to the three output sinks, por to the lna
-Cw_nb nb vss 15f
-Cw_por por vss 10f
 
 .ends bias
