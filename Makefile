@@ -12,7 +12,7 @@ BENCHES := ac noise thd idd lna_loop tgc_loop startup startup_slow echo offset p
 all: build
 
 # sequencer elaborated from source (the echo bench compiles its own copy in its run folder)
-build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds build/gds/tgc.gds build/model/rx_channel.osdi
+build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds build/gds/tgc.gds build/gds/bias.gds build/model/rx_channel.osdi
 
 build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
 	mkdir -p build/rtl
@@ -25,6 +25,10 @@ build/gds/lna_core.gds: layout/lna_core.py layout/draw.py cells/lna_core.spice
 # the tgc's layout, drawn by its gdstk script
 build/gds/tgc.gds: layout/tgc.py layout/draw.py cells/tgc.spice
 	$(PYTHON) layout/tgc.py
+
+# the bias block's layout, drawn by its gdstk script
+build/gds/bias.gds: layout/bias.py layout/draw.py cells/bias.spice
+	$(PYTHON) layout/bias.py
 
 # the channel's verilog-a model
 build/model/rx_channel.osdi: model/rx_channel.va

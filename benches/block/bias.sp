@@ -1,5 +1,10 @@
 rousonic block bias: output currents, supply sensitivity, start-up and por release of the bias block, loaded by the three blocks
 .include $ROOT/cells/lna.spice
+* the blocks that lna.spice and the fixture instantiate, for configurations that list only the
+* bias block (signoff drops a listed cell's own copy)
+.include $ROOT/cells/lna_core.spice
+.include $ROOT/cells/tgc.spice
+.include $ROOT/cells/buf.spice
 .include $ROOT/benches/lib/pmut.spice
 .include $ROOT/benches/lib/supplies.spice
 .include $ROOT/benches/lib/codes.spice
