@@ -419,6 +419,26 @@ resized LNA core:
   pfet_01v8_lvt of the same size; XMOC3 keeps 446 mV there and the buffer's THD at 0.4 Vpp
   moves from -54.3 to -53.7 dB (buffer block bench).
 
+- **Drawn: the degeneration resistor in units.** XR1 split literally into four units of
+  1 x 5.45 um (the single device's 21.8 um shared out) reads 8.43 kOhm against 7.29 kOhm at
+  27 C (a throwaway ngspice deck on the kit's res_high_po, not kept): each unit adds a head of
+  about 0.30 kOhm and 0.25 um of body, 15 % in all, which would take about 25 % off every
+  output current. The units are 4.57 um long instead: the schematic's bias bench reads ib_lna
+  10.363 uA at tt against 10.354 uA with the single device, 8.059 against 8.056 at ss_cold,
+  9.926 against 9.846 at ss_hot (the heads' own temperature coefficient) and 14.935 against
+  14.899 at ff_hot (`signoff sim signoff/bias.toml bias --schematic`).
+- **Drawn: first DRC and LVS of layout/bias.py** (`signoff run signoff/bias.toml --only
+  drc,lvs`). Islands of one row 0.3 um apart left 50 nm between their nsdm, psdm and lvtn
+  rectangles (nsdm.1, psdm.1, lvtn.2, 0.38 um): each row now carries one implant, and lvtn
+  where both neighbours are lvt, across its gaps. Two met2 drops of one net 0.4 um apart in the
+  small devices' channel broke met2 spacing at their via pads, and two via2 of one net overlapped:
+  the script's check of the drops now holds for drops of the same net too, and the pmos row
+  starts 1.2 um left of the nmos row, where no drops meet. XPT's drain via sat 5 um up a strip of a 4 um
+  diffusion, which left ramp open at XPT in LVS: it sits at the strip's middle. The left n-tap
+  strip crossed the tap under the long pfets and doubled its contacts (licon, mcon): it is drawn
+  in two pieces. The resistor array's psdm stood 0.365 um from the p-tap above it: the tap moved
+  0.1 um up. Then DRC (KLayout and Magic) and LVS pass.
+
 ## Supply rejection
 
 - **Where the ripple comes in.** The psrr bench (benches/psrr.sp: 1 V AC on the supply source
