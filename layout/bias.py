@@ -105,8 +105,10 @@ class Small:
     the channel's side, rail strips extended to the tap on the other side, every other strip and
     each gate group a pin"""
 
-    def __init__(self, kind, w, l, nets, gates, sd=SD):
-        self.kind, self.w, self.l, self.nets, self.gates, self.sd = kind, nm(w), nm(l), nets, gates, sd
+    def __init__(self, kind, names, nets, gates, sd=SD):
+        w, l, _ = fingers(names[0])
+        assert all(fingers(name) == (w, l, 1) for name in names) and len(names) == len(gates)
+        self.kind, self.w, self.l, self.nets, self.gates, self.sd = kind, w, l, nets, gates, sd
         self.length = len(gates) * self.l + len(nets) * sd
 
     def strip_u(self, j):
@@ -130,10 +132,8 @@ class Small:
         self.pin_x += [(net, x + self.gate_mid(group[0])) for group, net in self.groups()]
 
     def draw(self, lay, y, side, rail, rail_y, channel):
-        kinds = {"n": "n", "nlvt": "nlvt", "p": "p", "plvt": "plvt"}
-        n = len(self.gates)
-        bars = set(range(n))
-        m = Mos(lay, self.x, y, kinds[self.kind], self.w, self.l, self.nets,
+        bars = set(range(len(self.gates)))
+        m = Mos(lay, self.x, y, self.kind, self.w, self.l, self.nets,
                 top=bars if side == "top" else (), bottom=bars if side == "bottom" else (), sd=self.sd)
         points = {}
         for group, net in self.groups():
@@ -211,10 +211,9 @@ def build():
     nb_y = y_n1 + vc
     lay.rect("met1", min(straps), nb_y - 145, max(straps), nb_y + 145)
     lay.label("met1", "nb", min(straps) + 300, nb_y)
-    x_sink = {net: sinks.at(j)[0] for j, net in enumerate(sink_nets) if net not in ("vss",)}
+    x_sink = {net: sinks.at(j)[0] for j, net in enumerate(sink_nets) if net != "vss"}
 
-    # region B (right): its met4 exits, left to right
-    x_ramp = None                   # set by XPT's ramp strip
+    # met4 lines that bring the core's nets into the small devices' channel, left to right
     x_pb_x = x_s + 2800
     x_nb_x, x_vpc_x, x_vnc_x = x_pb_x + 1000, x_pb_x + 2000, x_pb_x + 3000
 
@@ -246,7 +245,6 @@ def build():
 
     # trunks on met3 between the rows
     x_m1d, x_m2d = x + 800, x + 1800
-    x_nr = None
     # degeneration resistor: four units and a dummy at each end, left of the cascodes
     wr, lr = nm(R_UNIT[0]), nm(R_UNIT[1])
     pitch_r = wr + 480
@@ -377,28 +375,28 @@ def build():
     lay.wire("met3", x_p2sA, y_p2 + 3000, x_p2sA, y_p1 + 3000, 500)
     lay.label("met3", "pb", x_pbA, y_t3 + 205)
 
-    # ---- region B: start-up, supply detector, schmitt trigger and por buffer in two rows of
-    # small devices, nmos below and pmos above a channel of met3 tracks
+    # ---- right of the pmos rows: start-up, supply detector, schmitt trigger and por buffer in
+    # two rows of small devices, nmos below and pmos above a channel of met3 tracks
     ch = Channel(lay)
     s = SMALL_SD
     nrow = [
-        (Small("n", 2, 1, ["vss", "off"], ["nb"]), GAP),                                  # XMS
-        (Small("n", 1, 0.5, ["pb", "vss", "vpc"], ["off", "off"], s), GAP),             # XMK1, XMK2
-        (Small("n", 0.42, 0.5, ["ramp", "vss", "ramp"], ["off", "supply_low"], s), GAP),  # XMR, XML
-        (Small("n", 0.5, 0.5, ["vss", "sn", "st"], ["ramp", "ramp"], s), GAP),           # XST4, XST5
-        (Small("n", 0.5, 0.5, ["sn", "vdd"], ["st"], s), GAP),                           # XST6
-        (Small("n", 1, 0.15, ["vss", "por"], ["stb"], s), GAP),                          # XI2N
-        (Small("n", 1, 4, ["vss", "vnc"], ["vnc"]), GAP_VT),                             # XND
-        (Small("nlvt", 0.42, 0.15, ["vss", "stb"], ["st"], s), GAP),                     # XI1N
-        (Small("nlvt", 0.42, 4, ["vss", "det"], ["det"]), GAP),                          # XVN
-        (Small("nlvt", 4.2, 4, ["vss", "supply_low"], ["det"]), 0),                      # XVM
+        (Small("n", ["XMS"], ["vss", "off"], ["nb"]), GAP),
+        (Small("n", ["XMK1", "XMK2"], ["pb", "vss", "vpc"], ["off", "off"], s), GAP),
+        (Small("n", ["XMR", "XML"], ["ramp", "vss", "ramp"], ["off", "supply_low"], s), GAP),
+        (Small("n", ["XST4", "XST5"], ["vss", "sn", "st"], ["ramp", "ramp"], s), GAP),
+        (Small("n", ["XST6"], ["sn", "vdd"], ["st"], s), GAP),
+        (Small("n", ["XI2N"], ["vss", "por"], ["stb"], s), GAP),
+        (Small("n", ["XND"], ["vss", "vnc"], ["vnc"]), GAP_VT),
+        (Small("nlvt", ["XI1N"], ["vss", "stb"], ["st"], s), GAP),
+        (Small("nlvt", ["XVN"], ["vss", "det"], ["det"]), GAP),
+        (Small("nlvt", ["XVM"], ["vss", "supply_low"], ["det"]), 0),
     ]
     prow = [
-        (Small("plvt", 1, 0.35, ["vdd", "sp", "st"], ["ramp", "ramp"], s), GAP),         # XST1, XST2
-        (Small("plvt", 1, 0.35, ["sp", "vss"], ["st"], s), GAP),                         # XST3
-        (Small("plvt", 2, 0.35, ["vdd", "por"], ["stb"], s), GAP_VT),                    # XI2P
-        (Small("p", 1, 0.15, ["vdd", "stb"], ["st"], s), GAP),                           # XI1P
-        (Small("p", 2, 2, ["vdd", "det"], ["det"]), 0),                                  # XVP
+        (Small("plvt", ["XST1", "XST2"], ["vdd", "sp", "st"], ["ramp", "ramp"], s), GAP),
+        (Small("plvt", ["XST3"], ["sp", "vss"], ["st"], s), GAP),
+        (Small("plvt", ["XI2P"], ["vdd", "por"], ["stb"], s), GAP_VT),
+        (Small("p", ["XI1P"], ["vdd", "stb"], ["st"], s), GAP),
+        (Small("p", ["XVP"], ["vdd", "det"], ["det"]), 0),
     ]
     x_nrow = x_vnc_x + 1200
     x = x_nrow
