@@ -21,7 +21,7 @@ XMC2 pb vnc m2d vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.
 * degeneration: 7.5 kOhm, 75 mV; gm of XM1 tracks 1/R
 * drawn as four equal units in series with a dummy at each end; each unit brings a head of
 * about 0.38 kOhm, so a unit is 4.57 um long, not 21.8/4: the same 7.3 kOhm and reference
-* current as one 1 x 21.8 um device, where 4 x 5.45 um would add 15 % and take 25 % off the current
+* current as one 1 x 21.8 um device, where 4 x 5.45 um would add 15 % (about 25 % less current)
 XR1a nr nr1 vss sky130_fd_pr__res_high_po w=1 l=4.57
 XR1b nr1 nr2 vss sky130_fd_pr__res_high_po w=1 l=4.57
 XR1c nr2 nr3 vss sky130_fd_pr__res_high_po w=1 l=4.57

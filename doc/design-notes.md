@@ -422,8 +422,8 @@ resized LNA core:
 - **Drawn: the degeneration resistor in units.** XR1 split literally into four units of
   1 x 5.45 um (the single device's 21.8 um shared out) reads 8.43 kOhm against 7.29 kOhm at
   27 C (a throwaway ngspice deck on the kit's res_high_po, not kept): each unit adds a head of
-  about 0.30 kOhm and 0.25 um of body, 15 % in all, which would take about 25 % off every
-  output current. The units are 4.57 um long instead: the schematic's bias bench reads ib_lna
+  about 0.30 kOhm and 0.25 um of body, 15 % in all, which by the beta multiplier's I ~ 1/R^2
+  would take about 25 % off every output current (estimated, not simulated). The units are 4.57 um long instead: the schematic's bias bench reads ib_lna
   10.363 uA at tt against 10.354 uA with the single device, 8.059 against 8.056 at ss_cold,
   9.926 against 9.846 at ss_hot (the heads' own temperature coefficient) and 14.935 against
   14.899 at ff_hot (`signoff sim signoff/bias.toml bias --schematic`).
