@@ -12,7 +12,7 @@ BENCHES := ac noise thd idd lna_loop tgc_loop startup startup_slow echo offset p
 all: build
 
 # sequencer elaborated from source (the echo bench compiles its own copy in its run folder)
-build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds build/gds/tgc.gds build/gds/buf.gds \
+build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds build/gds/tgc.gds build/gds/buf.gds build/gds/bias.gds \
 	build/gds/rx_channel.gds build/lef/rx_channel.lef build/model/rx_channel.osdi
 
 build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
@@ -30,6 +30,10 @@ build/gds/tgc.gds: layout/tgc.py layout/draw.py cells/tgc.spice
 # the buffer's layout, drawn by its gdstk script
 build/gds/buf.gds: layout/buf.py layout/draw.py cells/buf.spice
 	$(PYTHON) layout/buf.py
+
+# the bias block's layout, drawn by its gdstk script
+build/gds/bias.gds: layout/bias.py layout/draw.py cells/bias.spice
+	$(PYTHON) layout/bias.py
 
 # the whole channel in one strip: the drawn leaves placed as subcells and joined by hand
 LEAVES_GDS := build/gds/lna_in.gds build/gds/lna_core.gds build/gds/bias.gds build/gds/tgc.gds build/gds/buf.gds
