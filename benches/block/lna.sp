@@ -1,5 +1,7 @@
 rousonic block lna: gain, passband, noise and loop margin of the lna, fed through C0 and loaded by the tgc
 .include $ROOT/cells/lna.spice
+.include $ROOT/cells/lna_in.spice
+.include $ROOT/cells/lna_core.spice
 .include $ROOT/benches/lib/pmut.spice
 .include $ROOT/benches/lib/supplies.spice
 .include $ROOT/benches/lib/codes.spice
@@ -17,6 +19,8 @@ Xtgc lna_out tgc_out vref code0 code1 code2 ib_tgc vdd 0 tgc
 Xbuf tgc_out out ib_buf vdd 0 buf
 Cw_lna_out lna_out 0 15f
 Cw_tgc_out tgc_out 0 15f
+* the wiring estimate of the in pin, bench side
+Cw_in in 0 20f
 
 * loop probe: 1 A into the lna output; kill=1 makes vref follow inn in AC, so the ota's
 * differential input is held at zero while every DC level stays put

@@ -1,5 +1,7 @@
 rousonic block lna alone: gain and noise of the lna fed through C0, bench bias and tgc input load
 .include $ROOT/cells/lna.spice
+.include $ROOT/cells/lna_in.spice
+.include $ROOT/cells/lna_core.spice
 .include $ROOT/benches/lib/pmut.spice
 .include $ROOT/benches/lib/supplies.spice
 
@@ -23,6 +25,9 @@ Radc out 0 1meg
 Cload lna_out 0 100f
 
 Xlna in lna_out vref ib por vdd 0 lna
+
+* the wiring estimate of the in pin, bench side
+Cw_in in 0 20f
 
 .control
 set num_threads=1
