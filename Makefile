@@ -12,11 +12,15 @@ BENCHES := ac noise thd idd lna_loop tgc_loop startup startup_slow echo offset p
 all: build
 
 # sequencer elaborated from source (the echo bench compiles its own copy in its run folder)
-build: build/rtl/tgc_seq.vvp build/gds/lna_core.gds build/gds/tgc.gds build/model/rx_channel.osdi
+build: build/rtl/tgc_seq.vvp build/gds/lna_in.gds build/gds/lna_core.gds build/gds/tgc.gds build/model/rx_channel.osdi
 
 build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# the lna input network's layout, drawn by its gdstk script
+build/gds/lna_in.gds: layout/lna_in.py layout/draw.py cells/lna_in.spice
+	$(PYTHON) layout/lna_in.py
 
 # the lna core's layout, drawn by its gdstk script
 build/gds/lna_core.gds: layout/lna_core.py layout/draw.py cells/lna_core.spice
