@@ -7,7 +7,7 @@ import klayout.lay as lay
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # picture size in pixels, about the cell's aspect
-SIZES = {"lna_core": (900, 1300), "tgc": (1300, 1000)}
+SIZES = {"lna_in": (1300, 400), "lna_core": (900, 1300), "tgc": (1300, 1000)}
 
 # drawing layers only; implants, markers and contacts clutter a small picture
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44),

@@ -200,6 +200,28 @@ resized LNA core:
   source. Tying its n-well to vref or to out lowers its resistance and made it worse in the same
   test. No committed bench measures the LNA's own THD yet.
 
+## LNA input network
+
+- **Drawn: spacing to the substrate tap.** The first GDS of layout/lna_in.py failed DRC
+  (`signoff run signoff/lna_in.toml --only drc,lvs,pex`; LVS matched): Rin's gate bar stood 0.1 um
+  above the p-tap along the bottom edge, so its poly contacts came within 0.235 um of the tap's p+
+  implant (Magic licon.9 + psdm.5a, 357 places) and its li 0.16 um from the tap's (li.3, 0.17 um);
+  XM9's p+ implant stood 0.34 um from the tap's (KLayout psdm.1, 0.38 um). Rin's row moved 0.4 um
+  and XM9 0.2 um up; DRC is clean and LVS matches.
+- **Drawn: in to inn through the plates.** The extraction puts 50.9 fF from in to inn under the
+  eight met4 stripes that reach Cin's top plates, through the capm plate's shield (as with Cf in
+  the core); it lies in parallel with Cin's 8 pF (0.6 %) and is left as drawn. in's capacitance to
+  every other net is 73.6 fF, of which the met3 sheet's own area and edge capacitance (132.2 x
+  31.75 um at Magic's 12.37 aF/um2 and 40.99 aF/um) make 65.3 fF; the rest, about 8 fF, is the strap
+  to the bottom edge, the switch's stub and the sheet's lower edge beside the vdd bus (6.6 fF to
+  vdd in all), against the 60 fF budget.
+- **fault_lna at the typical corner.** With the input switch's gate on por (tests/faults/fault_lna.patch,
+  applied to a copy of the tree and rebuilt), `signoff sim signoff/rousonic.toml ac` reads a code-7
+  gain of 38.34 dB at tt, inside the gain row's 38 to 42 dB (40.12 dB unpatched, both with lna_in
+  and lna_core extracted): the switch's 2.4 kOhm stands beside C0 and Cin, 13.7 pF or 1.53 kOhm at
+  7.58 MHz, and takes only about 1.8 dB. At ss_hot the same run reads 37.79 dB and the row fails,
+  so the fault is caught only at the corners where the channel's gain already sits low.
+
 ## TGC
 
 - **DC gain.** The first second stage, a pfet common source at L = 0.5 um (gm/gds 22) loaded by the
