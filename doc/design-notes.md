@@ -217,10 +217,10 @@ resized LNA core:
   vdd in all), against the 60 fF budget.
 - **fault_lna at the typical corner.** With the input switch's gate on por (tests/faults/fault_lna.patch,
   applied to a copy of the tree and rebuilt), `signoff sim signoff/rousonic.toml ac` reads a code-7
-  gain of 38.34 dB at tt, inside the gain row's 38 to 42 dB (40.12 dB unpatched, both with lna_in
-  and lna_core extracted): the switch's 2.4 kOhm stands beside C0 and Cin, 13.7 pF or 1.53 kOhm at
-  7.58 MHz, and takes only about 1.8 dB. At ss_hot the same run reads 37.79 dB and the row fails,
-  so the fault is caught only at the corners where the channel's gain already sits low.
+  gain of 38.34 dB at tt, inside the gain row's 38 to 42 dB (40.12 dB unpatched; lna_in, lna_core
+  and the TGC extracted in both): the switch's 2.4 kOhm stands beside C0 and Cin, 13.7 pF or
+  1.53 kOhm at 7.58 MHz, and takes only about 1.8 dB. At ss_hot the same run reads 37.79 dB and
+  the row fails; ss_cold and ff_hot were not run with the fault, nor signoff's faults check.
 
 ## TGC
 
