@@ -36,17 +36,18 @@ def build():
     rail = 1200
     width = 135500
     x_rin, y_rin = 1700, 1600       # Rin's row, in at its left end beside the in strap
-    y_bus = 3450                    # vdd bus across the band, n-tap where it crosses a vdd well
+    y_bus = 3600                    # vdd bus across the band, n-tap where it crosses a vdd well
+    y_tap = 125                     # substrate tap along the bottom edge, its implant inside the cell
 
-    # substrate tap along the bottom edge, on vss
-    tap_strip(lay, 0, 0, width - rail - 300, TAP, "p")
+    # substrate tap on vss
+    tap_strip(lay, y_tap, y_tap, width - rail - 300, y_tap + TAP, "p")
 
     # Rin: six 20 um gates in one diffusion, in to vref, gates on vss through the bar below
     w1, l1, _ = fingers("XM1")
     rin = Mos(lay, x_rin, y_rin, "plvt", w1, [l1] * 6, ["in", "r1", "r2", "r3", "r4", "r5", "vref"],
               bottom=range(6))
     su0, su1, vc = rin.bar(range(6), "bottom")
-    lay.rect("met1", x_rin + su0, TAP - 100, x_rin + su1, y_rin + vc)
+    lay.rect("met1", x_rin + su0, y_tap + TAP - 100, x_rin + su1, y_rin + vc)
     rin_end = x_rin + rin.length
     tap_strip(lay, x_rin, y_bus, rin_end, y_bus + TAP, "n")
     lay.rect("nwell", x_rin - 180, y_rin - 180, rin_end + 180, y_bus + TAP + 180)
@@ -76,8 +77,8 @@ def build():
     x_d = x9 + w9 + 180 + 1270 + 180
     w8, l8, _ = fingers("XM8")
     w7, l7, _ = fingers("XM7")
-    inv_n = Mos(lay, x_d, 700, "n", w8, l8, ["porb", "vss"], top={0})
-    inv_n.extend(1, TAP // 2 - inv_n.y)
+    inv_n = Mos(lay, x_d, 825, "n", w8, l8, ["porb", "vss"], top={0})
+    inv_n.extend(1, y_tap + TAP // 2 - inv_n.y)
     bar = inv_n.bar([0], "top")
     y_p = inv_n.y + bar[2]
     inv_p = Mos(lay, x_d, y_p + 515, "p", w7, l7, ["porb", "vdd"], bottom={0})
