@@ -38,7 +38,7 @@ doc/design_review.rst.
 | W1 | the cheap noise cures stop short | as V1, with `headroom` and `thd_supply` at both supplies of every corner and the idd row | headroom 35.2 mV and thd -40.45 dB at ff_hot, 1.62 V; 1.91 mA at tt against the channel's 2.0 mA budget | closed |
 | W2 | benches that read a device by its instance name fail once their block is extracted | the headroom bench finds the code-0 tap switch by its nets (t0 to inm, gate swb0) and sums gds over its fingers; tests/test_headroom.py (a missing switch or a gate on another net fails); the headroom row on the extracted TGC at every corner | `ron_tap_ohm` 572 to 969 Ohm on the extracted TGC | closed for the headroom bench; the start-up and bias benches still read the bias block's `xmo1` by name, which holds while the bias block is a schematic and is open until it is drawn |
 | W3 | the buffer's follower cannot be interleaved with its sink | | | open: the buffer is not drawn yet |
-| W4 | splitting `lna` breaks fault_lna | | | open: `lna_in` is not split out yet |
+| W4 | splitting `lna` breaks fault_lna | fault_lna plants the input switch's gate on por in cells/lna_in.spice and layout/lna_in.py together, rebuilt by `make build`; on a patched copy LVS matches and `signoff sim signoff/rousonic.toml ac` simulates the extracted input network | code-7 gain 38.34 dB at tt (inside 38 to 42 dB; 40.12 dB unpatched), 37.79 dB at ss_hot (row missed) | open: signoff's faults check not run yet; ss_cold and ff_hot not run with the fault |
 | W5 | the wiring between blocks enters no row | | | open: the strip is not drawn yet |
 | X1 | a figure came from a false operating point, and no bench noticed | every post step reads its deck's log and fails on "Transient op started", decks that print their own figures have a post step for that alone (benches/post/op_check.py), and the command benches check their own ngspice logs; tests/test_operating_point.py on the failing crossing's log; each off Miller plate tied to out by a small nfet on its switch's gate (XMk0 to XMk6), drawn in layout/tgc.py; tgc_loop at every corner and crossing | code 1 at ss, 0 C, passives low, 1.98 V: 75.9 deg at 31.9 MHz (50.0 deg on the false point); no log of the sign-off or the crossings run holds a transient operating point | closed |
 | X2 | supply ripple reaches the output more than before | own rows `psrr_code7` and `psrr_code0` (at least 30 dB) | 34.7 dB (ff_hot) and 32.5 dB (ss_hot) | open: no fix in this round; the rows hold |
