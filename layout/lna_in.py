@@ -35,7 +35,9 @@ def build():
     # vss rail on the left edge, vdd rail on the right edge, in on met3 down to the bottom edge
     rail = 1200
     width = 135500
-    x_rin, y_rin = 1700, 1600       # Rin's row, in at its left end beside the in strap
+    # Rin's row, in at its left end beside the in strap; 1.6 um up, so that its gate bar's contacts
+    # keep 0.235 um from the substrate tap's p+ implant (licon.9)
+    x_rin, y_rin = 1700, 1600
     y_bus = 3600                    # vdd bus across the band, n-tap where it crosses a vdd well
     y_tap = 125                     # substrate tap along the bottom edge, its implant inside the cell
 
@@ -57,6 +59,8 @@ def build():
 
     # XM9 across the band in its own n-well on vref, the well tapped on its left
     w9, l9, _ = fingers("XM9")
+    # 1.27 um between the vdd and vref wells (nwell.2a); 1.2 um up for 0.38 um of p+ implant space
+    # to the substrate tap (psdm.1)
     x9, y9 = rin_end + 2640, 1200
     sw = Mos(lay, x9, y9, "plvt", w9, l9, ["vref", "in"], top={0}, vertical=True)
     tap_strip(lay, x9 - 1010, y9, x9 - 600, y9 + sw.length, "n")
@@ -74,7 +78,7 @@ def build():
 
     # reset driver beside the switch: XM8 on the substrate tap, XM7 under the vdd bus in a well
     # of its own, both gates on one poly bar
-    x_d = x9 + w9 + 180 + 1270 + 180
+    x_d = x9 + w9 + 180 + 1270 + 180   # 1.27 um between XM9's well and XM7's
     w8, l8, _ = fingers("XM8")
     w7, l7, _ = fingers("XM7")
     inv_n = Mos(lay, x_d, 825, "n", w8, l8, ["porb", "vss"], top={0})
@@ -97,7 +101,7 @@ def build():
 
     # Cin: four squares side by side on one met3 sheet (in), top plates to a met4 bar (inn)
     side = nm(CIN_SIDE)
-    gap = 2000                      # capm.2b: 1.2 um between bottom plates, as drawn 1.72
+    gap = 2000                      # capm.2b: 1.2 um between the plates grown 0.14 um round each capm, 1.72 drawn
     x_c, y_c = 2000, y_bus + TAP + 180 + 800
     top = y_c + side + 1100
     stripes = []
