@@ -212,9 +212,10 @@ resized LNA core:
   eight met4 stripes that reach Cin's top plates, through the capm plate's shield (as with Cf in
   the core); it lies in parallel with Cin's 8 pF (0.6 %) and is left as drawn. in's capacitance to
   every other net is 73.6 fF, of which the met3 sheet's own area and edge capacitance (132.2 x
-  31.75 um at Magic's 12.37 aF/um2 and 40.99 aF/um) make 65.3 fF; the rest, about 8 fF, is the strap
-  to the bottom edge, the switch's stub and the sheet's lower edge beside the vdd bus (6.6 fF to
-  vdd in all), against the 60 fF budget.
+  31.75 um at Magic's 12.37 aF/um2 and 40.99 aF/um) make 65.3 fF; the rest, about 8 fF against the
+  60 fF budget, is the strap to the bottom edge, the switch's stub and their vias, and 6.7 fF to
+  vdd, which by hand estimate is mostly the sheet's 132 um lower edge 0.84 um above the vdd bus
+  (`signoff run signoff/lna_in.toml`, its extracted netlist).
 - **fault_lna at the typical corner.** With the input switch's gate on por (tests/faults/fault_lna.patch,
   applied to a copy of the tree and rebuilt), `signoff sim signoff/rousonic.toml ac` reads a code-7
   gain of 38.34 dB at tt, inside the gain row's 38 to 42 dB (40.12 dB unpatched; lna_in, lna_core
