@@ -2,7 +2,7 @@ import pathlib
 import re
 import sys
 
-from draw import TAP, Layout, Mos, check_sizes, mim, nm, tap_strip, write
+from draw import BAR, TAP, Layout, Mos, check_sizes, mim, nm, tap_strip, write
 
 # sizes as in cells/lna_in.spice: total w (um), l (um), fingers
 SIZE = {f"XM{k}": (0.42, 20, 1) for k in range(1, 7)}
@@ -91,7 +91,17 @@ def build():
     inv_p.extend(1, y_bus + 200 - inv_p.y)
     tap_strip(lay, x_d, y_bus, width - rail - 400, y_bus + TAP, "n")
     lay.rect("nwell", x_d - 180, inv_p.y - 180, width - rail - 220, y_bus + TAP + 180)
-    lay.label("met1", "por", x_d + (bar[0] + bar[1]) // 2, y_p, port=True)
+    # por brought up to met3 right of the driver, where the strip's wire lands on it clear of
+    # porb: the gate bar's poly runs on past XM8's vss strip to a contact of its own
+    x_por = x_d + inv_n.length + 400
+    lay.rect("poly", x_d + 300, y_p - BAR // 2, x_por + 250, y_p + BAR // 2)
+    lay.box("licon", x_por, y_p, 170)
+    lay.box("npc", x_por, y_p, 370)
+    lay.rect("li", x_por - 165, y_p - 115, x_por + 165, y_p + 115)
+    lay.box("mcon", x_por, y_p, 170)
+    lay.rect("met1", x_por - 175, y_p - 145, x_por + 175, y_p + 145)
+    via(x_por, y_p, 1, 3)
+    lay.label("met3", "por", x_por, y_p, port=True)
     x_porb = inv_n.at(0)[0]
     for m in (inv_n, inv_p):
         via(x_porb, m.at(0)[1], 1, 2)

@@ -19,7 +19,7 @@ import sys
 
 import gdstk
 
-from draw import Layout, nm, write
+from draw import Layout, nm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -40,7 +40,8 @@ class Leaf:
     """A drawn leaf: its GDS cell, placed with its lower left corner at (x, y); its port shapes
     and its metal, in the strip's coordinates."""
 
-    def __init__(self, name):
+    def __init__(self, name, mirror=False):
+        self.mirror = mirror
         library = gdstk.read_gds(str(GDS / f"{name}.gds"), unit=1e-6)
         tops = [cell for cell in library.top_level() if cell.name == name]
         if not tops:
@@ -67,16 +68,32 @@ class Leaf:
             self.ports.setdefault(text.text, []).append((level, px, py, shapes))
 
     def place(self, x, y):
-        """lower left corner of the leaf's bounding box at (x, y)"""
-        self.x, self.y = x - self.box[0], y - self.box[1]
+        """lower left corner of the leaf's bounding box at (x, y); a mirrored leaf is turned
+        over about its vertical axis"""
+        self.x = x + self.box[2] if self.mirror else x - self.box[0]
+        self.y = y - self.box[1]
+
+    def point(self, u, v):
+        """a point of the leaf in the strip's coordinates"""
+        return (self.x - u if self.mirror else self.x + u), self.y + v
+
+    def rect(self, r):
+        (a, b), (c, d) = self.point(r[0], r[1]), self.point(r[2], r[3])
+        return min(a, c), min(b, d), max(a, c), max(b, d)
+
+    def reference(self):
+        if self.mirror:
+            return gdstk.Reference(self.cell, (self.x / 1000, self.y / 1000), rotation=3.141592653589793,
+                                   x_reflection=True)
+        return gdstk.Reference(self.cell, (self.x / 1000, self.y / 1000))
 
     @property
     def left(self):
-        return self.x + self.box[0]
+        return self.rect(self.box)[0]
 
     @property
     def right(self):
-        return self.x + self.box[2]
+        return self.rect(self.box)[2]
 
     @property
     def bottom(self):
@@ -91,11 +108,11 @@ class Leaf:
         if name not in self.ports:
             sys.exit(f"layout/rx_channel.py: {self.name} has no port {name}")
         level, px, py, _ = self.ports[name][0]
-        return level, self.x + px, self.y + py
+        return (level, *self.point(px, py))
 
     def pin_shapes(self, name):
         level, _, _, shapes = self.ports[name][0]
-        return level, [(self.x + a, self.y + b, self.x + c, self.y + d) for a, b, c, d in shapes]
+        return level, [self.rect(r) for r in shapes]
 
     def clashes(self, level, rect, own=()):
         """the leaf's pieces of metal on a level within its spacing of rect, other than own"""
@@ -103,7 +120,7 @@ class Leaf:
         s = SPACE[level]
         found = []
         for r in self.metal.get(level, []):
-            r = (self.x + r[0], self.y + r[1], self.x + r[2], self.y + r[3])
+            r = self.rect(r)
             if r in own:
                 continue
             if r[0] < c + s and r[2] > a - s and r[1] < d + s and r[3] > b - s:
@@ -141,12 +158,14 @@ class Strip:
             h = size // 2
             self.check(net, level, (x - h, y - h, x + h, y + h), own)
 
-    def wire(self, net, level, points, width):
+    def wire(self, net, level, points, width, own=()):
         """straight segments through the points on one metal, each checked"""
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if (x0, y0) == (x1, y1):
+                continue
             self.lay.wire(f"met{level}", x0, y0, x1, y1, width)
             h = width // 2
-            self.check(net, level, (min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h))
+            self.check(net, level, (min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h), own)
 
     def land(self, net, leaf, port, x=None, y=None, hi=5):
         """a via stack from a leaf's pin up to met hi, at a point on the pin (default: its label)"""
@@ -157,3 +176,178 @@ class Strip:
             sys.exit(f"layout/rx_channel.py: ({x}, {y}) is not on {leaf.name}'s pin {port}")
         self.stack(net, x, y, level, hi, own=shapes)
         return x, y
+
+
+# placement, nm: the leaves' left edges in from the rails; 2 um between rows
+MARGIN = 6500
+ROW_GAP = 2000
+COLUMN_GAP = 3000
+# supply rails in the margin: vss on met5, vdd on met4, each leaf's rail joining them by a stub
+VSS_X, VSS_W = 1100, 1800
+VDD_X, VDD_W = 4400, 2000
+TRACK_W = 500       # met4 signal wires
+M5_TRACK = 1600     # met5 signal wires
+
+
+def build():
+    leaves = {"lna_in": Leaf("lna_in", mirror=True), "lna_core": Leaf("lna_core"), "bias": Leaf("bias"),
+              "tgc": Leaf("tgc"), "buf": Leaf("buf")}
+    lin, core, bias, tgc, buf = (leaves[n] for n in ("lna_in", "lna_core", "bias", "tgc", "buf"))
+    # lna_in turned over, so that its in pin sits at the strip's right and its vdd rail faces the margin
+    lin.place(MARGIN, 0)
+    y_core = lin.top + ROW_GAP
+    core.place(MARGIN, y_core)
+    bias.place(core.right + COLUMN_GAP, y_core)
+    tgc.place(MARGIN, max(core.top, bias.top) + ROW_GAP)
+    buf.place(MARGIN, tgc.top + ROW_GAP)
+    strip = Strip(leaves)
+    lay = strip.lay
+    for leaf in leaves.values():
+        lay.cell.add(leaf.reference())
+    top = buf.top
+    width = max(leaf.right for leaf in leaves.values())
+    if width > PITCH_MAX:
+        sys.exit(f"layout/rx_channel.py: the strip is {width / 1000} um wide, more than a column's {PITCH_MAX / 1000}")
+
+    # ---- supplies --------------------------------------------------------------------------
+    lay.rect("met5", VSS_X - VSS_W // 2, 0, VSS_X + VSS_W // 2, top)
+    lay.rect("met4", VDD_X - VDD_W // 2, 0, VDD_X + VDD_W // 2, top)
+    lay.label("met5", "vss", VSS_X, top // 2, port=True)
+    lay.label("met4", "vdd", VDD_X, top // 2, port=True)
+
+    def stub(net, leaf, y, width=410):
+        """a met1 stub from the leaf's left edge rail at height y to the net's rail in the margin"""
+        x_rail, hi = (VSS_X, 5) if net == "vss" else (VDD_X, 4)
+        y = y // 10 * 10
+        lay.rect("met1", x_rail - 160, y - width // 2, leaf.left + 410, y + width - width // 2)
+        strip.stack(net, x_rail, y, 1, hi)
+
+    lin_vdd = lin.pin_shapes("vdd")[1][0]
+    stub("vdd", lin, (lin_vdd[1] + lin_vdd[3]) // 2, 600)
+    for net in ("vss", "vdd"):
+        shape = core.pin_shapes(net)[1][0]
+        stub(net, core, (shape[1] + shape[3]) // 2)
+        shape = tgc.pin_shapes(net)[1][0]
+        stub(net, tgc, (shape[1] + shape[3]) // 2)
+        shape = buf.pin_shapes(net)[1][0]
+        stub(net, buf, (shape[1] + shape[3]) // 2)
+    # the bias block's rails continue the lna core's right-edge rails across the gap
+    for net in ("vss", "vdd"):
+        shape = bias.pin_shapes(net)[1][0]
+        lay.rect("met1", core.right - 410, shape[1], shape[0] + 410, shape[3])
+    # lna_in's vss rail (its right edge, turned over) rises to the bias block's vss rail
+    shape = lin.pin_shapes("vss")[1][0]
+    rail = bias.pin_shapes("vss")[1][0]
+    lay.rect("met1", shape[0], shape[3] - 410, shape[2], rail[3])
+
+    # ---- in, inn and lna_out: short, at the left, away from the code lines ------------------
+    _, shapes = lin.pin_shapes("in")
+    a, b, c, d = shapes[0]
+    lay.rect("met3", a, 0, c, b + 2000)
+    lay.label("met3", "in", (a + c) // 2, 600, port=True)
+
+    # inn: lna_in's top-plate bar up to the core's inn, on met4 over the core's lower half
+    _, x_inn, _ = core.port("inn")
+    inn_pad = [r for r in (core.rect(r) for r in core.metal[4]) if r[0] <= x_inn <= r[2]]
+    y_pad = max(r[1] for r in inn_pad) + 250
+    _, bar = lin.pin_shapes("inn")
+    strip.wire("inn", 4, [(x_inn, bar[0][1] + 300), (x_inn, y_pad)], TRACK_W, own=bar + inn_pad)
+
+    # lna_out: the core's out (met3, left edge) to the tgc's in (met2), on met4
+    _, shapes = core.pin_shapes("out")
+    out_core = shapes[0]
+    x0 = (out_core[0] + out_core[2]) // 2
+    y0 = out_core[3] - 500
+    level, xi, yi = tgc.port("in")
+    x_lo = xi + 2500
+    strip.stack("lna_out", x0, y0, 3, 4, own=shapes)
+    strip.wire("lna_out", 4, [(x0, y0), (x_lo, y0), (x_lo, yi)], TRACK_W)
+    strip.land("lna_out", tgc, "in", x=x_lo, y=yi, hi=4)
+    lay.label("met4", "lna_out", x_lo, (y0 + yi) // 2)
+
+    # tgc_out: the tgc's out (met3, left edge) up to the buffer's in (met2), on met4
+    _, shapes = tgc.pin_shapes("out")
+    out_tgc = shapes[0]
+    x1 = (out_tgc[0] + out_tgc[2]) // 2
+    y1 = out_tgc[3] - 500
+    _, xb, yb = buf.port("in")
+    strip.stack("tgc_out", x1, y1, 3, 4, own=shapes)
+    strip.wire("tgc_out", 4, [(x1, y1), (x1, yb)], TRACK_W)
+    strip.land("tgc_out", buf, "in", x=x1, y=yb, hi=4)
+    pin = buf.pin_shapes("in")[1][0]
+    lay.rect("met2", x1 - PAD[2] // 2, yb - PAD[2] // 2, pin[2], yb + PAD[2] // 2)    # no notch at the pin's end
+    lay.label("met4", "tgc_out", x1, (y1 + yb) // 2)
+
+    # out: the buffer's out (met2) to the strip's top edge on met3
+    _, xo, yo = buf.port("out")
+    strip.land("out", buf, "out", hi=3)
+    lay.rect("met3", xo - 250, yo, xo + 250, top)
+    lay.label("met3", "out", xo, top - 300, port=True)
+
+    # code pins: the tgc's code lines (met3) carried to the strip's left edge
+    for name in ("code0", "code1", "code2"):
+        _, shapes = tgc.pin_shapes(name)
+        a, b, c, d = shapes[0]
+        lay.rect("met3", 0, b, a + 500, d)
+        lay.label("met3", name, 300, (b + d) // 2, port=True)
+
+    # ---- vref and por from lna_in's bottom edge, bias lines from the bias block -------------
+    # vref: lna_in's pin to the strip's bottom edge, and on met5 to the core and the tgc
+    _, xv, yv = lin.port("vref")
+    strip.land("vref", lin, "vref", hi=5)
+    lay.rect("met3", xv - 250, 0, xv + 250, yv)
+    lay.label("met3", "vref", xv, 300, port=True)
+    _, xvc, yvc = core.port("vref")
+    _, xvt, yvt = tgc.port("vref")
+    x_up = xvc + 5000
+    strip.wire("vref", 5, [(xv, yv), (xv, yvc), (x_up, yvc), (x_up, yvt), (xvt, yvt)], M5_TRACK)
+    strip.land("vref", core, "vref", x=x_up, hi=5)
+    strip.land("vref", tgc, "vref", hi=5)
+
+    # por: the bias block's pin to the core's (met4 over the core) and to lna_in's (met5)
+    _, xp, yp = bias.port("por")
+    _, xpc, ypc = core.port("por")
+    _, xpl, ypl = lin.port("por")
+    strip.land("por", bias, "por", hi=5)
+    x_gap = core.right + COLUMN_GAP // 2
+    strip.wire("por", 5, [(xp, yp), (x_gap, yp), (x_gap, ypc)], M5_TRACK)
+    strip.stack("por", x_gap, ypc, 4, 5)
+    strip.wire("por", 4, [(x_gap, ypc), (xpc, ypc)], TRACK_W)
+    strip.land("por", core, "por", hi=5)
+    strip.wire("por", 5, [(xpc, ypc), (xpl, ypc), (xpl, ypl)], M5_TRACK)
+    strip.land("por", lin, "por", hi=5)
+    lay.label("met4", "por", (x_gap + xpc) // 2, ypc)
+
+    # ib_lna: left along the bias block's lower edge, up the gap to the core's ib (met3)
+    _, xa, ya = bias.port("ib_lna")
+    _, shapes = core.pin_shapes("ib")
+    x_ib = (shapes[0][0] + shapes[0][2]) // 2
+    y_ib = shapes[0][1] + 5000
+    strip.land("ib_lna", bias, "ib_lna", hi=5)
+    strip.wire("ib_lna", 5, [(xa, ya), (x_ib, ya), (x_ib, y_ib)], M5_TRACK)
+    strip.land("ib_lna", core, "ib", x=x_ib, y=y_ib, hi=5)
+    lay.label("met5", "ib_lna", x_ib, (ya + y_ib) // 2)
+
+    # ib_tgc and ib_buf: up the strip's right side on met5, then left to their pins (met1)
+    for net, pin, leaf in (("ib_tgc", "ib_tgc", tgc), ("ib_buf", "ib_buf", buf)):
+        _, xs, ys = bias.port(pin)
+        _, shapes = leaf.pin_shapes("ib")
+        a, b, c, d = shapes[0]
+        x_end, y_end = c - 1500, (b + d) // 2
+        strip.land(net, bias, pin, hi=5)
+        strip.wire(net, 5, [(xs, ys), (xs, y_end), (x_end, y_end)], M5_TRACK)
+        strip.land(net, leaf, "ib", x=x_end, y=y_end, hi=5)
+        lay.label("met5", net, xs, (ys + y_end) // 2)
+    return lay, width, top
+
+
+def main():
+    lay, width, height = build()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(lay.cell, *lay.cell.dependencies(True))
+    library.write_gds(GDS / "rx_channel.gds")
+    print(f"layout/rx_channel.py: strip {width / 1000:.2f} x {height / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
