@@ -54,7 +54,16 @@ build/model/rx_channel.osdi: model/rx_channel.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-test: build
+# flat extractions of the strip and of each leaf, which tests/test_wiring.py holds
+# benches/lib/wiring.spice to
+LEAVES := lna_in lna_core tgc buf bias
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,rx_channel $(LEAVES)))
+build/extracted/rx_channel.spice: build/gds/rx_channel.gds cells/rx_channel.spice
+	signoff extract signoff/rx_channel.toml rx_channel
+$(addprefix build/extracted/,$(addsuffix .spice,$(LEAVES))): build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/$*.toml $*
+
+test: build $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the echo through the whole channel at the typical corner

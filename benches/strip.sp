@@ -9,9 +9,8 @@ Vsrc src 0 dc 0 ac 1
 
 .control
 set num_threads=1
-ac lin 2 7.58e6 7.59e6
-let gain = db(v(out) / v(src))
-let gain7 = gain[0]
+ac lin 1 7.58e6 7.58e6
+let gain7 = db(v(out) / v(src))
 echo "gain7_db = $&gain7"
 noise v(out) vsrc lin 2 7.58e6 7.59e6
 setplot noise1

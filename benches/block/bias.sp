@@ -27,11 +27,11 @@ Vib_buf ib_buf ib_buf_sink dc 0
 Xlna in lna_out vref ib_lna por vdd 0 lna
 Xtgc lna_out tgc_out vref code0 code1 code2 ib_tgc vdd 0 tgc
 Xbuf tgc_out out ib_buf vdd 0 buf
-* the wiring between the blocks, as benches/lib/wiring.spice gives it for the channel
-Cw_in in 0 20f
-Cw_lna_out lna_out 0 15f
-Cw_tgc_out tgc_out 0 15f
-Cw_por por 0 10f
+* the wiring between blocks, as benches/lib/wiring.spice has it from the strip's extraction
+Cw_in in 0 7.6f
+Cw_lna_out lna_out 0 8.3f
+Cw_tgc_out tgc_out 0 9.9f
+Cw_por por 0 32.8f
 
 * the reference is up before the supply
 .ic v(vref)={vref}

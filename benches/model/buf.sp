@@ -4,7 +4,8 @@ rousonic model fit, buf: gain, output level and output range of the buffer into 
 * source: the tgc's closed-loop output, about 230 Ohm at 7.58 MHz and code 7
 Vsrc src 0 dc {vref} ac 1
 Rsrc src tgc_out 230
-Cw_tgc_out tgc_out 0 15f
+* the wiring between blocks, as benches/lib/wiring.spice has it from the strip's extraction
+Cw_tgc_out tgc_out 0 9.9f
 
 * the buffer on the bias block, into the adc load of supplies.spice
 Xbias ib_lna ib_tgc ib_buf por vdd 0 bias
