@@ -475,6 +475,33 @@ resized LNA core:
   in two pieces. The resistor array's psdm stood 0.365 um from the p-tap above it: the tap moved
   0.1 um up. Then DRC (KLayout and Magic) and LVS pass.
 
+## Strip
+
+- **lna_in's por out of reach.** The strip's script checks every via stack that lands on a leaf's
+  pin against the leaf's own metal, and the first strip stopped at lna_in's por (its gate strap on
+  met1, 0.35 x 0.3 um), whose met2 pad would have touched porb's met2 line beside it. A met1 strap
+  run from the gate bar to the gap between XM9's well and the driver's crossed porb's drain strip:
+  `signoff run signoff/lna_in.toml --only lvs` found por and porb one net, and Magic and KLayout
+  found the landing's contacts 0.3 um from XM9's gate contact. The gate bar's poly now runs on
+  past XM8's vss strip to a contact of its own on the right, with a via stack to met3 where the
+  port is labelled; lna_in's DRC and LVS pass, and the strip lands on it from met5.
+- **Strip GDS without its leaves.** layout/draw.py's `write` puts only the top cell into the
+  library, and LVS of the first strip found "places cells that it does not hold". The strip's
+  script writes the top cell with every cell it references.
+- **First DRC of the strip.** A supply stub centred on an odd nm (the TGC's vdd stub) put its via
+  stack off the 5 nm grid (x.1b in KLayout), and the stack landing on the buffer's 0.3 um in line
+  left a 35 nm notch at the line's end (met2.2 in Magic). Stubs are centred on 10 nm, and a met2
+  patch as tall as the pad runs from the landing to the line's end. Then `signoff run
+  signoff/rx_channel.toml --only lvs,drc` passed.
+- **Strip bench.** `ac lin 2 7.58e6 7.59e6` gave ngspice one data row, and indexing it failed
+  ("indexing a scalar"); the bench reads the gain at one point (`ac lin 1`).
+- **Wiring between blocks.** The cells' wire estimates (in 20 fF, lna_out and tgc_out 15 fF, por
+  10 fF, nb 15 fF, nd 10 fF) are gone; benches/lib/wiring.py writes benches/lib/wiring.spice from
+  `signoff extract` of the strip and of each leaf, each net's capacitance in the strip less its
+  leaves' own: in 7.6, inn 7.7, lna_out 8.3, tgc_out 9.9, por 32.8, ib_lna 15.5, ib_tgc 21.9,
+  ib_buf 33.1 and out 1.0 fF. por and the three bias lines run the strip's length on met5.
+  tests/test_wiring.py holds the file to a fresh extraction in every `make test`.
+
 ## Supply rejection
 
 - **Where the ripple comes in.** The psrr bench (benches/psrr.sp: 1 V AC on the supply source
@@ -562,3 +589,12 @@ resized LNA core:
   as one of its generators, and checks that the devices add up to `onoise_spectrum`.
 - **THD step.** In the channel's thd bench, 0.25 ns and 0.05 ns steps gave the same figure to
   0.01 dB at tt and ss_hot, so the bench keeps 0.25 ns.
+- **Reference current read by its instance name.** benches/startup.sp, benches/startup_slow.sp and
+  benches/block/bias.sp read the reference current as `@m.xdut.xbias.xmo1...[id]`, which the bias
+  block's extraction renumbers and splits into fingers. The block bench now puts a 0 V source
+  between each of the bias block's sinks and the block it feeds, and the start-up benches include
+  benches/lib/channel_metered.spice, rx_channel's blocks wired as the cell wires them with the same
+  three sources, and read `i(v.xdut.vib_lna)`; tests/test_channel_metered.py holds that wiring to
+  cells/rx_channel.spice, and a crossed net or a missing source fails it. At tt on the schematic
+  blocks the start-up read 1.72855 us against 1.72848 us before (the fixture's wiring moved with
+  it), and the bias block bench 10.354 uA as before.
