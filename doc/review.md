@@ -1,10 +1,13 @@
 # Review table
 
 One row for each finding of the design reviews (R1 to R7, S1 to S3, L1 to L4, T1 to T5, V1 to V5,
-W1 to W5, X1 to X3, Y1 to Y5), with the test or run that shows it closed. Channel figures are from `make signoff`
-(`signoff run` on signoff/lna_core.toml, signoff/rousonic.toml and signoff/tgc.toml) of
-2026-12-22 at the four corners, with the LNA core and the TGC extracted from their layouts and the
-buffer and bias block on their schematics, unless another run is named. Crossing figures are
+W1 to W5, X1 to X3, Y1 to Y5) and of the strip's own work (Z1 to Z4), with the test or run that
+shows it closed. The rows closed before the whole channel was drawn (R1 to W1, X1 to X3) keep the
+figures of the `make signoff` run that closed them, of 2026-12-22, with the LNA core and the TGC
+extracted from their layouts and the buffer and bias block on their schematics. Rows V3, W2 to W5
+and Z1 to Z4 name the strip's run: `signoff run` on each configuration in signoff/ (rousonic,
+lna_core, tgc, lna_in, buf, bias, rx_channel) of 2026-12-22 on the tree that lands the strip, all
+ending SIGNOFF PASS, with every leaf extracted. Crossing figures are
 from `make crossings`, recorded in doc/crossings.md with its run. Model figures are from the
 `model` bench in the same sign-off run. The findings themselves, with their failing cases, are in
 doc/design_review.rst.
@@ -32,14 +35,14 @@ doc/design_review.rst.
 | T5 | a ladder slip at the low codes escapes every row | fault_tgc (tests/faults/fault_tgc.patch): the code-7 tap switch on the node one unit above t7; fails the own row `model_step_min` in signoff's faults check | caught: the model's smallest step 1.01 to 1.19 dB at the four corners | closed |
 | V1 | the stretch noise row misses | LNA pair 156/0.5 and folding sources 400/2 (1.3 and 1.25 times the current at the same gm/ID), tail mirror at L = 2; noise_stretch at every corner; the noise bench at every crossing (doc/crossings.md); the noise_shares bench with its own row `lna_noise_budget` | noise 4.56 to 5.47 nV/rtHz at the corners; the LNA's part at most 5.33 nV/rtHz against 5.6 | closed |
 | V2 | a schematic-only TGC fault moves no figure once the TGC is drawn | fault_tgc planted in cells/tgc.spice and layout/tgc.py together, its [[fault]] remaking the GDS (`build = "make build"`), so the benches simulate the patched extraction and LVS still matches | caught by model_step_min: 1.01 to 1.19 dB at the four corners | closed |
-| V3 | every channel figure "met on the schematic" | the TGC drawn (layout/tgc.py, signoff/tgc.toml SIGNOFF PASS) and simulated extracted in every channel bench | signoff's table still reads "met on the schematic", since the buffer and the bias block have no layout | open: the buffer, the bias block, the input network and the strip are drawn next |
+| V3 | every channel figure "met on the schematic" | every leaf drawn (layout/lna_in.py, lna_core.py, tgc.py, buf.py, bias.py), each with its own configuration ending SIGNOFF PASS, and listed with its layout key in signoff/rousonic.toml, whose benches simulate all five extracted with the fixture's wiring between blocks | signoff's table for rousonic.toml reads every row "met", none "on the schematic" | closed |
 | V4 | a quarter of the LNA core's area is empty | the core redrawn with the folding sources across its whole width and the feedback devices beside the cascodes; `lna_core.area_um2` in signoff/lna_core.toml | 83.4 x 87.9 um, 7331 um2, holding a pair 1.3 and folding sources 1.25 times wider than the 6484 um2 drawing | closed |
 | V5 | supply ripple reaches the output amplified | own rows `psrr_code7` and `psrr_code0` (at least 30 dB) | 34.7 dB (ff_hot) and 32.5 dB (ss_hot) | open: no fix in this round; the rows hold |
 | W1 | the cheap noise cures stop short | as V1, with `headroom` and `thd_supply` at both supplies of every corner and the idd row | headroom 35.2 mV and thd -40.45 dB at ff_hot, 1.62 V; 1.91 mA at tt against the channel's 2.0 mA budget | closed |
-| W2 | benches that read a device by its instance name fail once their block is extracted | the headroom bench finds the code-0 tap switch by its nets (t0 to inm, gate swb0) and sums gds over its fingers; tests/test_headroom.py (a missing switch or a gate on another net fails); the headroom row on the extracted TGC at every corner | `ron_tap_ohm` 572 to 969 Ohm on the extracted TGC | closed for the headroom bench; the start-up and bias benches still read the bias block's `xmo1` by name, which holds while the bias block is a schematic and is open until it is drawn |
-| W3 | the buffer's follower cannot be interleaved with its sink | | | open: the buffer is not drawn yet |
-| W4 | splitting `lna` breaks fault_lna | fault_lna plants the input switch's gate on por in cells/lna_in.spice and layout/lna_in.py together, rebuilt by `make build`; on a patched copy LVS matches and `signoff sim signoff/rousonic.toml ac` simulates the extracted input network | code-7 gain 38.34 dB at tt (inside 38 to 42 dB; 40.12 dB unpatched), 37.79 dB at ss_hot (row missed) | open: signoff's faults check not run yet; ss_cold and ff_hot not run with the fault |
-| W5 | the wiring between blocks enters no row | | | open: the strip is not drawn yet |
+| W2 | benches that read a device by its instance name fail once their block is extracted | the headroom bench finds its devices by their nets (tests/test_headroom.py); benches/startup.sp and startup_slow.sp read the reference current through the 0 V source Vib_lna of benches/lib/channel_metered.spice, and benches/block/bias.sp through its own three sources; tests/test_channel_metered.py (the metered wiring against cells/rx_channel.spice; a crossed net, a missing or non-zero source fails) | on the extracted bias block: startup 1.74 to 2.05 us, startup_slow 0 us, headroom 34.8 mV (ff_hot, 1.62 V), bias_startup 0.91 to 1.33 us (signoff/bias.toml) | closed |
+| W3 | the buffer's follower cannot be interleaved with its sink | layout/buf.py: the follower alone in a deep n-well tub with its body on out, the sink and its diode outside, interleaved; signoff/buf.toml, row buf_gain; fault_buf (the follower's body on vss in cells/buf.spice and layout/buf.py) | out 67.1 fF with the tub (budget 80); buf_gain -0.191 to -0.200 dB; fault_buf caught by buf_gain at -1.386 dB (ss_hot), every corner outside | closed |
+| W4 | splitting `lna` breaks fault_lna | fault_lna plants the input switch's gate on por in cells/lna_in.spice and layout/lna_in.py together, rebuilt by `make build` (signoff's faults check of signoff/rousonic.toml) | caught by the gain row: 37.80 dB at ss_cold, 37.80 to 38.81 dB over the corners, two of four outside 38 to 42 dB | closed |
+| W5 | the wiring between blocks enters no row | no cell holds a wire estimate; benches/lib/wiring.py writes the fixture's capacitors (benches/lib/wiring.spice) from the strip's and the leaves' extractions, and tests/test_wiring.py holds them to a fresh extraction in `make test`; signoff/rx_channel.toml judges noise and code-7 gain on the strip's flat extraction | strip: noise 4.61 to 5.52 nV/rtHz (ss_hot), gain 39.14 to 40.92 dB; channel on the leaves with the fixture: noise 5.52, gain 39.14 to 40.92 dB, tgc_pm 61.7 deg, echo_glitch 5.6 mV | closed |
 | X1 | a figure came from a false operating point, and no bench noticed | every post step reads its deck's log and fails on "Transient op started", decks that print their own figures have a post step for that alone (benches/post/op_check.py), and the command benches check their own ngspice logs; tests/test_operating_point.py on the failing crossing's log; each off Miller plate tied to out by a small nfet on its switch's gate (XMk0 to XMk6), drawn in layout/tgc.py; tgc_loop at every corner and crossing | code 1 at ss, 0 C, passives low, 1.98 V: 75.9 deg at 31.9 MHz (50.0 deg on the false point); no log of the sign-off or the crossings run holds a transient operating point | closed |
 | X2 | supply ripple reaches the output more than before | own rows `psrr_code7` and `psrr_code0` (at least 30 dB) | 34.7 dB (ff_hot) and 32.5 dB (ss_hot) | open: no fix in this round; the rows hold |
 | X3 | THD at ff, 85 C, 1.62 V keeps the least margin | own row `thd_supply` at both supplies of every corner | -40.45 dB at ff_hot, 1.62 V | open: no fix in this round; a more linear feedback resistor is later work |
@@ -48,3 +51,7 @@ doc/design_review.rst.
 | Y3 | the T/R switch's gate couples supply ripple into the signal node | | | open: the transmit/receive switch is not built yet |
 | Y4 | in_lv and the column held only by leakage | | | open: the transmit/receive switch is not built yet |
 | Y5 | the planted T/R fault would not be caught by the row named for it | | | open: the transmit/receive switch is not built yet |
+| Z1 | the strip cannot land on lna_in's por: its gate strap sits beside porb's met2 | layout/rx_channel.py checks every via stack that lands on a leaf against the leaf's metal and stopped there; lna_in's gate bar now runs on to a contact of its own right of the driver, with por on met3 (doc/design-notes.md, Strip) | lna_in LVS and DRC pass (signoff/lna_in.toml); strip LVS and DRC pass | closed |
+| Z2 | fault_lna misses the gain row at the typical corner | the switch's 2.4 kOhm beside C0 and Cin (1.53 kOhm at 7.58 MHz) costs about 1.8 dB; the fault is caught at the slow corners (W4) | 38.34 dB at tt on a patched copy (doc/design-notes.md, LNA input network); 37.80 dB at ss_cold in the faults check | closed: caught at the slow corners, inside the window at tt and ff_hot |
+| Z3 | the strip's LEF gives each supply pin as one segment of its rail | Magic's `lef write -hide` (layout/lef.tcl) takes the piece of the rail between two via stacks that holds the label and covers the rest with obstructions; signoff's lef check passes | vss pin 0.2 to 2.0 um x 140.46 to 257.17 um on met5, vdd 3.4 to 5.4 x 104.82 to 160.65 um on met4, of a 281.77 um rail | open: enough to connect, not the whole rail |
+| Z4 | the bias lines and por run the strip's length on met5 | por, ib_lna, ib_tgc and ib_buf leave the bias block beside the core and reach the TGC and the buffer 120 to 210 um away; benches/lib/wiring.spice carries their capacitance | por 32.8 fF, ib_lna 15.5 fF, ib_tgc 21.9 fF, ib_buf 33.1 fF; startup and the psrr rows hold (rousonic run) | closed |
