@@ -2,7 +2,8 @@ import pathlib
 import re
 import sys
 
-from draw import SD, TAP, Layout, Mos, Resistor, abba, array_implants, check_sizes, mim, nm, snap, span, tap_strip, write
+from draw import (SD, TAP, Layout, Mos, Resistor, abba, array_implants, check_sizes, finger_sizes, mim, nm, snap, span,
+                  tap_strip, write)
 
 # sizes as in cells/bias.spice: total w (um), l (um), fingers
 SIZE = {
@@ -47,8 +48,7 @@ def check_schematic():
 
 
 def fingers(name):
-    w, l, nf = SIZE[name]
-    return snap(nm(w) // nf), nm(l), nf
+    return finger_sizes(SIZE, name, snapped=True)
 
 
 class Channel:
@@ -167,6 +167,19 @@ def bridge(lay, row):
             lay.rect("lvtn", x0 - 10, a.y - 180, x1 + 10, top + 180)
 
 
+def met2_tracks(lay, devices, y0, plan, up=None):
+    """met2 tracks over a row: for each (net, height, trunk x), every strip of the net in the
+    devices up to its track, and the track to its trunks, each via'd up to met3 (or up[x])"""
+    for net, v, reach in plan:
+        xs = []
+        for m in devices:
+            if net in m.nets:
+                xs += m.track(net, v)
+        span(lay, "met2", xs + reach, y0 + v)
+        for xr in reach:
+            lay.via(xr, y0 + v, 2, (up or {}).get(xr, 3))
+
+
 def build():
     check_schematic()
     lay = Layout("bias")
@@ -266,14 +279,7 @@ def build():
     via(x_nr, y_nr, 1, 3)
 
     # n1 tracks (met2 inside the diffusion) and their trunks
-    for net, v, reach in (("nr", 1000, [x_nr]), ("m2d", 3000, [x_m2d]), ("m1d", 5000, [x_m1d])):
-        xs = []
-        for m in pair:
-            if net in m.nets:
-                xs += m.track(net, v)
-        span(lay, "met2", xs + reach, y_n1 + v)
-        for xr in reach:
-            via(xr, y_n1 + v, 2, 3)
+    met2_tracks(lay, pair, y_n1, (("nr", 1000, [x_nr]), ("m2d", 3000, [x_m2d]), ("m1d", 5000, [x_m1d])))
     lay.wire("met3", x_nr, y_n1 + 1000, x_nr, y_nr, 500)
     span(lay, "met2", sinks.track("vpc", 1000) + [x_vpc_x], y_n1 + 1000)
     via(x_vpc_x, y_n1 + 1000, 2, 4)
@@ -354,15 +360,8 @@ def build():
     lay.label("met2", "p2s", x_p2sA, y_p1 + 3000)
 
     # n2 tracks and the trunks through both rows
-    for net, v, reach in (("m1d", 1000, [x_m1d]), ("m2d", 2000, [x_m2d]), ("nb", 3000, [x_nbA]),
-                          ("pb", 4000, [x_pbA, x_pb_x])):
-        xs = []
-        for m in cascodes:
-            if net in m.nets:
-                xs += m.track(net, v)
-        span(lay, "met2", xs + reach, y_n2 + v)
-        for xr in reach:
-            via(xr, y_n2 + v, 2, 4 if xr == x_pb_x else 3)
+    met2_tracks(lay, cascodes, y_n2, (("m1d", 1000, [x_m1d]), ("m2d", 2000, [x_m2d]), ("nb", 3000, [x_nbA]),
+                                      ("pb", 4000, [x_pbA, x_pb_x])), up={x_pb_x: 4})
     lay.wire("met3", x_m1d, y_n1 + 5000, x_m1d, y_n2 + 1000, 500)
     lay.wire("met3", x_m2d, y_n1 + 3000, x_m2d, y_n2 + 2000, 500)
     via(x_nbA, nb_y, 1, 3)

@@ -1,6 +1,6 @@
 import pathlib
 
-from draw import TAP, Layout, Mos, alternate, check_sizes, nm, ring, span, tap_strip, write
+from draw import TAP, Layout, Mos, alternate, check_sizes, finger_sizes, nm, ring, span, tap_strip, write
 
 # sizes as in cells/buf.spice: total w (um), l (um), fingers
 SIZE = {
@@ -17,8 +17,7 @@ DNW_OUT, DNW_IN, DNW_SPACE = 400, 1030, 4500
 
 
 def fingers(name):
-    w, l, nf = SIZE[name]
-    return nm(w) // nf, nm(l), nf
+    return finger_sizes(SIZE, name)
 
 
 def build():

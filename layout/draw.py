@@ -33,6 +33,14 @@ def snap(value):
     return value // 5 * 5
 
 
+def finger_sizes(sizes, name, snapped=False):
+    """one finger's width and length in nm, and the finger count, of a device in a script's size
+    table: name -> (total w in um, l in um, fingers)"""
+    w, l, nf = sizes[name]
+    width = nm(w) // nf
+    return (snap(width) if snapped else width), nm(l), nf
+
+
 class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
@@ -342,6 +350,14 @@ def check_sizes(script, schematic, sizes):
             wrong.append(f"{name} schematic {given} table {(w, l, nf)}")
     if wrong:
         sys.exit(f"{script}: sizes differ from {schematic.name}: " + "; ".join(wrong))
+
+
+def check_mim(script, schematic, name, count, side):
+    """Exit when the schematic does not hold count MIM capacitors whose names start with name,
+    each side x side um, as the script draws them."""
+    found = re.findall(rf"^{name}\S* .* sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", schematic.read_text(), re.M)
+    if len(found) != count or any(float(w) != side or float(l) != side for w, l in found):
+        sys.exit(f"{script}: sizes differ from {schematic.name}: {count} x {name} of {side} um")
 
 
 def write(cell, path):

@@ -1,8 +1,7 @@
 import pathlib
-import re
-import sys
 
-from draw import TAP, Layout, Mos, abba, alternate, centroid, check_sizes, mim, nm, ring, span, tap_strip, write
+from draw import (TAP, Layout, Mos, abba, alternate, centroid, check_mim, check_sizes, finger_sizes, mim, nm, ring,
+                  span, tap_strip, write)
 
 # sizes as in cells/lna_core.spice: total w (um), l (um), fingers
 RFB_L = 20
@@ -23,14 +22,11 @@ SCHEMATIC = ROOT / "cells" / "lna_core.spice"
 def check_schematic():
     # the table above must say what the schematic says
     check_sizes("layout/lna_core.py", SCHEMATIC, SIZE)
-    match = re.search(r"^XC1 .* w=(\S+) l=(\S+)", SCHEMATIC.read_text(), re.M)
-    if not match or float(match.group(1)) != CF_SIDE or float(match.group(2)) != CF_SIDE:
-        sys.exit("layout/lna_core.py: sizes differ from lna_core.spice: XC1 size")
+    check_mim("layout/lna_core.py", SCHEMATIC, "XC1", 1, CF_SIDE)
 
 
 def fingers(name):
-    w, l, nf = SIZE[name]
-    return nm(w) // nf, nm(l), nf
+    return finger_sizes(SIZE, name)
 
 
 def build():

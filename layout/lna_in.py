@@ -1,8 +1,6 @@
 import pathlib
-import re
-import sys
 
-from draw import BAR, TAP, Layout, Mos, check_sizes, mim, nm, tap_strip, write
+from draw import BAR, TAP, Layout, Mos, check_mim, check_sizes, finger_sizes, mim, nm, tap_strip, write
 
 # sizes as in cells/lna_in.spice: total w (um), l (um), fingers
 SIZE = {f"XM{k}": (0.42, 20, 1) for k in range(1, 7)}
@@ -16,14 +14,11 @@ SCHEMATIC = ROOT / "cells" / "lna_in.spice"
 def check_schematic():
     # the table above must say what the schematic says
     check_sizes("layout/lna_in.py", SCHEMATIC, SIZE)
-    units = re.findall(r"^XC\d inn in sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", SCHEMATIC.read_text(), re.M)
-    if len(units) != 4 or any(float(w) != CIN_SIDE or float(l) != CIN_SIDE for w, l in units):
-        sys.exit("layout/lna_in.py: sizes differ from lna_in.spice: XC1..4")
+    check_mim("layout/lna_in.py", SCHEMATIC, "XC", 4, CIN_SIDE)
 
 
 def fingers(name):
-    w, l, nf = SIZE[name]
-    return nm(w) // nf, nm(l), nf
+    return finger_sizes(SIZE, name)
 
 
 def build():

@@ -2,8 +2,8 @@ import pathlib
 import re
 import sys
 
-from draw import (SD, TAP, Layout, Mos, Resistor, abba, alternate, array_implants, centroid, check_sizes, mim, nm,
-                  ring, snap, span, tap_strip, write)
+from draw import (SD, TAP, Layout, Mos, Resistor, abba, alternate, array_implants, centroid, check_sizes, finger_sizes,
+                  mim, nm, ring, snap, span, tap_strip, write)
 
 # sizes as in cells/tgc.spice: total w (um), l (um), fingers
 SIZE = {
@@ -60,8 +60,7 @@ def schematic():
 
 
 def fingers(name):
-    w, l, nf = SIZE[name]
-    return snap(nm(w) // nf), nm(l), nf
+    return finger_sizes(SIZE, name, snapped=True)
 
 
 class Logic:
