@@ -73,8 +73,15 @@ echo:
 $(addprefix sim-,$(BENCHES)): sim-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
+# every configuration: the channel's, the longest, on six cores, and beside it the drawn blocks'
+# one after another on two; each run's output is printed whole when it ends
+SIGNOFF_NAMES := rousonic $(filter-out rousonic,$(basename $(notdir $(filter-out %.limits.toml,$(CONFIGS)))))
 signoff:
-	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
+	$(MAKE) -j 2 --output-sync=target $(addprefix signoff-,$(SIGNOFF_NAMES))
+
+.PHONY: $(addprefix signoff-,$(SIGNOFF_NAMES))
+$(addprefix signoff-,$(SIGNOFF_NAMES)): signoff-%:
+	signoff run signoff/$*.toml -j $(if $(filter rousonic,$*),6,2)
 
 ci: test signoff
 
