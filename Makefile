@@ -92,8 +92,10 @@ crossings:
 	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --at vdd=1.62,1.98 --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/supplies
 	$(PYTHON) benches/block/crossings_table.py $(CROSSINGS_OUT)/tt $(CROSSINGS_OUT)/supplies --config $(CROSSINGS) --doc doc/crossings.md
 
-# the datasheet and its curves from the last sign-off runs of the channel and of each drawn block
-DATASHEET_RUNS ?= build/signoff/rousonic build/signoff/lna_core build/signoff/tgc
+# the datasheet and its curves from the last sign-off runs of the channel, of each drawn block and of
+# the strip
+DATASHEET_RUNS ?= build/signoff/rousonic build/signoff/lna_core build/signoff/tgc build/signoff/lna_in \
+	build/signoff/buf build/signoff/bias build/signoff/rx_channel
 
 .PHONY: datasheet
 datasheet:

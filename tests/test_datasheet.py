@@ -328,9 +328,9 @@ def layout_entries(text):
     return [line[4:] for line in section.splitlines() if line.startswith("### ")], section
 
 
-@pytest.mark.parametrize("runs, order", [(("run_chan", "run_core", "run_tgc"), ["LNA core", "TGC"]),
-                                         (("run_tgc", "run_chan", "run_core"), ["TGC", "LNA core"])])
-def test_two_analog_runs_give_two_layout_entries_in_order(case, runs, order):
+@pytest.mark.parametrize("runs", [("run_chan", "run_core", "run_tgc"), ("run_tgc", "run_chan", "run_core")])
+def test_two_analog_runs_give_two_layout_entries_in_signal_order(case, runs):
+    order = ["LNA core", "TGC"]
     draw_tgc(case)
     status, doc = generate(case, runs=runs)
     assert status == 0
@@ -488,3 +488,172 @@ def test_source_mark_of_two_extracted_blocks_in_either_order_of_the_cells_file(c
     cells = case / "run_chan" / "spec" / "ac" / "tt" / "cells.spice"
     cells.write_text("* The cells of bench ac\n" + extracted[first] + extracted[second] + plain)
     assert datasheet.source(chan(case), "gain") == "extracted LNA core and TGC, other blocks schematic"
+
+
+# the whole channel drawn as one strip
+
+STRIP_PINS = {
+    # pin: (layer, rect in the macro's coordinates); the outline runs from y = -0.005 (ORIGIN 0 0.005)
+    "vss": ("met5", (0.2, 140.46, 2.0, 257.17)),
+    "vdd": ("met4", (3.4, 104.82, 5.4, 160.65)),
+    "in": ("met3", (139.655, 0.0, 140.655, 1.67)),
+    "out": ("met3", (39.485, 275.485, 39.985, 281.765)),
+    "code0": ("met3", (0.0, 244.68, 9.915, 245.18)),
+    "code1": ("met3", (0.0, 243.48, 26.35, 243.98)),
+    "code2": ("met3", (0.0, 242.28, 33.7, 242.78)),
+    "vref": ("met3", (16.185, 0.0, 16.685, 1.505)),
+}
+
+
+def write_lef(path, pins=STRIP_PINS, size=(191.03, 281.77), origin=(0.0, 0.005)):
+    lines = ["VERSION 5.7 ;", "MACRO rx_channel", "  CLASS BLOCK ;", f"  ORIGIN {origin[0]:.3f} {origin[1]:.3f} ;",
+             f"  SIZE {size[0]:.3f} BY {size[1]:.3f} ;"]
+    for pin, (layer, rect) in pins.items():
+        lines += [f"  PIN {pin}", "    PORT", f"      LAYER {layer} ;",
+                  "        RECT " + " ".join(f"{value:.3f}" for value in rect) + " ;", "    END", f"  END {pin}"]
+    lines += ["  OBS", "      LAYER met1 ;", "        RECT 1.000 1.000 190.000 280.000 ;", "  END",
+              "END rx_channel", "END LIBRARY"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def strip_case(case):
+    write_layout(case / "run_strip", 191.03, 281.765, "rx_channel")
+    write_lef(case / "build" / "lef" / "rx_channel.lef")
+    (case.parent / "doc" / "img" / "rx_channel_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+    return case
+
+
+def strip(root):
+    return datasheet.open_run(root / "run_strip", root)
+
+
+def edit_strip_values(root, change):
+    path = root / "run_strip" / "spec" / "values.csv"
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+
+
+STRIP_RUNS = ("run_chan", "run_core", "run_strip")
+
+
+def test_layout_row_is_one_value_from_the_layout(strip_case):
+    run = strip(strip_case)
+    (entry,) = run.values["strip_width"]
+    assert (entry.value, entry.corner, entry.netlist) == (pytest.approx(191.03), None, "layout")
+    summary = datasheet.summarise(run.config.rows["strip_width"], run.values["strip_width"])
+    assert summary.low is None and summary.high is None
+    assert summary.typical == [(pytest.approx(191.03), "bounding box")]
+    assert datasheet.source(run, "strip_width") == "layout"
+    assert datasheet.row_line(run, "strip_width")[3:7] == ["", "191.03 (bounding box)", "", "um"]
+
+
+def test_strip_rows_say_the_strips_flat_extraction(strip_case):
+    run = strip(strip_case)
+    assert datasheet.source(run, "strip_gain") == "the strip's flat extraction"
+    summary = datasheet.summarise(run.config.rows["strip_gain"], run.values["strip_gain"])
+    assert summary.low == (pytest.approx(39.14), "ss_hot")
+    assert summary.high == (pytest.approx(40.92), "ff_hot")
+
+
+@pytest.mark.parametrize("line, error", [
+    ("strip_width,tt,191.03,um,layout", "is not 'the bounding box of rx_channel'"),
+    ("strip_width,the bounding box of tgc,191.03,um,layout", "is not 'the bounding box of rx_channel'"),
+    ("strip_width,the bounding box of rx_channel,191.03,um,schematic", "says 'schematic', not layout"),
+    ("strip_width,the bounding box of rx_channel,191.0x,um,layout", "not a number"),
+    ("strip_width,the bounding box of rx_channel,191.03,mm,layout", "in 'mm'"),
+])
+def test_garbled_layout_row_fails(strip_case, line, error):
+    edit_strip_values(strip_case, lambda lines: [line if text.startswith("strip_width,") else text for text in lines])
+    with pytest.raises(DatasheetError, match=error):
+        strip(strip_case)
+
+
+def test_layout_row_given_twice_or_missing_fails(strip_case):
+    edit_strip_values(strip_case, lambda lines: lines + [lines[1]])
+    with pytest.raises(DatasheetError, match="strip_width: 2 values, a layout row has one"):
+        strip(strip_case)
+    edit_strip_values(strip_case, lambda lines: [text for text in lines if not text.startswith("strip_width,")][:-1])
+    with pytest.raises(DatasheetError, match="strip_width: met in"):
+        strip(strip_case)
+
+
+def test_pin_places_known_answer(strip_case):
+    abstract = datasheet.read_lef(strip_case / "build" / "lef" / "rx_channel.lef")
+    assert abstract.size == (pytest.approx(191.03), pytest.approx(281.77))
+    place = {pin: datasheet.pin_place(abstract, shapes) for pin, shapes in abstract.pins.items()}
+    assert place["in"][:3] == ("met3", "bottom", "x = 140.16 um")
+    assert place["vref"][:3] == ("met3", "bottom", "x = 16.43 um")
+    assert place["out"][:3] == ("met3", "top", "x = 39.73 um")
+    assert place["code2"][:3] == ("met3", "left", "y = 242.53 um")
+    assert place["vss"] == ("met5", "rail 0.2 um in from the left edge",
+                            "x = 0.20 to 2.00 um, y = 140.47 to 257.18 um", "1.80 x 116.71 um")
+    assert place["vdd"][:2] == ("met4", "rail 3.4 um in from the left edge")
+
+
+def test_document_with_the_strip(strip_case):
+    status, doc = generate(strip_case, runs=STRIP_RUNS)
+    assert status == 0
+    text = doc.read_text()
+    section = text[text.index("### The whole channel as one strip"):text.index("### LNA core")]
+    assert "The strip is 191.030 x 281.765 um (53826 um2 as sign-off measures it)" in section
+    assert "Row `strip_width` holds its width, 191.03 um, to at most 195 um" in section
+    assert "3.97 um to spare" in section
+    assert "![strip layout](img/rx_channel_layout.png)" in section
+    assert "the LEF abstract (`build/lef/rx_channel.lef`" in section
+    assert "8 pins; 191.03 by 281.77 um" in section
+    assert "| `in` | met3 | bottom | x = 140.16 um | 1.00 x 1.67 um |" in section
+    assert "| `code0` | met3 | left | y = 244.94 um |" in section
+    width = next(line for line in text.splitlines() if line.startswith("| `strip_width` |"))
+    assert "| at most 195 |  | 191.03 (bounding box) |  | um | layout | met | strip, " in width
+    gain = next(line for line in text.splitlines() if line.startswith("| `strip_gain` |"))
+    assert "| the strip's flat extraction | met | strip, " in gain
+    assert 'For the strip\'s rows, "the strip\'s flat extraction" is the whole channel' in text
+    assert "Each pin's place on the strip is given under Layout" in text
+    entries, _ = layout_entries(text)
+    assert entries == ["The whole channel as one strip", "LNA core"]
+
+
+def test_document_without_the_strip_says_so(case):
+    status, doc = generate(case)
+    assert status == 0
+    assert "The channel is not drawn as one strip yet" in doc.read_text()
+
+
+@pytest.mark.parametrize("edit, error", [
+    (lambda path: path.unlink(), "cannot read"),
+    (lambda path: write_lef(path, size=(200.0, 281.77)), "rebuild the LEF"),
+    (lambda path: write_lef(path, pins={pin: STRIP_PINS[pin] for pin in STRIP_PINS if pin != "vref"}),
+     "not those of the pin table"),
+    (lambda path: path.write_text(path.read_text().replace("RECT 16.185", "RECT 16.1x5")), "garbled RECT"),
+    (lambda path: path.write_text(path.read_text().replace("MACRO rx_channel", "MACRO other")), "no MACRO rx_channel"),
+    (lambda path: write_lef(path, pins=dict(STRIP_PINS, out=("met3", (39.485, 275.485, 39.985, 290.0)))),
+     "reaches beyond"),
+])
+def test_missing_or_garbled_lef_fails(strip_case, capsys, edit, error):
+    edit(strip_case / "build" / "lef" / "rx_channel.lef")
+    status, doc = generate(strip_case, runs=STRIP_RUNS)
+    assert status == 1
+    assert error in capsys.readouterr().err
+    assert not doc.exists()
+
+
+def test_strip_without_its_picture_fails(strip_case, capsys):
+    (strip_case.parent / "doc" / "img" / "rx_channel_layout.png").unlink()
+    status, _ = generate(strip_case, runs=STRIP_RUNS)
+    assert status == 1
+    assert "rx_channel_layout.png" in capsys.readouterr().err
+
+
+def test_strip_whose_lef_check_did_not_pass_fails(strip_case, capsys):
+    path = strip_case / "run_strip" / "report.json"
+    path.write_text(path.read_text().replace('"lef": {\n   "status": "pass"', '"lef": {\n   "status": "fail"'))
+    status, _ = generate(strip_case, runs=STRIP_RUNS)
+    assert status == 1
+    assert "the strip's LEF check did not pass" in capsys.readouterr().err
+
+
+def test_default_runs_are_the_makefiles():
+    makefile = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    line = next(line for line in makefile.splitlines() if line.startswith("DATASHEET_RUNS ?="))
+    assert line.split("?=", 1)[1].split() == datasheet.DEFAULT_RUNS

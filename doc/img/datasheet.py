@@ -29,7 +29,8 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import measure  # noqa: E402
 
 SCRIPT = "doc/img/datasheet.py"
-DEFAULT_RUNS = ["build/signoff/rousonic", "build/signoff/lna_core", "build/signoff/tgc"]
+DEFAULT_RUNS = ["build/signoff/rousonic", "build/signoff/lna_core", "build/signoff/tgc", "build/signoff/lna_in",
+                "build/signoff/buf", "build/signoff/bias", "build/signoff/rx_channel"]
 F0 = 7.58e6
 CODES = range(8)
 
@@ -47,8 +48,16 @@ BLOCK_NAMES = {"lna_in": "the LNA input network", "lna_core": "the LNA core", "t
                "bias": "the bias block"}
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 
+# the whole channel drawn as one strip: its run draws this cell alone, and holds the leaves as subcells
+STRIP = "rx_channel"
+# a layout figure, CELL.QUANTITY, measured once on the bounding box of the cell's GDS
+SIZES = ("area_um2", "width_um", "height_um")
+SIZE_WHERE = "the bounding box of {cell}"
+# the wiring between the blocks that the channel benches' fixture carries
+WIRING = "benches/lib/wiring.spice"
+
 # least decimals shown, by unit
-DECIMALS = {"dB": 2, "deg": 1, "mV": 1}
+DECIMALS = {"dB": 2, "deg": 1, "mV": 1, "um": 2}
 
 PINS = [
     ("in", "analog in", "1.0 V DC", "PMUT electrode, held at vref by Rin, and by a switch while por is high"),
@@ -197,6 +206,13 @@ def parse_where(where, corners, origin):
     return words[0], tuple(sorted(settings)), sample, statistic
 
 
+def size_cell(row, config):
+    """The cell whose layout a row measures (figure CELL.area_um2, width_um or height_um), or None."""
+    bench, quantity = row["figure"].split(".", 1)
+    known = bench in config.cells or bench in config.library
+    return bench if quantity in SIZES and known and bench not in config.benches else None
+
+
 def read_values(path, config):
     """Entries of each row of values.csv, in the file's order."""
     values = {}
@@ -215,7 +231,15 @@ def read_values(path, config):
                 raise DatasheetError(f"{origin}: value {text!r} of row {name} is not finite")
             if netlist not in ("schematic", "layout", "configured"):
                 raise DatasheetError(f"{origin}: netlist {netlist!r} is not schematic, layout or configured")
-            corner, settings, sample, stat = parse_where(where, config.corners, origin)
+            if cell := size_cell(row, config):
+                if where != SIZE_WHERE.format(cell=cell):
+                    raise DatasheetError(f"{origin}: where {where!r} of layout row {name} is not "
+                                         f"{SIZE_WHERE.format(cell=cell)!r}")
+                if netlist != "layout":
+                    raise DatasheetError(f"{origin}: layout row {name} says {netlist!r}, not layout")
+                corner, settings, sample, stat = None, (), None, None
+            else:
+                corner, settings, sample, stat = parse_where(where, config.corners, origin)
             values.setdefault(name, []).append(Entry(where, value, netlist, corner, settings, sample, stat))
     except measure.MeasureError as error:
         raise DatasheetError(str(error)) from None
@@ -223,7 +247,10 @@ def read_values(path, config):
 
 
 def expected_places(row, config):
-    """(corner, settings, sample, statistic) of every value that a row must have."""
+    """(corner, settings, sample, statistic) of every value that a row must have; a layout row has one, at
+    no corner."""
+    if size_cell(row, config):
+        return {(None, (), None, None)}
     samples = row.get("samples")
     statistic = row.get("statistic", "worst")
     corners = row.get("corners") or (["tt"] if samples else list(config.corners))
@@ -247,6 +274,8 @@ def expected_places(row, config):
 
 
 def check_places(row, entries, config):
+    if size_cell(row, config) and len(entries) != 1:
+        raise DatasheetError(f"row {row['name']}: {len(entries)} values, a layout row has one")
     wanted = expected_places(row, config)
     found = {(entry.corner, entry.settings, entry.sample, entry.statistic) for entry in entries}
     if missing := wanted - found:
@@ -269,6 +298,8 @@ def describe_settings(settings):
 
 
 def describe_place(corner, settings, sample=None, statistic=None):
+    if corner is None:
+        return "the bounding box"
     words = [corner] + ([describe_settings(settings)] if settings else [])
     if sample is not None:
         words.append(f"sample {sample}")
@@ -315,6 +346,8 @@ def summarise(row, entries):
     else:
         if len({(entry.corner, entry.settings) for entry in entries}) == 1:
             entry = entries[0]
+            if entry.corner is None:
+                return Summary(None, None, [(entry.value, "bounding box")], 1)
             label = describe_settings(entry.settings) if entry.corner == "tt" else describe_place(entry.corner, entry.settings)
             return Summary(None, None, [(entry.value, label)], 1)
         ends = [describe_place(low.corner, low.settings), describe_place(high.corner, high.settings)]
@@ -491,6 +524,8 @@ def mark_cells(held):
         return ""
     if not extracted:
         return "schematic"
+    if held.get(STRIP) == "extracted":
+        return "the strip's flat extraction"
     if len(extracted) == len(held):
         return f"extracted {cell_list(extracted)}"
     others = "other blocks" if len(held) - len(extracted) > 1 else cell_list([c for c in held if c not in extracted])
@@ -806,7 +841,21 @@ def sources_text(config):
         text += (f"The channel benches simulate {block_list(extracted)} extracted from {layouts} ({what}) with "
                  f"{block_list(plain)} on {schematics} schematic{'s' * (len(plain) > 1)}, shown as \"{mark}\". "
                  "Sign-off's own tables call such a figure schematic while any block has no layout. ")
+    if extracted and (config.path.parent.parent / WIRING).is_file():
+        text += (f"Each leaf's extraction carries its own metal; the channel benches' fixture adds the wires "
+                 f"between the blocks, each net as one capacitor to ground from the strip's extraction less its "
+                 f"leaves' ({WIRING}). ")
     return textwrap.fill(text, 100) + "\n" + SOURCES_OTHERS
+
+
+def strip_sources_text(run):
+    """What the strip's rows were simulated on."""
+    what = PARASITICS.get(cell_setting(run.config, STRIP, "parasitics", "c"))
+    if what is None:
+        raise DatasheetError(f"{run.config.path}: parasitics of {STRIP} is neither c nor rc")
+    return textwrap.fill(f'For the strip\'s rows, "the strip\'s flat extraction" is the whole channel drawn as one strip ({STRIP}) and '
+                         f"extracted flat ({what}) with the wires between its blocks, in run {run.label}, without "
+                         f"the fixture's wiring capacitors.", 100) + "\n"
 
 READING_TEXT = """\
 Minimum and maximum are taken over the corners, with the corner (and the supply, where a row
@@ -855,7 +904,7 @@ def rows_using(run, bench):
     return [name for name, row in run.config.rows.items() if row["figure"].split(".")[0] == bench]
 
 
-def write(runs, doc, images, bench_runs=()):
+def write(runs, doc, images, bench_runs=(), root=ROOT):
     """doc/datasheet.md and the PNGs; returns the number of rows in the characteristics tables."""
     channel = [run for run in runs if "ac" in run.config.benches]
     if len(channel) != 1:
@@ -864,6 +913,7 @@ def write(runs, doc, images, bench_runs=()):
     if len({run.config.name for run in runs}) != len(runs):
         raise DatasheetError("two runs of one configuration: give each configuration's run once")
     layouts = drawn_blocks(runs, channel)
+    strip = strip_of(runs)
     for bench, folder in bench_runs:
         attach_bench_run(channel, bench, folder)
     for run in runs:
@@ -875,7 +925,7 @@ def write(runs, doc, images, bench_runs=()):
         return os.path.relpath(images / name, doc.parent)
 
     check_pins()
-    for run, cell in layouts:
+    for run, cell in layouts + ([(strip, STRIP)] if strip else []):
         png = images / f"{cell}_layout.png"
         if not png.is_file():
             raise DatasheetError(f"no {png}: draw it with doc/img/layout.py {cell}")
@@ -886,6 +936,13 @@ def write(runs, doc, images, bench_runs=()):
     time, out, code = echo_record(channel)
     model = model_table(channel) if MODEL_BENCH in channel.config.benches else None
     sizes = [(run, cell, layout_size(run, cell)) for run, cell in layouts]
+    if strip:
+        strip_size = layout_size(strip, STRIP)
+        lef_path, abstract = strip_abstract(strip, root)
+        pitch = pitch_row(strip)
+        if pitch not in strip.values:
+            raise DatasheetError(f"{strip.folder}: no value of row {pitch}")
+        places = [(f"`{pin}`", *pin_place(abstract, abstract.pins[pin])) for pin, *_ in PINS]
     sources = sources_text(channel.config)
     specification = rows_of(runs, "specification")
     own = rows_of(runs, "project")
@@ -911,6 +968,8 @@ def write(runs, doc, images, bench_runs=()):
 
     say("## Pins\n")
     say("\n".join(table(["pin", "direction", "level", "function"], PINS)) + "\n")
+    if strip:
+        say("Each pin's place on the strip is given under Layout (The whole channel as one strip).\n")
 
     say("## Operating conditions\n")
     say("\n".join(table(["condition", "range"], CONDITIONS)) + "\n")
@@ -925,6 +984,8 @@ def write(runs, doc, images, bench_runs=()):
     say("## Electrical characteristics\n")
     say(READING_TEXT + "\n")
     say(sources + "\n")
+    if strip:
+        say(strip_sources_text(strip))
     say("### Rows of the specification\n")
     say("\n".join(table(ROW_HEADER, lines_spec)) + "\n")
     say("### The project's own rows\n")
@@ -983,6 +1044,10 @@ def write(runs, doc, images, bench_runs=()):
         say("The Verilog-A model is not built yet, so the run has no model bench and this curve is missing.\n")
 
     say("## Layout\n")
+    if strip:
+        say(strip_section(strip, strip_size, pitch, lef_path, abstract, places, picture))
+    else:
+        say("The channel is not drawn as one strip yet; its blocks are drawn one by one.\n")
     for run, cell, (width, height, area) in sizes:
         name = CELL_NAMES.get(cell, cell)
         say(f"### {capital(name)}\n")
@@ -1026,12 +1091,61 @@ def write(runs, doc, images, bench_runs=()):
     return len(lines_spec) + len(lines_own)
 
 
+def strip_section(run, size, pitch, lef_path, abstract, places, picture):
+    """The whole channel drawn as one strip: size against the pitch, picture, views shipped, pins' places."""
+    width, height, area = size
+    row = run.config.rows[pitch]
+    (entry,) = run.values[pitch]
+    text = [f"### The whole channel as one strip\n",
+            f"rx_channel is drawn as one strip (`layout/rx_channel.py`): the five blocks placed as subcells and "
+            f"joined by hand on met4 and met5. The strip is {width:.3f} x {height:.3f} um ({area:.0f} um2 as "
+            f"sign-off measures it), from the GDS checked in run {run.label} (SIGNOFF {run.report['verdict']}). "
+            f"Row `{pitch}` holds its width, {number(entry.value, row.get('unit', ''))} um, to {limit_text(row)} um, "
+            f"the pitch of a column ({status_text(run, pitch)}), {row['max'] - entry.value:.2f} um to spare.\n",
+            f"![strip layout]({picture(f'{STRIP}_layout.png')})\n",
+            "The strip's layout (drawn by `doc/img/layout.py rx_channel` from `build/gds/rx_channel.gds`), from the "
+            "PMUT's end at the bottom to the ADC's end at the top: the LNA input network by in and vref, the LNA "
+            "core with the bias block beside it, the TGC with the code pins at its left, and the buffer by out; "
+            "the vss and vdd rails run along the left edge.\n",
+            "The IP ships these views of rx_channel: the GDS (`build/gds/rx_channel.gds`, built by `make build`), "
+            f"the LEF abstract (`{lef_path}`, written by Magic through `layout/lef.tcl` from that GDS: its size, "
+            "each pin's shapes and the rest of the metal as obstructions), the extracted netlist (`signoff extract "
+            f"{run.config.path.parent.name}/{run.config.path.name} {STRIP}`, flat, capacitance only), the schematic "
+            "(`cells/rx_channel.spice`), the Verilog-A model (`model/rx_channel.va`) and this datasheet. "
+            f"Run {run.label} checked the LEF against the GDS ({lef_summary(run)}).\n",
+            f"The pins as the LEF places them, measured from the lower-left corner of the LEF's outline (SIZE "
+            f"{abstract.size[0]:.3f} x {abstract.size[1]:.3f} um); a position along an edge is the pin's centre, and "
+            "a rail's is its extent:\n",
+            "\n".join(table(["pin", "layer", "edge", "position", "shape"], places)) + "\n"]
+    return "\n".join(text)
+
+
+def lef_summary(run):
+    """What the run's lef check said, in its own words."""
+    items = run.report["checks"].get("lef", {}).get("items", [])
+    if run.report["checks"].get("lef", {}).get("status") != "pass" or not items:
+        raise DatasheetError(f"{run.folder / 'report.json'}: the strip's LEF check did not pass")
+    return "; ".join(item["text"] for item in items)
+
+
+def strip_of(runs):
+    """The run that draws the whole channel as one strip, or None; it draws that cell alone."""
+    strips = [run for run in runs if run.config.kind == "analog" and STRIP in drawn(run.config)]
+    if len(strips) > 1:
+        raise DatasheetError(f"runs {', '.join(str(run.folder) for run in strips)} each draw {STRIP}: give one")
+    if strips and (others := [cell for cell in drawn(strips[0].config) if cell != STRIP]):
+        raise DatasheetError(f"{strips[0].config.path} draws {', '.join(others)} beside {STRIP}: the strip's run "
+                             "holds its leaves as subcells and draws the strip alone")
+    return strips[0] if strips else None
+
+
 def drawn_blocks(runs, channel):
-    """(run, cell) for each block that an analog run draws, in the runs' order; each one that the channel
-    simulates extracted, and no other."""
+    """(run, cell) for each block that an analog run draws, the blocks in signal order; each one that the channel
+    simulates extracted, and no other. The strip's run is not among them."""
     layouts = []
+    strip = strip_of(runs)
     for run in runs:
-        if run.config.kind != "analog":
+        if run.config.kind != "analog" or run is strip:
             continue
         cells = drawn(run.config)
         if not cells:
@@ -1049,7 +1163,8 @@ def drawn_blocks(runs, channel):
     if extra := sorted(checked - extracted):
         raise DatasheetError(f"runs draw {', '.join(extra)}, which {channel.config.path} simulates on its schematic: "
                              "the runs and the configuration differ")
-    return layouts
+    order = list(signal_order(cell for _, cell in layouts))
+    return sorted(layouts, key=lambda item: order.index(item[1]))
 
 
 def curve_run(run, bench):
@@ -1109,6 +1224,105 @@ def power_paragraph(run):
             + "\n".join(table(["corner", "vdd, V", "idd, mA", "power, mW"], lines)) + "\n")
 
 
+# the strip's LEF abstract
+
+@dataclass
+class Abstract:
+    path: Path
+    size: tuple            # (width, height) in um
+    origin: tuple          # where the macro's lower-left corner lies in its own coordinates, negated
+    pins: dict             # pin -> [(layer, (x0, y0, x1, y1))] in the macro's coordinates
+
+
+def read_lef(path, cell=STRIP):
+    """Size, origin and pin shapes of one macro of a LEF file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    macro = re.search(rf"^\s*MACRO\s+{cell}\s*$(.*?)^\s*END\s+{cell}\s*$", text, re.M | re.S)
+    if not macro:
+        raise DatasheetError(f"{path}: no MACRO {cell}")
+    body = macro[1]
+    number_pattern = r"(-?\d+(?:\.\d+)?)"
+    size = re.search(rf"^\s*SIZE\s+{number_pattern}\s+BY\s+{number_pattern}\s*;", body, re.M)
+    if not size:
+        raise DatasheetError(f"{path}: MACRO {cell} has no SIZE")
+    origin = re.search(rf"^\s*ORIGIN\s+{number_pattern}\s+{number_pattern}\s*;", body, re.M)
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+        shapes, layer = [], None
+        for line in pin[2].splitlines():
+            words = line.replace(";", " ").split()
+            if words[:1] == ["LAYER"] and len(words) >= 2:
+                layer = words[1]
+            elif words[:1] == ["RECT"]:
+                try:
+                    x0, y0, x1, y1 = map(float, words[1:5])
+                except ValueError:
+                    raise DatasheetError(f"{path}: pin {pin[1]} has a garbled RECT: {line.strip()}") from None
+                if layer is None:
+                    raise DatasheetError(f"{path}: pin {pin[1]} has a RECT under no LAYER")
+                shapes.append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+        if not shapes:
+            raise DatasheetError(f"{path}: pin {pin[1]} has no shape")
+        pins[pin[1]] = shapes
+    return Abstract(path, (float(size[1]), float(size[2])),
+                    (float(origin[1]), float(origin[2])) if origin else (0.0, 0.0), pins)
+
+
+EDGE_TOLERANCE = 0.1    # um: a pin this close to the outline reaches the edge
+
+
+def pin_place(abstract, shapes):
+    """(layers, edge, position) of a pin, measured from the strip's lower-left corner."""
+    width, height = abstract.size
+    dx, dy = abstract.origin
+    boxes = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for _, (x0, y0, x1, y1) in shapes]
+    x0, y0 = min(box[0] for box in boxes), min(box[1] for box in boxes)
+    x1, y1 = max(box[2] for box in boxes), max(box[3] for box in boxes)
+    layers = ", ".join(dict.fromkeys(layer for layer, _ in shapes))
+    if x0 < -EDGE_TOLERANCE or y0 < -EDGE_TOLERANCE or x1 > width + EDGE_TOLERANCE or y1 > height + EDGE_TOLERANCE:
+        raise DatasheetError(f"{abstract.path}: a pin reaches beyond the macro's {width:g} x {height:g} um")
+    span = f"{x1 - x0:.2f} x {y1 - y0:.2f} um"
+    if y0 <= EDGE_TOLERANCE:
+        return layers, "bottom", f"x = {(x0 + x1) / 2:.2f} um", span
+    if y1 >= height - EDGE_TOLERANCE:
+        return layers, "top", f"x = {(x0 + x1) / 2:.2f} um", span
+    if x0 <= EDGE_TOLERANCE:
+        return layers, "left", f"y = {(y0 + y1) / 2:.2f} um", span
+    if x1 >= width - EDGE_TOLERANCE:
+        return layers, "right", f"y = {(y0 + y1) / 2:.2f} um", span
+    side = min((x0, "left"), (width - x1, "right"), (y0, "bottom"), (height - y1, "top"))
+    return (layers, f"rail {side[0]:.1f} um in from the {side[1]} edge",
+            f"x = {x0:.2f} to {x1:.2f} um, y = {y0:.2f} to {y1:.2f} um", span)
+
+
+def strip_abstract(run, root):
+    """The strip's LEF as its run's configuration names it, held to the GDS that the run checked."""
+    lef = cell_setting(run.config, STRIP, "lef", [])
+    lef = [lef] if isinstance(lef, str) else list(lef)
+    if len(lef) != 1:
+        raise DatasheetError(f"{run.config.path}: {STRIP} names {len(lef)} LEF files, not one")
+    abstract = read_lef(Path(root) / lef[0])
+    if sorted(abstract.pins) != sorted(pin for pin, *_ in PINS):
+        raise DatasheetError(f"{abstract.path}: pins {', '.join(sorted(abstract.pins))} are not those of the pin table")
+    width, height, _ = layout_size(run, STRIP)
+    if abs(abstract.size[0] - width) > 0.01 or abs(abstract.size[1] - height) > 0.01:
+        raise DatasheetError(f"{abstract.path}: {abstract.size[0]:g} x {abstract.size[1]:g} um, and the GDS that run "
+                             f"{run.label} checked is {width:.3f} x {height:.3f} um: rebuild the LEF (make build)")
+    return Path(lef[0]), abstract
+
+
+def pitch_row(run):
+    """The strip's width row: its name and its limit, the pitch of a column."""
+    rows = [name for name, row in run.config.rows.items() if row["figure"] == f"{STRIP}.width_um" and "max" in row]
+    if len(rows) != 1:
+        raise DatasheetError(f"{run.config.path}: no single row {STRIP}.width_um with a max, the pitch of a column")
+    return rows[0]
+
+
 def check_pins(root=ROOT):
     """The pin table against the .subckt line of cells/rx_channel.spice."""
     path = Path(root) / "cells" / "rx_channel.spice"
@@ -1138,7 +1352,7 @@ def main(argv=None):
                 raise DatasheetError(f"--bench-run {item!r} is not BENCH=FOLDER")
             bench_runs.append((bench, folder))
         runs = [open_run(folder, args.root) for folder in args.runs]
-        count = write(runs, args.doc, args.images, bench_runs)
+        count = write(runs, args.doc, args.images, bench_runs, args.root)
     except (DatasheetError, measure.MeasureError) as error:
         sys.stderr.write(f"datasheet: {error}\n")
         return 1

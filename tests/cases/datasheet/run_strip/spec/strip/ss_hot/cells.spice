@@ -1,0 +1,2 @@
+* The cells of bench strip
+* rx_channel, extracted by Magic
