@@ -28,99 +28,141 @@ SystemVerilog sequencer `tgc_seq` steps the gain code during an echo.
 
 ## Results
 
-Every channel figure below comes from one run of `make signoff` (`signoff run` on
-signoff/lna_core.toml, signoff/rousonic.toml and signoff/tgc.toml) on 2026-12-22, on the design
-of this commit. Each channel bench simulates the LNA core and the TGC extracted from their
-layouts (capacitance only) with the buffer and the bias block on their schematics, which the
-source column calls "extracted LNA core and TGC"; signoff's own tables still call such a figure
-schematic, since two listed blocks have no layout. The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at
-their high corner with ss and their low corner with ff. Noise is a `.noise` result.
+Every figure below comes from one run of `make signoff` on 2026-12-22 on the strip's tree, the
+design of this commit: `signoff run` on signoff/rousonic.toml (the channel), on the five drawn
+blocks' configurations (lna_in, lna_core, tgc, buf, bias) and on signoff/rx_channel.toml (the
+strip), each ending SIGNOFF PASS. Each channel bench simulates all five blocks extracted from their
+layouts (capacitance only), which the source column calls "extracted leaves" and the datasheet
+"extracted LNA input network, LNA core, TGC, buffer and bias"; the benches' fixture adds the wires
+between the blocks as one capacitor a net, the strip's extraction less its leaves'
+(benches/lib/wiring.spice). The strip's rows are simulated on the strip's own flat extraction
+instead, without those capacitors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C),
+ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their high
+corner with ss and their low corner with ff. Noise is a `.noise` result.
 
 | figure | limit | tt | worst (corner) | source |
 |---|---|---|---|---|
-| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 4.56 | 5.47 (ss_hot) | extracted LNA core and TGC |
-| noise, stretch goal | at most 6 nV/rtHz | 4.56 | 5.47 (ss_hot), met | extracted LNA core and TGC |
-| the LNA's own part of that noise (own row) | at most 5.6 nV/rtHz | 4.45 | 5.33 (ss_hot) | extracted LNA core and TGC |
-| gain at 7.58 MHz, code 7 | 38 to 42 dB | 40.13 | 39.16 (ss_hot), 40.94 (ff_hot) | extracted LNA core and TGC |
-| smallest, largest gain step | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted LNA core and TGC |
-| gain range, code 7 over code 0 | at least 13.5 dB | 14.56 | 14.40 (ff_hot) | extracted LNA core and TGC |
-| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.7 MHz | 0.35 (ff_hot), 25.0 MHz (ss_hot) | extracted LNA core and TGC |
-| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -46.2 | -44.1 (ss_hot) | extracted LNA core and TGC |
-| idle supply current, from a transient | at most 2.5 mA at tt | 1.91 (3.44 mW) | | extracted LNA core and TGC |
-| echo gain through the PMUT model, code 7 | 38 to 42 dB | 40.07 | 39.09 (ss_hot), 40.86 (ff_hot) | extracted LNA core and TGC |
-| echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.97 to 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted LNA core and TGC |
-| recovery after a 10x overload echo (own row) | at most 3 us | 1.55 | 2.22 (ss_cold) | extracted LNA core and TGC |
-| largest output glitch at a code step (own row) | at most 10 mV | 4.03 | 5.74 (ff_hot) | extracted LNA core and TGC |
-| LNA loop phase margin | at least 60 deg | 68.9 | 66.2 (ss_cold) | extracted LNA core and TGC |
-| TGC loop phase margin, worst code | at least 60 deg | 66.5 | 61.8 (ff_hot) | extracted LNA core and TGC |
-| start-up after a 1 us supply ramp | at most 10 us | 1.73 | 2.03 (ss_cold) | extracted LNA core and TGC |
-| start-up after a 100 us supply ramp, from its end (own row) | at most 10 us | 0 | 0 | extracted LNA core and TGC |
-| least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 68.8, 99.4 | 35.2 (ff_hot, 1.62 V) | extracted LNA core and TGC |
-| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -44.8, -46.4 | -40.45 (ff_hot, 1.62 V) | extracted LNA core and TGC |
-| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -47.2 to +42.3 | | extracted LNA core and TGC |
-| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -46.8 to -45.5 | | extracted LNA core and TGC |
-| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 40.11 to 40.18 | | extracted LNA core and TGC |
-| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.94, 2.18 | | extracted LNA core and TGC |
-| supply rejection at 7.58 MHz referred to the input, code 7 and code 0 (own rows) | at least 30 dB | 35.4, 33.5 | 34.7 (ff_hot), 32.5 (ss_hot) | extracted LNA core and TGC |
-| model against transistors: gain difference at 7.58 MHz, code 7 | at most 0.5 dB | 0.084 | 0.099 (ss_cold) | model fitted at the corner, against the extracted LNA core and TGC |
+| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 4.61 | 5.52 (ss_hot) | extracted leaves |
+| noise, stretch goal | at most 6 nV/rtHz | 4.61 | 5.52 (ss_hot), met | extracted leaves |
+| the LNA's own part of that noise (own row) | at most 5.6 nV/rtHz | 4.51 | 5.38 (ss_hot) | extracted leaves |
+| gain at 7.58 MHz, code 7 | 38 to 42 dB | 40.12 | 39.14 (ss_hot), 40.92 (ff_hot) | extracted leaves |
+| smallest, largest gain step | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted leaves |
+| gain range, code 7 over code 0 | at least 13.5 dB | 14.56 | 14.41 (ff_hot) | extracted leaves |
+| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.7 MHz | 0.35 (ff_hot), 25.0 MHz (ss_cold) | extracted leaves |
+| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -46.1 | -44.1 (ss_hot) | extracted leaves |
+| idle supply current, from a transient | at most 2.5 mA at tt | 1.91 (3.45 mW) | | extracted leaves |
+| echo gain through the PMUT model, code 7 | 38 to 42 dB | 40.05 | 39.08 (ss_hot), 40.85 (ff_hot) | extracted leaves |
+| echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.97 to 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted leaves |
+| recovery after a 10x overload echo (own row) | at most 3 us | 1.55 | 2.22 (ss_cold) | extracted leaves |
+| largest output glitch at a code step (own row) | at most 10 mV | 3.97 | 5.60 (ff_hot) | extracted leaves |
+| LNA loop phase margin | at least 60 deg | 69.0 | 66.4 (ss_cold) | extracted leaves |
+| TGC loop phase margin, worst code | at least 60 deg | 66.4 | 61.7 (ff_hot) | extracted leaves |
+| start-up after a 1 us supply ramp | at most 10 us | 1.74 | 2.05 (ss_cold) | extracted leaves |
+| start-up after a 100 us supply ramp, from its end (own row) | at most 10 us | 0 | 0 | extracted leaves |
+| least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 68.8, 99.4 | 34.8 (ff_hot, 1.62 V) | extracted leaves |
+| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -44.8, -46.4 | -40.41 (ff_hot, 1.62 V) | extracted leaves |
+| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -39.5 to +35.8 | | extracted leaves |
+| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -46.4 to -45.6 | | extracted leaves |
+| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 40.00 to 40.17 | | extracted leaves |
+| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.93, 2.18 | | extracted leaves |
+| supply rejection at 7.58 MHz referred to the input, code 7 and code 0 (own rows) | at least 30 dB | 34.7, 33.2 | 34.2 (ff_hot), 32.5 (ss_hot) | extracted leaves |
+| model against transistors: gain difference at 7.58 MHz, code 7 | at most 0.5 dB | 0.085 | 0.100 (ss_cold) | model fitted at the corner, against the extracted leaves |
 | model: smallest, largest gain step (own rows) | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | model |
 | model: gain range, code 7 over code 0 (own row) | at least 13.5 dB | 14.57 | 14.41 (ff_hot) | model |
 | sequencer bench: failed checks, unknown outputs | 0, 0 | 0, 0 | | RTL in Icarus |
 | sequencer: worst setup and hold slack, slow and fast corners, 5% derate, 40 MHz | at least 0 ns | 1.38, 0.113 | | routed sequencer, stock flow |
 | sequencer: detailed-route violations | 0 | 0 | | routed sequencer, stock flow |
+| strip width, a column's pitch (own row) | at most 195 um | 191.03 | | layout (strip) |
+| input-referred noise at 7.58 MHz, code 7, on the strip (own row) | at most 6 nV/rtHz | 4.61 | 5.52 (ss_hot) | the strip's flat extraction |
+| gain at 7.58 MHz, code 7, on the strip (own row) | 38 to 42 dB | 40.11 | 39.14 (ss_hot), 40.92 (ff_hot) | the strip's flat extraction |
 
-The LNA core (layout/lna_core.py, picture in doc/img/lna_core_layout.png) is 83.4 x 87.9 um
-(7331 um2), redrawn for the stretch noise row with its pair and folding sources 1.3 and 1.25
-times wider at the same gm/ID (doc/design-notes.md, LNA). `signoff run signoff/lna_core.toml`
-ends SIGNOFF PASS: no DRC error in the KLayout deck or Magic's full rules, an LVS match, and the
-LNA's own noise through C0 on the extracted core, 4.15 to 5.29 nV/rtHz over the corners
-(benches/block/lna_alone.sp, at most 6.5). The extraction puts 29 fF of wiring on inn and 58 fF
-on out.
+Each block is drawn by its own gdstk script in layout/ and signed off alone (signoff/<block>.toml,
+each with a picture in doc/img/<block>_layout.png); in the run above each ends SIGNOFF PASS with
+no DRC error in the KLayout deck or Magic's full rules, an LVS match and a capacitance extraction,
+and its one row simulated on its extraction at the four corners:
 
-The TGC (layout/tgc.py, picture in doc/img/tgc_layout.png) is 159.5 x 126.0 um (20096 um2): the
-two NMOS rows (tail and sink interleaved, the input pair common centroid) and the PMOS rows (loads
-interleaved, second stage, bias mirror) at the left; the 81 ladder units in 9 rows with a dummy at
-each end, the tap switches in a column beside them; the Miller capacitors in one row above with
-their switches over them and each unit's plate tie between the two; the decoder and the Miller
-drivers in a row at the top. `signoff run signoff/tgc.toml` ends SIGNOFF PASS: DRC in both decks,
-LVS, extraction, and the TGC's code-7 gain on benches/block/tgc.sp, 19.65 dB at worst (ss_cold)
-against the architecture's 19.55 dB. The extraction puts 36.0 fF on inm, over its 30 fF budget
-(signoff/pending).
+- The LNA's input network (layout/lna_in.py) is 135.5 x 37.6 um (5089 um2): the input capacitor
+  Cin as four MIM units, Rin's six long lvt PMOS, the input reset switch and its driver; LVS
+  matches 13 devices and 6 ports. The LNA alone through C0 on the extracted network, with the
+  core's schematic (benches/block/lna_alone.sp), reads 4.15 to 5.30 nV/rtHz over the corners
+  against the architecture's 6.5.
+- The LNA core (layout/lna_core.py) is 83.4 x 87.9 um (7331 um2), redrawn for the stretch noise
+  row with its pair and folding sources 1.3 and 1.25 times wider at the same gm/ID
+  (doc/design-notes.md, LNA); 23 devices and 7 ports match. The LNA alone on the extracted core
+  reads 4.15 to 5.29 nV/rtHz (at most 6.5), and the extraction puts 29 fF of wiring on inn and
+  58 fF on out.
+- The TGC (layout/tgc.py) is 159.5 x 126.0 um (20096 um2): the two NMOS rows (tail and sink
+  interleaved, the input pair common centroid) and the PMOS rows (loads interleaved, second stage,
+  bias mirror) at the left; the 81 ladder units in 9 rows with a dummy at each end, the tap
+  switches in a column beside them; the Miller capacitors in one row above with their switches
+  over them and each unit's plate tie between the two; the decoder and the Miller drivers in a
+  row at the top; 257 devices and 9 ports match. Its code-7 gain on benches/block/tgc.sp is
+  19.65 dB at worst (ss_cold) against the architecture's 19.55 dB. The extraction puts 36.0 fF on
+  inm, over its 30 fF budget (signoff/pending).
+- The buffer (layout/buf.py) is 36.5 x 24.3 um (888 um2), its follower in a deep n-well tub with
+  the body tied to out; 5 devices and 5 ports match. Its gain into the 2 pF ADC load reads -0.20
+  dB at worst (ss_hot) against the architecture's -0.5 dB.
+- The bias block (layout/bias.py) is 98.1 x 48.8 um (4784 um2); 48 devices and 6 ports match. Its
+  reference current settles within 5 % in 0.91 to 1.32 us (ss_cold) after a 1 us ramp, against
+  the architecture's 2 us.
+
+The whole channel is drawn as one strip (layout/rx_channel.py, picture in
+doc/img/rx_channel_layout.png): the five blocks placed as subcells from the PMUT's end at the
+bottom to the ADC's end at the top, and the wires between them placed by hand on met4 and met5.
+It is 191.03 x 281.77 um (53826 um2), 3.97 um inside the 195 um pitch of a column (one wavelength
+at 7.58 MHz in water). `signoff run signoff/rx_channel.toml` ends SIGNOFF PASS: DRC in both decks
+on the strip, LVS of the flattened strip against cells/rx_channel.spice with its parents and
+leaves (346 devices and 8 ports match), an extraction with 3756 fF of wiring, the LEF check (size,
+8 pins, all metal under a pin or an obstruction), the width row and the code-7 gain and noise on
+the strip's own flat extraction: 40.11 dB at tt, 39.14 (ss_hot) to 40.92 dB (ff_hot), and 4.61 to
+5.52 nV/rtHz (ss_hot) against the stretch limit of 6, within 0.01 dB and 0.01 nV/rtHz of the
+channel's figures on the extracted leaves with the fixture's wiring.
+
+The LEF is a view the IP ships: the IP is the GDS (build/gds/rx_channel.gds), the LEF abstract
+(build/lef/rx_channel.lef, written by Magic from that GDS through layout/lef.tcl), the extracted
+netlist (`signoff extract signoff/rx_channel.toml rx_channel`), the schematic
+(cells/rx_channel.spice), the Verilog-A model (model/rx_channel.va) and the datasheet. GDS, LEF and
+extraction are built by `make build` and `make test`, not committed. The pins' places on the
+strip, from the LEF, are in the ports table below and in the datasheet.
 
 The noise_shares bench splits the output noise power at 7.58 MHz, code 7, by group of devices,
 found by their nets on the extracted core; its own row lna_noise_budget holds the LNA's part to
-the architecture's 5.6 nV/rtHz. At ss_hot in the same run the input pair takes 62.9 %, the
-folding sources 17.5 %, the tail with its bias 7.1 %, the NMOS mirror 5.2 % and the TGC 4.4 %
-(doc/design-notes.md, Noise shares, has every group at the four corners).
+the architecture's 5.6 nV/rtHz. At ss_hot in the run above the input pair takes 63.1 %, the
+folding sources 17.6 %, the tail with its bias 6.9 %, the NMOS mirror 5.2 % and the TGC 4.4 %.
+The table of every group at the four corners in doc/design-notes.md (Noise shares) is from the
+earlier run with only the LNA core and the TGC extracted.
 
 The crossings of supply, temperature and passives are run outside CI (`make crossings`);
-doc/crossings.md holds their tables and names its run. There every row of the specification
-holds, the noise reads at most 5.52 nV/rtHz (ff, 85 C, passives high, 1.62 V) and the TGC loop's
-margin at least 61.8 deg. Every bench fails when ngspice's operating point falls back to its
-transient one, and no log of that run or of the sign-off holds one.
+doc/crossings.md holds their tables and names its run, an earlier one on 2026-12-22 with only the
+LNA core and the TGC extracted, which has not been rerun on the five extracted leaves. In that
+earlier run every row of the specification holds, the noise reads at most 5.52 nV/rtHz (ff, 85 C,
+passives high, 1.62 V) and the TGC loop's margin at least 61.8 deg. Every bench fails when
+ngspice's operating point falls back to its transient one, and no log of that run or of the
+sign-off holds one.
 
-In the same `make signoff` run, `signoff run` ends SIGNOFF PASS on signoff/lna_core.toml,
-signoff/rousonic.toml and signoff/tgc.toml. The five planted faults are caught by signoff's faults
-check: fault_lna (the LNA's input reset switch on por instead of porb, caught by the gain row),
-fault_tgc (the code-7 tap switch one ladder unit too high, in the TGC's schematic and layout
-together, caught by the model's smallest step at 1.01 to 1.19 dB), fault_logic (the sequencer's
-step counter compared one count late, caught by seq_tb), fault_layout (an LNA core finger's drain
-on the wrong net, caught by LVS) and fault_tgc_layout (two ladder units' ends joined in
-layout/tgc.py, caught by LVS).
+In the same `make signoff` run the seven planted faults are caught by signoff's faults check:
+fault_lna (the LNA's input reset switch on por instead of porb, in lna_in's schematic and layout
+alike and built by `make build`, caught by the gain row at 37.80 dB, ss_cold), fault_tgc (the
+code-7 tap switch one ladder unit too high, in the TGC's schematic and layout together, caught by
+the model's smallest step at 1.01 to 1.19 dB), fault_logic (the sequencer's step counter compared
+one count late, caught by seq_tb), fault_layout (an LNA core finger's drain on the wrong net,
+caught by LVS), fault_tgc_layout (two ladder units' ends joined in layout/tgc.py, caught by LVS),
+fault_buf (signoff/buf.toml: the follower's body on vss instead of out in schematic and layout,
+caught by buf_gain at -1.39 dB, ss_hot) and fault_strip (signoff/rx_channel.toml: the bias block's
+ib_tgc and ib_buf lines crossed in the strip's script, caught by LVS).
 
 The Verilog-A model (model/rx_channel.va, doc/model.md) takes its parameters at each corner from
 the block benches in the `model` command bench, and agrees with the transistor channel within
-0.069 to 0.099 dB at code 7. It is the channel's small-signal response, its input noise and its
+0.070 to 0.100 dB at code 7. It is the channel's small-signal response, its input noise and its
 clipping; it has no distortion below clipping, and its clipping is symmetric at the nearer end of
 the output's range. `make records` runs the records too long for transistors through it (echoes
 from 1 to 5 mm with the sequencer's schedule, a long spectrum at code 7), outside CI; doc/model.md
 holds their results, run on the earlier design.
 
 The datasheet, doc/datasheet.md with its curves in doc/img/, is generated by `make datasheet`
-(doc/img/datasheet.py, beside the curves it draws) from the channel's run and the run of each drawn
-block, and gives every row with its minimum, typical and maximum and what it was simulated on, and
-each drawn block's size with its picture.
+(doc/img/datasheet.py, beside the curves it draws) from the seven runs above, and gives every row
+with its minimum, typical and maximum and what it was simulated on, each drawn block's size with
+its picture, and the strip's size against the pitch, its views and its pins' places from its LEF.
 
 signoff/pending holds two items beyond the specification's rows, each with its three recorded
 attempts in doc/design-notes.md (TGC): the TGC block's upper -3 dB point against the
@@ -136,15 +178,15 @@ The tests of the project's own measurement code:
 
     make test
 
-CI (`.ci/run`) installs what it uses, builds the sequencer, the model and the drawn blocks' GDS,
-runs `make test`, then `make signoff`, which runs `signoff run` on each configuration in `signoff/`
-(the channel in rousonic.toml, the drawn LNA core in lna_core.toml and the drawn TGC in
-tgc.toml), and prints
+CI (`.ci/run`) installs what it uses, builds the sequencer, the model, the drawn blocks' and the
+strip's GDS and the strip's LEF, runs `make test`, then `make signoff`, which runs `signoff run` on
+each configuration in `signoff/` (the channel in rousonic.toml; the drawn blocks in lna_in.toml,
+lna_core.toml, tgc.toml, buf.toml and bias.toml; the strip in rx_channel.toml), and prints
 `signoff/pending`. One bench at one corner is `make sim-ac CORNER=ss_cold`; `make crossings`
 runs the block and channel benches at the crossings and writes doc/crossings.md; `make sizing`
 sweeps the gm/ID tables again. `make flow` runs the sequencer through the stock OpenROAD flow into
 build/flow; `make records` runs the long records through the model; `make datasheet` writes
-doc/datasheet.md and its curves from the last `make signoff`.
+doc/datasheet.md and its curves from the seven runs of the last `make signoff`.
 
 ## Tools
 
@@ -158,13 +200,18 @@ everything that fails is on the pending list.
 
 ## Ports of rx_channel
 
-| port | direction | level | function |
-|---|---|---|---|
-| in | analog in | 1.0 V DC | PMUT electrode; held at vref by Rin, and by a switch while por is high |
-| out | analog out | 0.45 V DC at tt | to the ADC input (2 pF) |
-| vref | supply | 1.0 V | reference from the board, 100 nF to ground at the pin |
-| code0, code1, code2 | digital in | 0 / vdd | TGC code, code 0 = 6 dB, code 7 = 20 dB |
-| vdd, vss | supply | 1.62 to 1.98 V | |
+Places on the strip from build/lef/rx_channel.lef as built for the run above, measured from the
+strip's lower-left corner (191.03 x 281.77 um as the LEF gives it); an edge pin's place is its
+centre.
+
+| port | direction | level | function | on the strip |
+|---|---|---|---|---|
+| in | analog in | 1.0 V DC | PMUT electrode; held at vref by Rin, and by a switch while por is high | met3, bottom edge, x = 140.16 um |
+| out | analog out | 0.45 V DC at tt | to the ADC input (2 pF) | met3, top edge, x = 39.73 um |
+| vref | supply | 1.0 V | reference from the board, 100 nF to ground at the pin | met3, bottom edge, x = 16.43 um |
+| code0, code1, code2 | digital in | 0 / vdd | TGC code, code 0 = 6 dB, code 7 = 20 dB | met3, left edge beside the TGC, y = 244.94, 243.73, 242.53 um |
+| vdd | supply | 1.62 to 1.98 V | | met4 rail along the left edge, x = 3.40 to 5.40 um, y = 104.82 to 160.66 um |
+| vss | supply | 0 V | | met5 rail along the left edge, x = 0.20 to 2.00 um, y = 140.47 to 257.18 um |
 
 ## Sequencer
 
@@ -190,13 +237,13 @@ routes it with a 25 ns (40 MHz) clock at its slow and fast corners with a 5% der
 
 | path | contents |
 |---|---|
-| cells/ | one block a file: lna_core, lna, tgc, buf, bias, rx_channel |
-| benches/ | ngspice decks, one a figure group; lib/ holds the PMUT model, the bench supplies and the channel's fixture; post/ the measurement code; block/ the block benches and the crossings configuration; model/ the model bench and the long records |
-| layout/ | lna_core.py and tgc.py, the gdstk scripts that draw the LNA core and the TGC, and draw.py, their drawing primitives (layers, rules, MOS rows, taps, res_high_po units, MIM capacitors) |
+| cells/ | one block a file: lna_in, lna_core, lna, tgc, buf, bias, rx_channel |
+| benches/ | ngspice decks, one a figure group, and strip.sp, the strip's gain and noise on its own flat extraction; lib/ holds the PMUT model, the bench supplies, fixture.spice (the channel's bench), channel.spice (the channel on it with the wiring between blocks), channel_metered.spice (the same with the bias block's three currents metered through 0 V sources) and wiring.spice, that wiring, written by wiring.py from the strip's and the leaves' extractions; post/ the measurement code; block/ the block benches and the crossings configuration; model/ the model bench and the long records |
+| layout/ | the gdstk scripts that draw each block (lna_in.py, lna_core.py, tgc.py, buf.py, bias.py) and the strip (rx_channel.py, the five blocks as subcells joined by hand), draw.py, their drawing primitives (layers, rules, MOS rows, taps, res_high_po units, MIM capacitors), and lef.tcl, which has Magic write the strip's LEF |
 | model/ | rx_channel.va, the channel's Verilog-A model, and fit.py, which fits it from block runs |
 | flow/ | the sequencer's stock-flow configuration, constraints, run script and report reader |
 | rtl/, tb/ | the sequencer and its self-checking bench |
 | sizing/ | gm/ID tables swept from ngspice and the script that sweeps them |
-| signoff/ | configurations of the channel and of the drawn LNA core and TGC, the locked limits and the pending list |
+| signoff/ | configurations of the channel, of each drawn block (lna_in, lna_core, tgc, buf, bias) and of the strip (rx_channel), the locked limits and the pending list |
 | tests/ | tests of the measurement code; cases/ their inputs; faults/ the planted faults' patches |
 | doc/ | the datasheet (generated), the model, design notes, the crossings, the review table, the design review; img/ the datasheet's curves, the model's records, the layouts' pictures and layout.py, which draws them from the built GDS (`$PYTHON_EXE doc/img/layout.py`) |
