@@ -109,7 +109,7 @@ and its one row simulated on its extraction at the four corners:
 The whole channel is drawn as one strip (layout/rx_channel.py, picture in
 doc/img/rx_channel_layout.png): the five blocks placed as subcells from the PMUT's end at the
 bottom to the ADC's end at the top, and the wires between them placed by hand on met4 and met5.
-It is 191.03 x 281.77 um (53826 um2), 3.97 um inside the 195 um pitch of a column (one wavelength
+It is 191.03 x 281.765 um (53826 um2), 3.97 um inside the 195 um pitch of a column (one wavelength
 at 7.58 MHz in water). `signoff run signoff/rx_channel.toml` ends SIGNOFF PASS: DRC in both decks
 on the strip, LVS of the flattened strip against cells/rx_channel.spice with its parents and
 leaves (346 devices and 8 ports match), an extraction with 3756 fF of wiring, the LEF check (size,
