@@ -4,12 +4,13 @@ at the top), and joined by straight wires placed here by hand on met4 and met5.
 
     y  ^   buf                      out pin on the top edge
        |   tgc                      code pins on the left edge, beside the tgc's decoder
-       |   lna_core | bias          vref pin on the left edge
-       |   lna_in                   in pin on the bottom edge
+       |   lna_core | bias
+       |   lna_in (turned over)     in and vref pins on the bottom edge
        +------------------------> x   (at most 195 um)
 
-vdd and vss are two met5 rails along the strip's left edge, each leaf's own left-edge rail
-joining them through a via stack in the margin. Leaf ports are found by their labels in each
+vss is a met5 rail and vdd a met4 rail along the strip's left edge, each leaf's own left-edge
+rail joining them through a via stack in the margin; the bias block's rails continue the LNA
+core's, and lna_in's vss rises to the bias block's. Leaf ports are found by their labels in each
 leaf's GDS; every via stack into a leaf is checked against that leaf's metal, so that a wire
 lands on its own pin and on nothing else. Coordinates are integers in nm.
 """

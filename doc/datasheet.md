@@ -123,7 +123,7 @@ rx_channel, 2026-12-22, without the fixture's wiring capacitors.
 | `buf_gain` | Buffer gain at 7.58 MHz into the 2 pF ADC load, on the extracted buffer; the limit is the architecture's buffer budget | at least -0.5 | -0.20 (ss_hot) | -0.19 | -0.19 (tt) | dB | extracted buffer | met | buf, 2026-12-22 |
 | `bias_startup` | Reference current within 5 % of its operating point after a 1 us supply ramp from 0 V, on the extracted bias block; the limit is the architecture's start-up budget for the bias block (2 us) | at most 2 | 0.913 (ff_hot) | 1.16 | 1.32 (ss_cold) | us | extracted bias | met | bias, 2026-12-22 |
 | `strip_width` | Width of the strip: one wavelength at 7.58 MHz in water, the pitch of a linear array's column | at most 195 |  | 191.03 (bounding box) |  | um | layout | met | rx_channel, 2026-12-22 |
-| `strip_noise` | Input-referred noise at 7.58 MHz, code 7, on the strip's flat extraction with the wiring between its blocks (the specification's stretch limit) | at most 6 | 4.61 (tt) | 4.61 | 5.52 (ss_hot) | nV/rtHz | the strip's flat extraction | met | rx_channel, 2026-12-22 |
+| `strip_noise` | Input-referred noise at 7.58 MHz, code 7, on the strip's flat extraction with the wiring between its blocks; the limit is the specification's stretch figure, binding here | at most 6 | 4.61 (tt) | 4.61 | 5.52 (ss_hot) | nV/rtHz | the strip's flat extraction | met | rx_channel, 2026-12-22 |
 | `strip_gain` | Gain at 7.58 MHz, code 7, on the strip's flat extraction with the wiring between its blocks | 38 to 42 | 39.14 (ss_hot) | 40.11 | 40.92 (ff_hot) | dB | the strip's flat extraction | met | rx_channel, 2026-12-22 |
 
 ## Gain

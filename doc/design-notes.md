@@ -558,6 +558,11 @@ resized LNA core:
   source mark read "extracted TGC and LNA core, other blocks schematic" while every other text names
   the LNA core first. Marks and sentences now name the blocks in signal order (input network, LNA
   core, TGC, buffer, bias); the tests give the cells file and the configuration in both orders.
+- **A row on a layout figure.** `make datasheet` with the strip's run stopped at its width row:
+  values.csv places a layout figure (rx_channel.width_um) at "the bounding box of rx_channel",
+  with no corner, and the generator took every place for a corner. A row on CELL.area_um2,
+  width_um or height_um is now read as one value of the layout; any other place, another netlist
+  or a second value fails (tests/test_datasheet.py).
 
 ## Benches
 
