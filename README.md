@@ -28,8 +28,8 @@ SystemVerilog sequencer `tgc_seq` steps the gain code during an echo.
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-22 on the strip's tree, the
-design of this commit: `signoff run` on signoff/rousonic.toml (the channel), on the five drawn
+Every figure below comes from the sign-off runs of 2026-12-22 on the strip's tree, the design of
+this commit: `signoff run` on signoff/rousonic.toml (the channel), on the five drawn
 blocks' configurations (lna_in, lna_core, tgc, buf, bias) and on signoff/rx_channel.toml (the
 strip), each ending SIGNOFF PASS. Each channel bench simulates all five blocks extracted from their
 layouts (capacitance only), which the source column calls "extracted leaves" and the datasheet
@@ -140,7 +140,7 @@ passives high, 1.62 V) and the TGC loop's margin at least 61.8 deg. Every bench 
 ngspice's operating point falls back to its transient one, and no log of that run or of the
 sign-off holds one.
 
-In the same `make signoff` run the seven planted faults are caught by signoff's faults check:
+In the same runs the seven planted faults are caught by signoff's faults check:
 fault_lna (the LNA's input reset switch on por instead of porb, in lna_in's schematic and layout
 alike and built by `make build`, caught by the gain row at 37.80 dB, ss_cold), fault_tgc (the
 code-7 tap switch one ladder unit too high, in the TGC's schematic and layout together, caught by
