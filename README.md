@@ -133,12 +133,13 @@ The table of every group at the four corners in doc/design-notes.md (Noise share
 earlier run with only the LNA core and the TGC extracted.
 
 The crossings of supply, temperature and passives are run outside CI (`make crossings`);
-doc/crossings.md holds their tables and names its run, an earlier one on 2026-12-22 with only the
-LNA core and the TGC extracted, which has not been rerun on the five extracted leaves. In that
-earlier run every row of the specification holds, the noise reads at most 5.52 nV/rtHz (ff, 85 C,
-passives high, 1.62 V) and the TGC loop's margin at least 61.8 deg. Every bench fails when
-ngspice's operating point falls back to its transient one, and no log of that run or of the
-sign-off holds one.
+doc/crossings.md holds their tables and names its run, on this design with all five blocks
+extracted and the fixture's wiring between them. There every row of the specification holds, the
+noise reads at most 5.57 nV/rtHz (ff, 85 C, passives high, 1.62 V), the TGC loop's margin at least
+61.7 deg and the headroom at least 34.8 mV; the TGC block's upper -3 dB point misses its 30 MHz
+budget at the slow and RC-high crossings (21.3 MHz at ss_cold), as signoff/pending says. Every
+bench fails when ngspice's operating point falls back to its transient one, and no log of that
+run or of the sign-off holds one.
 
 In the same runs the seven planted faults are caught by signoff's faults check:
 fault_lna (the LNA's input reset switch on por instead of porb, in lna_in's schematic and layout
