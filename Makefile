@@ -81,7 +81,7 @@ signoff:
 
 .PHONY: $(addprefix signoff-,$(SIGNOFF_NAMES))
 $(addprefix signoff-,$(SIGNOFF_NAMES)): signoff-%:
-	signoff run signoff/$*.toml -j $(if $(filter rousonic,$*),6,2)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml -j $(if $(filter rousonic,$*),6,2)
 
 ci: test signoff
 

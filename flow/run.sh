@@ -21,7 +21,8 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
 cd "$work"
 start=$(date +%s)
-make -f "$FLOW_HOME/Makefile" \
+# the stock flow's stages run one after another: a calling make's flags (jobs, jobserver) stay out
+MAKEFLAGS= MFLAGS= make -j 1 -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/tgc_seq/config.mk" \
     WORK_HOME="$work" \
     FLOW_VARIANT=base \

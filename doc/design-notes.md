@@ -548,6 +548,12 @@ resized LNA core:
 - **Per-corner slack.** This OpenROAD's report_worst_slack has no -corner option; the flow's
   corner report (flow/tgc_seq/corner_report.tcl) reads each corner's worst slack through
   sta::find_scene and sta::worst_slack_scene.
+- **The stock flow under a parallel make.** With `make signoff` running the configurations
+  side by side (`make -j 2` over one target a configuration), the seq_flow bench failed in CI on a
+  clean clone: the stock flow's make inherited the calling make's jobs and jobserver through
+  MAKEFLAGS, ran its stages at once and stopped at "No rule to make target ... 2_1_floorplan.sdc".
+  flow/run.sh now runs the flow's make with MAKEFLAGS cleared and one job, and the Makefile starts
+  each `signoff run` without the calling make's flags.
 
 ## Datasheet
 
