@@ -23,6 +23,7 @@ BAR = 350
 ENDCAP = 130
 TAP = 410       # tap strip: contact plus 120 each side
 TRACK = 600
+VIA_PAD = {1: 320, 2: 370, 3: 500, 4: 500}     # square landing pad of a via stack on each metal
 
 
 def nm(value_um):
@@ -75,14 +76,11 @@ class Layout:
 
     # via stack from metal lo to metal hi (1..4), with landing pads
     def via(self, x, y, lo, hi):
-        pad = {1: 320, 2: 320, 3: 500, 4: 500}
         for level in range(lo, hi):
             size = 150 if level == 1 else 200
             self.box(f"via{level}", x, y, size)
-            below = pad[level] if level != 2 else 370
-            above = pad[level + 1] if level + 1 != 2 else 370
-            self.box(f"met{level}", x, y, below)
-            self.box(f"met{level + 1}", x, y, above)
+            self.box(f"met{level}", x, y, VIA_PAD[level])
+            self.box(f"met{level + 1}", x, y, VIA_PAD[level + 1])
 
 
 def contacts(length, size, pitch, margin):

@@ -20,7 +20,7 @@ import sys
 
 import gdstk
 
-from draw import Layout, nm
+from draw import VIA_PAD, Layout, nm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -34,7 +34,6 @@ VIA4 = 800
 M4_PAD = 1200
 M5_W = 1600
 SPACE = {1: 140, 2: 140, 3: 300, 4: 300, 5: 1600}
-PAD = {1: 320, 2: 370, 3: 500, 4: 500}
 
 
 class Leaf:
@@ -152,11 +151,11 @@ class Strip:
                 self.lay.box("via4", x, y, VIA4)
                 self.lay.box("met4", x, y, M4_PAD)
                 self.lay.box("met5", x, y, M5_W)
-        for level in range(lo, hi + 1):
-            size = {5: M5_W, 4: M4_PAD if hi == 5 else PAD[4]}.get(level, PAD.get(level))
-            if level == lo:
-                continue
-            h = size // 2
+        pads = {**VIA_PAD, 5: M5_W}
+        if hi == 5:
+            pads[4] = M4_PAD
+        for level in range(lo + 1, hi + 1):
+            h = pads[level] // 2
             self.check(net, level, (x - h, y - h, x + h, y + h), own)
 
     def wire(self, net, level, points, width, own=()):
@@ -276,7 +275,7 @@ def build():
     strip.wire("tgc_out", 4, [(x1, y1), (x1, yb)], TRACK_W)
     strip.land("tgc_out", buf, "in", x=x1, y=yb, hi=4)
     pin = buf.pin_shapes("in")[1][0]
-    lay.rect("met2", x1 - PAD[2] // 2, yb - PAD[2] // 2, pin[2], yb + PAD[2] // 2)    # no notch at the pin's end
+    lay.rect("met2", x1 - VIA_PAD[2] // 2, yb - VIA_PAD[2] // 2, pin[2], yb + VIA_PAD[2] // 2)    # no notch at the pin's end
     lay.label("met4", "tgc_out", x1, (y1 + yb) // 2)
 
     # out: the buffer's out (met2) to the strip's top edge on met3

@@ -66,11 +66,7 @@ def test_a_strip_below_its_leaves_fails():
 def test_the_fixture_holds_the_strips_wiring():
     """benches/lib/wiring.spice against the strip's and the leaves' extractions in build/extracted
     (make test extracts them first); a missing extraction fails."""
-    folder = wiring.HERE.parents[1] / "build" / "extracted"
-    strip = wiring.capacitance((folder / "rx_channel.spice").read_text(), "rx_channel")
-    leaves = {leaf: wiring.capacitance((folder / f"{leaf}.spice").read_text(), leaf)
-              for leaf in {leaf for _, ports in wiring.NETS.values() for leaf, _ in ports}}
-    added = wiring.wiring(strip, leaves)
+    added = wiring.measure(wiring.HERE.parents[1] / "build" / "extracted")
     held = {}
     for line in (wiring.HERE / "wiring.spice").read_text().splitlines():
         words = line.split()

@@ -96,16 +96,21 @@ def deck(added, source):
     return "\n".join(lines) + "\n"
 
 
+def measure(folder):
+    """{strip net: farads the strip adds}, from the extractions in a folder (rx_channel.spice and
+    one file a leaf)."""
+    folder = pathlib.Path(folder)
+    strip = capacitance((folder / "rx_channel.spice").read_text(), "rx_channel")
+    leaves = {leaf: capacitance((folder / f"{leaf}.spice").read_text(), leaf)
+              for leaf in {leaf for _, ports in NETS.values() for leaf, _ in ports}}
+    return wiring(strip, leaves)
+
+
 def main(argv):
     if len(argv) != 1:
         sys.exit("usage: wiring.py EXTRACTED_FOLDER")
-    folder = pathlib.Path(argv[0])
     try:
-        strip = capacitance((folder / "rx_channel.spice").read_text(), "rx_channel")
-        leaves = {}
-        for leaf in {leaf for _, ports in NETS.values() for leaf, _ in ports}:
-            leaves[leaf] = capacitance((folder / f"{leaf}.spice").read_text(), leaf)
-        added = wiring(strip, leaves)
+        added = measure(argv[0])
     except (OSError, WiringError) as error:
         sys.exit(f"wiring.py: {error}")
     text = deck(added, "`signoff extract` of the strip and of each leaf")

@@ -912,8 +912,8 @@ def write(runs, doc, images, bench_runs=(), root=ROOT):
     channel = channel[0]
     if len({run.config.name for run in runs}) != len(runs):
         raise DatasheetError("two runs of one configuration: give each configuration's run once")
-    layouts = drawn_blocks(runs, channel)
     strip = strip_of(runs)
+    layouts = drawn_blocks(runs, channel, strip)
     for bench, folder in bench_runs:
         attach_bench_run(channel, bench, folder)
     for run in runs:
@@ -1139,11 +1139,10 @@ def strip_of(runs):
     return strips[0] if strips else None
 
 
-def drawn_blocks(runs, channel):
+def drawn_blocks(runs, channel, strip):
     """(run, cell) for each block that an analog run draws, the blocks in signal order; each one that the channel
     simulates extracted, and no other. The strip's run is not among them."""
     layouts = []
-    strip = strip_of(runs)
     for run in runs:
         if run.config.kind != "analog" or run is strip:
             continue
