@@ -24,7 +24,11 @@ Xpmut in 0 drive pmut_bvd
 Xpmut_oc oc 0 drive pmut_bvd
 Roc oc 0 1T
 
-Xdut in out vref code0 code1 code2 vdd 0 rx_channel
+* receive: tx held low through 100 Ohm
+Vtx tx_src 0 dc 0
+Rtx tx_src tx 100
+
+Xdut in out vref code0 code1 code2 tx vdd 0 rx_channel
 .include $ROOT/benches/lib/wiring.spice
 
 * clock, reset and fire through 100 Ohm with 0.2 ns edges

@@ -2,7 +2,7 @@ rousonic strip: code-7 gain and input-referred noise at 7.58 MHz on the strip's 
 * the channel on its bench without the fixture's wiring estimates (benches/lib/wiring.spice):
 * the strip's extraction holds the wires between its blocks
 .include $ROOT/benches/lib/fixture.spice
-Xdut in out vref code0 code1 code2 vdd 0 rx_channel
+Xdut in out vref code0 code1 code2 tx vdd 0 rx_channel
 
 * source in series with C0, motional branch open; code 7 (codes.spice's default)
 Vsrc src 0 dc 0 ac 1

@@ -6,15 +6,16 @@
 * taken out, this wiring is cells/rx_channel.spice's.
 .include fixture.spice
 
-.subckt rx_channel_metered in out vref code0 code1 code2 vdd vss
+.subckt rx_channel_metered in out vref code0 code1 code2 tx vdd vss
 Xbias ib_lna_sink ib_tgc_sink ib_buf_sink por vdd vss bias
 Vib_lna ib_lna ib_lna_sink dc 0
 Vib_tgc ib_tgc ib_tgc_sink dc 0
 Vib_buf ib_buf ib_buf_sink dc 0
-Xlna in lna_out vref ib_lna por vdd vss lna
+Xtr in in_lv tx por hold vdd vss tr_switch
+Xlna in_lv lna_out vref ib_lna hold vdd vss lna
 Xtgc lna_out tgc_out vref code0 code1 code2 ib_tgc vdd vss tgc
 Xbuf tgc_out out ib_buf vdd vss buf
 .ends
 
-Xdut in out vref code0 code1 code2 vdd 0 rx_channel_metered
+Xdut in out vref code0 code1 code2 tx vdd 0 rx_channel_metered
 .include wiring.spice
