@@ -1,25 +1,45 @@
-* lna input network: input capacitor, input bias resistor and input reset
-.subckt lna_in in inn vref por vdd vss
+* lna input network: input capacitor, and the input bias resistor from in_lv to vss
+.subckt lna_in in_lv inn vdd vss
 
-* input capacitor: 4 x 2.0 pF, bottom plates on in
-XC1 inn in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XC2 inn in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XC3 inn in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XC4 inn in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* input capacitor: 4 x 2.0 pF, bottom plates on in_lv
+XC1 inn in_lv sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XC2 inn in_lv sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XC3 inn in_lv sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XC4 inn in_lv sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
-* input bias resistor: 6 x 2.1 MOhm, 12.5 MOhm in all (9.8 at ff_hot)
-XM1 in vss r1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM2 r1 vss r2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM3 r2 vss r3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM4 r3 vss r4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM5 r4 vss r5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM6 r5 vss vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Rin: six long nfets in series from in_lv to vss, gates on vg, in weak inversion at VDS = 0
+* where each reads about Vt / I_unit; 13 to 32 MOhm over the corners of 1.62 and 1.98 V, 0 and
+* 85 C, passives low and high (20 at tt). w 0.5, not 0.42: at 0.42 x 20 the ss model bin stops
+* on a negative pclm. Each device sees a sixth of the echo, so Rin stays linear to tens of mV.
+XM1 in_lv vg r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM2 r1 vg r2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3 r2 vg r3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM4 r3 vg r4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5 r4 vg r5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM6 r5 vg vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reset driver
-XM7 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM8 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* replica: diode on the feed current, W/L 4.5 against the string's 0.025 a unit, so that each unit
+* carries about 1/180 of the feed at the replica's VGS; L 4 keeps it small (the L=20 replica of the
+* same ratio would be 90 um wide); its VGS, 0.52 to 0.64 V, is the gate line vg
+XM7 vg vg vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48
+* gate line decoupling, about 0.2 pF: with the replica's 1/gm it keeps supply ripple from the
+* feed off the string's gates (and so off in_lv through their channel capacitance)
+XM8 vss vg vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74
 
-* input reset switch: 2.4 kOhm (2.9 at ss_cold), 33 ns into C0 + Cin.
-* Its n-well sits on vref, so vref cannot forward-bias a well diode into vdd before power-up.
-XM9 in porb vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* feed: 1404 squares of res_high_po, 0.46 MOhm, 2.6 uA at tt (2.0 to 3.5 uA over the corners);
+* Rin goes with this resistor and against the supply, so that the resistor's corners and the
+* supply take as much of the window as Vt's rise from 0 to 85 C. Thirteen legs drawn under Cin.
+XR1 vdd f1 vss sky130_fd_pr__res_high_po w=1 l=108
+XR2 f1 f2 vss sky130_fd_pr__res_high_po w=1 l=108
+XR3 f2 f3 vss sky130_fd_pr__res_high_po w=1 l=108
+XR4 f3 f4 vss sky130_fd_pr__res_high_po w=1 l=108
+XR5 f4 f5 vss sky130_fd_pr__res_high_po w=1 l=108
+XR6 f5 f6 vss sky130_fd_pr__res_high_po w=1 l=108
+XR7 f6 f7 vss sky130_fd_pr__res_high_po w=1 l=108
+XR8 f7 f8 vss sky130_fd_pr__res_high_po w=1 l=108
+XR9 f8 f9 vss sky130_fd_pr__res_high_po w=1 l=108
+XR10 f9 f10 vss sky130_fd_pr__res_high_po w=1 l=108
+XR11 f10 f11 vss sky130_fd_pr__res_high_po w=1 l=108
+XR12 f11 f12 vss sky130_fd_pr__res_high_po w=1 l=108
+XR13 f12 vg vss sky130_fd_pr__res_high_po w=1 l=108
 .ends lna_in

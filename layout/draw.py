@@ -1,6 +1,7 @@
 """Drawing primitives for the gdstk layout scripts: the kit's layers and rules, multi-finger MOS
 rows, taps and contacts. Coordinates are integers in nm."""
 
+import math
 import re
 import sys
 
@@ -263,6 +264,17 @@ class Resistor:
             lay.rect("met1", x - h + 20, m0, x + h - 20, m1)
         self.ends = {"bottom": (x, y - l // 2 - 1000), "top": (x, y + l // 2 + 1000)}
 
+
+def resistor_across(lay, x, y, w, l):
+    """res_high_po unit as Resistor draws it, turned a quarter so that its body runs along x,
+    centred on (x, y); returns the middle of its left and right heads' met1"""
+    scratch = Layout("scratch")
+    Resistor(scratch, 0, 0, w, l)
+    for shape in scratch.cell.polygons:
+        shape.rotate(math.pi / 2)
+        shape.translate(x / 1000, y / 1000)
+        lay.cell.add(shape)
+    return (x - l // 2 - 1000, y), (x + l // 2 + 1000, y)
 
 def array_implants(lay, x0, y0, x1, y1):
     # p+ implant and the resistor marker over the poly of a resistor array
