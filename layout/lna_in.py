@@ -5,7 +5,7 @@ from draw import (TAP, Layout, Mos, Resistor, array_implants, check_mim, check_s
 
 # sizes as in cells/lna_in.spice: total w (um), l (um), fingers
 SIZE = {f"XM{k}": (0.5, 20, 1) for k in range(1, 7)}
-SIZE.update({"XM7": (18, 4, 6), "XM8": (9, 4, 3)})
+SIZE.update({"XM7": (21, 4, 6), "XM8": (10.5, 4, 3)})
 LEGS = 13
 SIZE.update({f"XR{k}": (1, 108, 1) for k in range(1, LEGS + 1)})
 CIN_SIDE = 31.47

@@ -7,16 +7,16 @@ rousonic block lna alone: gain and noise of the lna fed through C0, bench bias a
 
 * source in series with C0, motional branch open
 Vsrc src 0 dc 0 ac 1
-Xpmut in src open pmut_bvd
+Xpmut in_lv src open pmut_bvd
 Ropen open 0 1T
 
 * the bias block's 10 uA sink, with the output resistance of its long sink (about 20 MOhm)
 Iib ib 0 10u
 Rib ib 0 20meg
 
-* por released
-Vpor por_src 0 dc 0
-Rpor por_src por 100
+* the core's reset (the lna's hold port) released
+Vhold hold_src 0 dc 0
+Rhold hold_src hold 100
 
 * the bench supplies' ADC load has no driver here
 Radc out 0 1meg
@@ -24,10 +24,10 @@ Radc out 0 1meg
 * next stage: the tgc's + input gate, partly bootstrapped by its loop, and 100 um of wire
 Cload lna_out 0 100f
 
-Xlna in lna_out vref ib por vdd 0 lna
+Xlna in_lv lna_out vref ib hold vdd 0 lna
 
-* the wiring estimate of the in pin, bench side
-Cw_in in 0 20f
+* the wiring estimate of the in_lv pin, bench side
+Cw_in in_lv 0 20f
 
 .control
 set num_threads=1
