@@ -223,6 +223,62 @@ resized LNA core:
   1.53 kOhm at 7.58 MHz, and takes only about 1.8 dB. At ss_hot the same run reads 37.79 dB and
   the row fails; ss_cold and ff_hot were not run with the fault, nor signoff's faults check.
 
+## Input network at vss
+
+lna_in's DC level moved from vref to vss: Rin runs from in_lv to vss and the input reset switch
+and its driver left the cell. Rin is six nfet_01v8 of 0.5/20 um in series, gates on vg from a
+diode replica (21/4 um) fed from vdd through 13 legs of res_high_po (1404 squares) drawn under
+Cin. Figures are from `signoff run signoff/lna_in.toml -j 2` of 2026-12-22 (SIGNOFF PASS), on the
+extracted input network with the core's schematic, unless another run is named.
+
+- **Model bin at w 0.42, l 20.** The first string, six nfet_01v8 of 0.42/20 um (the old Rin's
+  size), stopped ngspice at ss: the bin's parameter check reads pclm = -0.0043 and aborts the
+  operating point (a one-device deck at ss, 0 and 85 C; tt and ff run, as do w 0.5 at l 20 and
+  every w at l 15 or less). The string's devices are 0.5/20 um.
+- **The ratio's cost in area.** At a few uA of feed, Vt / I is about 10 kOhm, so a 20 MOhm string
+  needs a unit about 2000 times weaker than the replica. A replica of the string's own length
+  (l 20) would be about 100 um wide; a 4 um long replica carries the ratio in 21 um. On a
+  schematic sweep (hand deck, sky130 models at ss and ff, 0 and 85 C, passives low and high,
+  1.62 and 1.98 V, 17 corners with tt) the short replica spread Rin by 2.41 against 2.33 for a
+  replica of the string's length, so the mismatch of lengths costs little. The feed's 1404 squares
+  of res_high_po (0.46 MOhm, 2.0 to 3.5 uA) would have made the cell about 20 um taller in the
+  band; the legs lie under Cin's met3 plate, where the extraction puts 4.4 fF between them and
+  in_lv and 12 fF between in_lv and vg.
+- **First centring.** With an 18 um replica the extracted string read 12.6 MOhm at ff, 0 C,
+  passives low, 1.98 V and 29.4 MOhm at ss_hot, 1.62 V (`signoff sim` of the Rin bench on a copy
+  of signoff/lna_in.toml's setup with the crossings' corners), 1.25 above the window's floor and 1.7
+  under its ceiling. The replica went to 21 um (Rin up about 13 %), which evens the two margins.
+- **fault_lna's build.** The first full run failed its faults check, as the fault's build
+  (`make build`) stopped in layout/rx_channel.py, which still lands on lna_in's former pin `in`.
+  The fault is built as lna_in's GDS alone (`make build/gds/lna_in.gds`) until the strip follows
+  the new pins; the next full run ended SIGNOFF PASS with the fault caught by lna_in_rin (0.97 to
+  1.55 MOhm over the four corners, strong inversion with the gates on vdd).
+
+Rin, extracted, with 1 mV across (benches/block/lna_in_rin.sp): 20.4 MOhm at tt, 25.0 at ss_cold,
+33.4 at ss_hot, 18.1 at ff_hot (the sign-off run above). At the crossings, by hand:
+`signoff sim` of the same bench with a configuration in /tmp holding the four locked corners, the
+four of benches/block/crossings.toml and ff, 0 C, passives low (not in that file), each at
+`--at vdd=1.62,1.98`, on the extracted network of this drawing:
+
+| corner | 1.62 V | 1.98 V |
+|---|---|---|
+| ss_cold (passives high) | 25.0 | 20.8 |
+| ss_hot (passives high) | 33.4 | 27.7 |
+| ff_hot (passives low) | 21.5 | 18.1 |
+| ss_cold_rc_low | 21.0 | 17.5 |
+| ss_hot_rc_low | 27.8 | 23.1 |
+| ff_cold_rc_high | 19.8 | 16.6 |
+| ff_hot_rc_high | 25.8 | 21.6 |
+| ff, 0 C, passives low | 16.7 | 14.0 |
+
+All sixteen lie in 14.0 to 33.4 MOhm, inside 10 to 50. Mismatch was not simulated. LNA-alone
+noise through C0 in the same sign-off run: 4.49 nV/rtHz at tt, 4.14 at ss_cold, 5.29 at ss_hot,
+5.27 at ff_hot (4.50 at tt before the change, `signoff sim signoff/lna_in.toml lna --corner tt`).
+Supply ripple through the input network alone, by hand: the extracted lna_in with 1 V of AC on
+vdd through 0.5 Ohm, C0 (5.72 pF) from in_lv to ground and inn held at AC ground, gives in_lv
+referred to the source through C0 at -62.3 dB at tt, -63.6 at ss_hot and -61.2 at ff_hot
+(7.58 MHz); the channel's psrr bench was not run with the new network.
+
 ## TGC
 
 - **DC gain.** The first second stage, a pfet common source at L = 0.5 um (gm/gds 22) loaded by the
