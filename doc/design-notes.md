@@ -241,7 +241,7 @@ extracted input network with the core's schematic, unless another run is named.
   schematic sweep (hand deck, sky130 models at ss and ff, 0 and 85 C, passives low and high,
   1.62 and 1.98 V, 17 corners with tt) the short replica spread Rin by 2.41 against 2.33 for a
   replica of the string's length, so the mismatch of lengths costs little. The feed's 1404 squares
-  of res_high_po (0.46 MOhm, 2.0 to 3.5 uA) would have made the cell about 20 um taller in the
+  of res_high_po (0.46 MOhm, 2.0 to 3.5 uA) would have made the cell about 20 um taller (by hand) in the
   band; the legs lie under Cin's met3 plate, where the extraction puts 4.4 fF between them and
   in_lv and 12 fF between in_lv and vg.
 - **First centring.** With an 18 um replica the extracted string read 12.6 MOhm at ff, 0 C,
