@@ -19,6 +19,9 @@ XRr3 vres2 vres3 vss sky130_fd_pr__res_high_po w=0.35 l=25
 XRr4 vres3 vres vss sky130_fd_pr__res_high_po w=0.35 l=25
 * 3.2 pF: Mtr's gate charge droops it by 70 mV when rx rises
 XCr vres vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* the droop comes back through Rr in 0.3 us and would move in_lv's charge into the echoes; the
+* bypass refills it while the lna is held, and opens with hold
+XMb vres holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input inverters
 XMt1 txb tx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,4 +68,6 @@ XMh3 hold porb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMh4 hold eb h1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMh5 h1 shb h2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMh6 h2 porb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMi1 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi2 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends tr_switch

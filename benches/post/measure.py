@@ -177,6 +177,46 @@ def half_peak_to_peak(time, value, start, stop, minimum_points=20):
     return 0.5 * float(window.max() - window.min())
 
 
+def tone_amplitude(time, value, f0, start, cycles, points_per_cycle=256):
+    """Amplitude of the f0 component of value over whole cycles from start, by a DFT after a
+    straight line through the window is taken out, so that a slow drift does not count."""
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError(f"{cycles} is not a whole number of cycles")
+    points = int(cycles * points_per_cycle)
+    grid, window = uniform(time, value, start, start + cycles / f0, points)
+    window = window - np.polyval(np.polyfit(grid, window, 1), grid)
+    phase = 2 * np.pi * f0 * grid
+    return float(2 * abs(np.mean(window * np.exp(-1j * phase))))
+
+
+def largest_magnitude(time, value, start, stop):
+    """Largest |value| inside [start, stop], the samples at the window's ends included."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= stop)
+    ends = np.interp([start, stop], time, value)
+    return float(max(np.abs(value[inside]).max(initial=0.0), np.abs(ends).max()))
+
+
+def edge(time, value, threshold, rising, after=None):
+    """First crossing of threshold in the given direction, after a time if one is given,
+    linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > threshold
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        if bool(above[index + 1]) != rising:
+            continue
+        moment = time[index] + (threshold - value[index]) * (time[index + 1] - time[index]) / (
+            value[index + 1] - value[index])
+        if after is None or moment > after:
+            return float(moment)
+    direction = "rising" if rising else "falling"
+    raise MeasureError(f"no {direction} crossing of {threshold:g}" + ("" if after is None else f" after {after:g} s"))
+
+
 def settle_time(time, value, final, tolerance):
     """First time after which value stays within tolerance of final to the end of the record."""
     time = np.asarray(time, dtype=float)
