@@ -60,6 +60,9 @@ XM19 out vss inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.
 XM20 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM21 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* reset switch: 44 kOhm, kept weak so the loop keeps about 70 deg of margin in reset
-XM22 out porb inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reset switch: 22 kOhm in two fingers, weak enough for the loop's margin in reset; the
+* half-size dummy on inn, driven the other way, takes back the channel charge that the switch
+* leaves on inn when hold falls (a 20 mV step at the output at code 7 without it)
+XM22 out porb inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84
+XM23 inn por inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends lna_core
