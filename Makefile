@@ -13,7 +13,7 @@ all: build
 
 # sequencer elaborated from source (the echo bench compiles its own copy in its run folder)
 build: build/rtl/tgc_seq.vvp build/gds/lna_in.gds build/gds/lna_core.gds build/gds/tgc.gds build/gds/buf.gds \
-	build/gds/bias.gds build/gds/rx_channel.gds build/lef/rx_channel.lef build/model/rx_channel.osdi
+	build/gds/bias.gds build/gds/tr_switch.gds build/gds/rx_channel.gds build/lef/rx_channel.lef build/model/rx_channel.osdi
 
 build/rtl/tgc_seq.vvp: rtl/tgc_seq.sv
 	mkdir -p build/rtl
@@ -39,8 +39,13 @@ build/gds/buf.gds: layout/buf.py layout/draw.py cells/buf.spice
 build/gds/bias.gds: layout/bias.py layout/draw.py cells/bias.spice
 	$(PYTHON) layout/bias.py
 
+# the transmit/receive switch's layout, drawn by its gdstk script
+build/gds/tr_switch.gds: layout/tr_switch.py layout/draw.py cells/tr_switch.spice
+	$(PYTHON) layout/tr_switch.py
+
 # the whole channel in one strip: the drawn leaves placed as subcells and joined by hand
-LEAVES_GDS := build/gds/lna_in.gds build/gds/lna_core.gds build/gds/bias.gds build/gds/tgc.gds build/gds/buf.gds
+LEAVES_GDS := build/gds/lna_in.gds build/gds/lna_core.gds build/gds/bias.gds build/gds/tgc.gds build/gds/buf.gds \
+	build/gds/tr_switch.gds
 build/gds/rx_channel.gds: layout/rx_channel.py layout/draw.py $(LEAVES_GDS)
 	$(PYTHON) layout/rx_channel.py
 
@@ -56,7 +61,7 @@ build/model/rx_channel.osdi: model/rx_channel.va
 
 # flat extractions of the strip and of each leaf, which tests/test_wiring.py holds
 # benches/lib/wiring.spice to
-LEAVES := lna_in lna_core tgc buf bias
+LEAVES := lna_in lna_core tgc buf bias tr_switch
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,rx_channel $(LEAVES)))
 build/extracted/rx_channel.spice: build/gds/rx_channel.gds cells/rx_channel.spice
 	signoff extract signoff/rx_channel.toml rx_channel

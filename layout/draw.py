@@ -15,6 +15,8 @@ LAYER = {
 }
 # the top metal and its cut, which only the strip's wires use
 LAYER.update({"via4": (71, 44), "met5": (72, 20)})
+# the thick-oxide (5 V gate, 10.5 V drain) marker over mv devices
+LAYER.update({"hvi": (75, 20)})
 
 # rules in nm
 SD = 290        # source/drain strip: 170 contact, 60 to the gate each side

@@ -1,0 +1,404 @@
+import pathlib
+import re
+import sys
+
+from draw import (TAP, Layout, Mos, Resistor, alternate, array_implants, check_mim, check_sizes, finger_sizes, mim,
+                  nm, ring, span, tap_strip, write)
+
+# sizes as in cells/tr_switch.spice: total w (um), l (um), fingers
+SIZE = {
+    "XMtr": (80, 0.5, 8), "XMsh": (6, 0.15, 2),
+    "XMr1": (2, 0.15, 1), "XMr2": (2, 0.15, 1),
+    "XMt1": (1, 0.15, 1), "XMt2": (0.5, 0.15, 1), "XMp1": (1, 0.15, 1), "XMp2": (0.5, 0.15, 1),
+    "XMd1": (2, 0.15, 1), "XMd2": (0.42, 4, 1), "XMd3": (2, 0.5, 1),
+    "XMs1": (1, 0.15, 1), "XMs2": (1, 0.15, 1), "XMs3": (1, 0.15, 1),
+    "XMs4": (1.5, 0.15, 1), "XMs5": (1.5, 0.15, 1), "XMs6": (1.5, 0.15, 1),
+    "XMs7": (1, 0.15, 1), "XMs8": (0.5, 0.15, 1),
+    "XMe1": (2, 0.15, 1), "XMe2": (0.42, 4, 1), "XMe3": (2, 0.5, 1),
+    "XMh1": (1, 0.15, 1), "XMh2": (1, 0.15, 1), "XMh3": (1, 0.15, 1),
+    "XMh4": (1.5, 0.15, 1), "XMh5": (1.5, 0.15, 1), "XMh6": (1.5, 0.15, 1),
+}
+# res_high_po strings: name prefix -> (units, w, l in um)
+STRING = {"XRr": (4, 0.35, 25), "XRd": (4, 0.35, 21.1), "XRe": (2, 0.35, 26.5)}
+# MIM squares (um): reservoir, ring timer, gap timer
+MIM = {"XCr": 40, "XCd": 40, "XCe": 20}
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "tr_switch.spice"
+
+SMALL_SD = 1600     # strips of the logic devices: strips and gates 0.875 um apart, so that the other row's
+                    # drops fit between them
+CLEAR = 430         # between two met2 drops: a via pad's half, a drop's half and 0.14 um
+PITCH = 900         # channel tracks, met3 0.4 um wide
+X_TRUNK = 2400      # in_lv on met3, from Mtr up to the top edge
+X_ROW = 15000       # left end of both logic rows; the exits to Mtr and to the top pins run left of it
+R_PITCH = 1200      # resistor units: npc 0.27 um apart and room for a met2 drop beside each
+RAIL = 1200
+
+
+def check_schematic():
+    # the tables above must say what the schematic says
+    check_sizes("layout/tr_switch.py", SCHEMATIC, SIZE)
+    for name, side in MIM.items():
+        check_mim("layout/tr_switch.py", SCHEMATIC, name, 1, side)
+    text = SCHEMATIC.read_text()
+    for name, (count, w, l) in STRING.items():
+        units = re.findall(rf"^{name}\d \S+ \S+ vss sky130_fd_pr__res_high_po w=(\S+) l=(\S+)", text, re.M)
+        if len(units) != count or any((float(a), float(b)) != (w, l) for a, b in units):
+            sys.exit(f"layout/tr_switch.py: sizes differ from tr_switch.spice: {count} x {name} of {w} x {l} um")
+
+
+def fingers(name):
+    return finger_sizes(SIZE, name)
+
+
+class Small:
+    """one logic device, or a series or parallel group in one diffusion, in a row beside the channel:
+    gates on bars on the channel's side, rail strips extended to the row's tap, every other strip
+    and each gate group a pin that drops on met2 to its net's track"""
+
+    def __init__(self, kind, names, nets, gates, rail, inner=(), also=()):
+        w, l, nf = fingers(names[0])
+        assert all(fingers(name) == (w, l, 1) for name in names) or (len(names) == 1 and nf == len(gates))
+        self.kind, self.w, self.l, self.nets, self.gates = kind, w, l, nets, gates
+        self.rail, self.inner, self.also = rail, set(inner), set(also)
+        self.length = len(gates) * l + len(nets) * SMALL_SD
+
+    def strip_u(self, j):
+        return j * (SMALL_SD + self.l) + SMALL_SD // 2
+
+    def gate_mid(self, i):
+        return (i + 1) * SMALL_SD + i * self.l + self.l // 2
+
+    def groups(self):
+        out = []
+        for i, net in enumerate(self.gates):
+            if out and out[-1][1] == net:
+                out[-1][0].append(i)
+            else:
+                out.append(([i], net))
+        return out
+
+    def pins(self, x):
+        # (net, x) of every drop, with the device's left end at x
+        out = [(net, x + self.gate_mid(group[0])) for group, net in self.groups()]
+        seen = set()
+        for j, net in enumerate(self.nets):
+            if net in self.inner or (net == self.rail and (net not in self.also or net in seen)):
+                continue
+            seen.add(net)
+            out.append((net, x + self.strip_u(j)))
+        return out
+
+    def pins_x(self, x):
+        return [px for _, px in self.pins(x)]
+
+    def draw(self, lay, x, y, side, rail_y, channel):
+        self.x = x
+        bars = set(range(len(self.gates)))
+        m = Mos(lay, x, y, self.kind, self.w, self.l, self.nets, top=bars if side == "top" else (),
+                bottom=bars if side == "bottom" else (), sd=SMALL_SD, implant=False)
+        for group, net in self.groups():
+            _, _, vc = m.bar(group, side)
+            gx = x + self.gate_mid(group[0])
+            lay.via(gx, y + vc, 1, 2)
+            channel.drop(net, gx, y + vc)
+        pinned = set()
+        for j, net in enumerate(self.nets):
+            if net in self.inner:
+                continue
+            if net == self.rail:
+                m.extend(j, rail_y - y)
+                if net not in self.also or net in pinned:
+                    continue
+            sx, sy = m.at(j)
+            lay.via(sx, sy, 1, 2)
+            channel.drop(net, sx, sy)
+            pinned.add(net)
+        return m
+
+
+class Channel:
+    """met3 tracks between the two rows: each pin or exit drops on met2 to its net's track and lands
+    through via2; a met4 line lands through via3; a met3 trunk only touches its track's end"""
+
+    def __init__(self, lay):
+        self.lay = lay
+        self.drops, self.m4, self.touch, self.reach = {}, {}, {}, {}
+
+    def drop(self, net, x, y):
+        self.drops.setdefault(net, []).append((x, y))
+
+    def place(self, net, x, how):
+        # a met4 line landing on the track, a trunk touching its end, or (reach) a drop drawn later
+        {"m4": self.m4, "touch": self.touch, "reach": self.reach}[how].setdefault(net, []).append(x)
+
+    def assign(self):
+        # tracks in order of their left ends, each to the lowest one free there
+        self.spans = {}
+        for net in set(self.drops) | set(self.m4) | set(self.touch) | set(self.reach):
+            xs = [x for x, _ in self.drops.get(net, [])] + self.m4.get(net, []) + self.touch.get(net, [])
+            xs += self.reach.get(net, [])
+            self.spans[net] = (min(xs), max(xs))
+        free, self.track = [], {}
+        for net in sorted(self.spans, key=lambda n: self.spans[n]):
+            lo, hi = self.spans[net]
+            k = next((k for k, end in enumerate(free) if end + 1000 < lo), len(free))
+            free[k:k + 1] = [hi]
+            self.track[net] = k
+        return len(free)
+
+    def draw(self, y0):
+        lay = self.lay
+        self.y = {net: y0 + k * PITCH for net, k in self.track.items()}
+        lines = []
+        for net, y in self.y.items():
+            lo, hi = self.spans[net]
+            lay.rect("met3", lo - 250, y - 200, hi + 250, y + 200)
+            for x, y_from in self.drops.get(net, []):
+                lay.wire("met2", x, y_from, x, y, 200)
+                lay.via(x, y, 2, 3)
+                lines.append((x, min(y, y_from), max(y, y_from), net))
+            for x in self.m4.get(net, []):
+                lay.via(x, y, 3, 4)
+        # no two met2 drops of different nets may come within a metal space
+        for i, (x0, a0, b0, n0) in enumerate(lines):
+            for x1, a1, b1, n1 in lines[i + 1:]:
+                if n0 != n1 and abs(x0 - x1) < CLEAR and a0 < b1 + 400 and a1 < b0 + 400:
+                    sys.exit(f"layout/tr_switch.py: drops of {n0} and {n1} meet at x {x0}, {x1}")
+
+
+def string_unit(lay, x, y_foot, w, l):
+    """res_high_po unit of width 0.35 um, body along y above its foot head: the head holds one
+    0.19 x 2.0 um slotted contact, 0.08 um inside the poly; returns the unit"""
+    unit = Resistor(lay, x, y_foot + Resistor.HEAD + l // 2, w, l)
+    for sign in (1, -1):
+        b0, b1 = sorted((unit.y + sign * (l // 2), unit.y + sign * (l // 2 + 2000)))
+        lay.rect("licon", x - 95, b0, x + 95, b1)
+    return unit
+
+
+def build():
+    check_schematic()
+    lay = Layout("tr_switch")
+    via = lay.via
+
+    # ---- Mtr: the mv series switch at the bottom, in its p+ guard ring on vss and under hvi; the
+    # column's strips (in) outermost, in_lv's four strips between them; gates on one rx bar at the top
+    wt, lt, nft = fingers("XMtr")
+    ring_x0, ring_y0 = RAIL, 600
+    clear = 1000                    # diffusion to the ring: 0.37 um (mv n-diff to mv p-tap) and then some
+    xm, ym = ring_x0 + TAP + clear, ring_y0 + TAP + clear
+    mtr = Mos(lay, xm, ym, "n", wt, lt, alternate("in", "in_lv", nft), top=range(nft))
+    su0, su1, vc = mtr.bar(range(nft), "top")
+    ring_x1 = xm + mtr.length + clear + TAP
+    ring_y1 = ym + wt + 340 + 350 + clear + TAP
+    ring(lay, ring_x0, ring_y0, ring_x1, ring_y1, "p")
+    # hvi over the whole ring: 0.5 um beyond the tap, no lv diffusion within 1 um of it
+    hvi_y1 = ring_y1 + 500
+    lay.rect("hvi", ring_x0 - 500, ring_y0 - 500, ring_x1 + 500, hvi_y1)
+    # in: two 1 um met2 lines over the strips' feet, via2 at every strip into a met3 sheet that runs
+    # down to the cell's bottom edge, 6.6 um wide for the column's peaks
+    in_top = 0
+    for v in (1200, 3000):
+        xs = mtr.track("in", v)
+        span(lay, "met2", xs, ym + v, 1000)
+        for x in xs:
+            via(x, ym + v, 2, 3)
+        in_top = ym + v + 500
+    lay.rect("met3", xm, 0, xm + mtr.length, in_top)
+    lay.label("met3", "in", xm + mtr.length // 2, 500, port=True)
+    # in_lv: two 1 um met2 lines over the strips' heads, out to the trunk on the left
+    for v in (6600, 8600):
+        xs = mtr.track("in_lv", v)
+        span(lay, "met2", xs + [X_TRUNK], ym + v, 1000)
+        for x in (X_TRUNK, X_TRUNK + 700):
+            via(x, ym + v, 2, 3)
+    trunk_y0 = ym + 6600 - 500
+    x_rx = xm + su1 - 200
+    y_rx = ym + vc
+    via(x_rx, y_rx, 1, 2)
+
+    # ---- logic rows: nmos on a p-tap (vss) below, pmos in an n-well (vdd) above, a channel of met3
+    # tracks between them
+    y_nt = hvi_y1 + 1000
+    y_n = y_nt + TAP + 800
+    ch = Channel(lay)
+    ch.drop("rx", x_rx, y_rx)
+    nrow = [
+        Small("n", ["XMsh"], ["vss", "in_lv", "vss"], ["sh", "sh"], "vss", also=["vss"]),
+        Small("n", ["XMr2"], ["vss", "rx"], ["tx"], "vss"),
+        Small("n", ["XMt2"], ["vss", "txb"], ["tx"], "vss"),
+        Small("n", ["XMp2"], ["vss", "porb"], ["por"], "vss"),
+        Small("n", ["XMd3"], ["vss", "db"], ["d"], "vss"),
+        Small("n", ["XMs4", "XMs5", "XMs6"], ["sh", "s1", "s2", "vss"], ["db", "txb", "porb"], "vss", inner=["s1", "s2"]),
+        Small("n", ["XMs8"], ["vss", "shb"], ["sh"], "vss"),
+        Small("n", ["XMe3"], ["vss", "eb"], ["e"], "vss"),
+        Small("n", ["XMh4", "XMh5", "XMh6"], ["hold", "h1", "h2", "vss"], ["eb", "shb", "porb"], "vss",
+              inner=["h1", "h2"]),
+    ]
+    prow = [
+        Small("p", ["XMr1"], ["vres", "rx"], ["tx"], "vres", also=["vres"]),
+        Small("p", ["XMt1"], ["vdd", "txb"], ["tx"], "vdd"),
+        Small("p", ["XMp1"], ["vdd", "porb"], ["por"], "vdd"),
+        Small("p", ["XMd1"], ["vdd", "d"], ["txb"], "vdd"),
+        Small("p", ["XMd2"], ["vdd", "db"], ["vss"], "vdd"),
+        Small("p", ["XMs1", "XMs2", "XMs3"], ["vdd", "sh", "vdd", "sh"], ["db", "txb", "porb"], "vdd"),
+        Small("p", ["XMs7"], ["vdd", "shb"], ["sh"], "vdd"),
+        Small("p", ["XMe1"], ["vdd", "e"], ["shb"], "vdd"),
+        Small("p", ["XMe2"], ["vdd", "eb"], ["vss"], "vdd"),
+        Small("p", ["XMh1", "XMh2", "XMh3"], ["vdd", "hold", "vdd", "hold"], ["eb", "shb", "porb"], "vdd"),
+    ]
+    # x places: islands 0.6 um apart under one implant; XMr1's own well (on vres) 1.27 um from the
+    # main well, each 0.4 um round its diffusion
+    x = X_ROW
+    p_x, p_pins = [], []
+    for k, dev in enumerate(prow):
+        p_x.append(x)
+        p_pins += dev.pins_x(x)
+        x += dev.length + (400 + 1300 + 400 if k == 0 else 600)
+    p_right = x - 600
+    # each nmos island at the first place right of its neighbour where its drops clear the pmos row's
+    x = X_ROW
+    n_x = []
+    for dev in nrow:
+        while any(abs(a - b) < CLEAR for a in dev.pins_x(x) for b in p_pins):
+            x += 5
+        n_x.append(x)
+        x += dev.length + 600
+    n_right = x - 600
+    row_right = max(n_right, p_right)
+    nrow_devs = [dev.draw(lay, px, y_n, "top", y_nt + TAP // 2, ch) for dev, px in zip(nrow, n_x)]
+    n_top = y_n + max(dev.w for dev in nrow)
+    lay.rect("nsdm", n_x[0] - 125, y_n - 125, n_right + 125, n_top + 125)
+    tap_strip(lay, 0, y_nt, row_right + 600, y_nt + TAP, "p")
+
+    # exits to the top pins, left of the rows (the farthest pin leaves lowest)
+    exits = {"hold": (10500, 19500), "por": (11500, 22000), "tx": (12500, 24500)}
+
+    # resistor strings and the MIMs above the pmos row; the strings' feet carry their ends
+    # (vdd, vres, d, e and vss), so that each end drops straight down to its track or rail
+    p_w = max(dev.w for dev in prow)
+    # the channel needs its track count, which needs every exit's x: place the resistors first
+    x_res = row_right + 2500
+    order = [("XRe", 1), ("XRe", 2), ("XRd", 1), ("XRd", 2), ("XRd", 3), ("XRd", 4),
+             ("XRr", 4), ("XRr", 3), ("XRr", 2), ("XRr", 1)]
+    res_x = {key: x_res + k * R_PITCH for k, key in enumerate(order)}
+    side = {name: nm(s) for name, s in MIM.items()}
+    x_ce = 28000
+    x_cd = x_ce + side["XCe"] + 2000        # capm.2b: plates grown 0.14 um, 1.2 um apart
+    x_cr = x_cd + side["XCd"] + 2000
+    mim_x = {"XCe": x_ce, "XCd": x_cd, "XCr": x_cr}
+    for name, net in (("XCe", "e"), ("XCd", "d"), ("XCr", "vres")):
+        ch.place(net, mim_x[name] + side[name] // 4, "m4")
+    for net, key in (("e", ("XRe", 1)), ("d", ("XRd", 1)), ("vres", ("XRr", 4))):
+        ch.drop(net, res_x[key], None)
+    for net, (xe, _) in exits.items():
+        ch.drop(net, xe, None)
+    ch.place("in_lv", X_TRUNK, "touch")
+    for dev, px in zip(prow, p_x):
+        for net, x_pin in dev.pins(px):
+            ch.place(net, x_pin, "reach")
+    tracks = ch.assign()
+
+    y_c0 = n_top + 690 + 1000
+    y_p = y_c0 + (tracks - 1) * PITCH + 1000 + 690
+    y_pt = y_p + p_w + 700
+    prow_devs = []
+    for k, (dev, px) in enumerate(zip(prow, p_x)):
+        prow_devs.append(dev.draw(lay, px, y_p, "bottom", y_pt + TAP // 2, ch))
+    lay.rect("psdm", p_x[0] - 125, y_p - 125, p_x[0] + prow[0].length + 125, y_p + prow[0].w + 125)
+    lay.rect("psdm", p_x[1] - 125, y_p - 125, p_right + 125, y_p + p_w + 125)
+    # wells and their taps: XMr1's on vres, the rest on vdd, whose tap runs on met1 to the vdd rail
+    r1 = prow[0]
+    tap_strip(lay, p_x[0], y_pt, p_x[0] + r1.length, y_pt + TAP, "n")
+    lay.rect("nwell", p_x[0] - 400, y_p - 400, p_x[0] + r1.length + 400, y_pt + TAP + 400)
+    tap_strip(lay, p_x[1], y_pt, p_right, y_pt + TAP, "n")
+    lay.rect("nwell", p_x[1] - 400, y_p - 400, p_right + 400, y_pt + TAP + 400)
+
+    # ---- band above the pmos row: a p-tap (vss) under the MIMs, the strings' feet above it
+    y_vs = y_pt + TAP + 400 + 800
+    y_foot = y_vs + TAP + 1200
+    y_m0 = y_vs + TAP + 1500
+    top = y_m0 + max(side.values()) + 140 + 800
+    width = x_cr + side["XCr"] + 140 + 800 + RAIL
+    lay.rect("met1", p_right, y_pt, width - RAIL, y_pt + TAP)
+    tap_strip(lay, 0, y_vs, width - RAIL - 600, y_vs + TAP, "p")
+
+    units = {}
+    for key, xr in res_x.items():
+        _, w, l = STRING[key[0]]
+        units[key] = string_unit(lay, xr, y_foot, nm(w), nm(l))
+    heads = [u.y + u.l // 2 + Resistor.HEAD for u in units.values()]
+    array_implants(lay, x_res - 175, y_foot, x_res + (len(order) - 1) * R_PITCH + 175, max(heads))
+    # links between a string's neighbours: the head (top) or the foot
+    for name, count in (("XRr", 4), ("XRd", 4), ("XRe", 2)):
+        for k in range(1, count):
+            a, b = units[(name, k)], units[(name, k + 1)]
+            end = "top" if k % 2 else "bottom"
+            ya = a.ends[end][1]
+            lay.rect("met1", min(a.x, b.x) - 155, ya - 600, max(a.x, b.x) + 155, ya + 600)
+    # ends: vdd to the vdd line, vss to the p-tap, the others to their tracks
+    for key, to in ((("XRr", 1), y_pt + TAP // 2), (("XRd", 4), y_vs + TAP // 2), (("XRe", 2), y_vs + TAP // 2)):
+        xr, yr = units[key].ends["bottom"]
+        via(xr, yr, 1, 2)
+        lay.wire("met2", xr, yr, xr, to, 200)
+        via(xr, to, 1, 2)
+    for net, key in (("e", ("XRe", 1)), ("d", ("XRd", 1)), ("vres", ("XRr", 4))):
+        xr, yr = units[key].ends["bottom"]
+        via(xr, yr, 1, 2)
+        entry = ch.drops[net].index((xr, None))
+        ch.drops[net][entry] = (xr, yr)
+
+    # MIMs: bottom plates (met3) on vss through a via stack to the p-tap, top plates (met4) down
+    # to their tracks
+    plates = {}
+    for name in ("XCe", "XCd", "XCr"):
+        x0, s = mim_x[name], side[name]
+        stripes = mim(lay, x0, y_m0, s, y_m0 + s - 50)
+        xv = x0 + s // 2
+        lay.rect("met3", xv - 400, y_vs + TAP // 2 - 250, xv + 400, y_m0)
+        via(xv, y_vs + TAP // 2, 1, 3)
+        plates[{"XCe": "e", "XCd": "d", "XCr": "vres"}[name]] = (stripes[0], y_m0 + 200)
+
+    # exits: up from the track to a jog, right on met2 to the pin's column, up to a met3 pad at the
+    # top edge
+    y_jog = y_vs + TAP + 800
+    for k, (net, (xe, xp)) in enumerate(sorted(exits.items(), key=lambda item: -item[1][1])):
+        yj = y_jog + k * 1000
+        entry = ch.drops[net].index((xe, None))
+        ch.drops[net][entry] = (xe, yj)
+        lay.wire("met2", xe, yj, xp, yj, 200)
+        lay.wire("met2", xp, yj, xp, top - 500, 200)
+        via(xp, top - 500, 2, 3)
+        lay.rect("met3", xp - 500, top - 1000, xp + 500, top)
+        lay.label("met3", net, xp, top - 500, port=True)
+
+    ch.draw(y_c0)
+    for net, (xs, y_to) in plates.items():
+        lay.rect("met4", xs - 250, ch.y[net] - 250, xs + 250, y_to)
+    # internal nets that the bench reads, labelled on their tracks
+    for net in ("sh", "rx", "d", "e", "vres"):
+        lo, _ = ch.spans[net]
+        lay.label("met3", net, lo, ch.y[net])
+
+    # in_lv: the trunk up the left side and a bar along the top edge for the strip to land on
+    lay.rect("met3", X_TRUNK - 1000, trunk_y0, X_TRUNK + 1000, top)
+    lay.rect("met3", X_TRUNK - 1000, top - 2000, 17000, top)
+    lay.label("met3", "in_lv", 9000, top - 1000, port=True)
+
+    # rails along the side edges
+    lay.rect("met1", 0, 0, RAIL, top)
+    lay.rect("met1", width - RAIL, 0, width, top)
+    lay.label("met1", "vss", RAIL // 2, top // 2, port=True)
+    lay.label("met1", "vdd", width - RAIL // 2, top // 2, port=True)
+    print(f"layout/tr_switch.py: {width / 1000:.1f} x {top / 1000:.1f} um, {tracks} tracks")
+    return lay
+
+
+def main():
+    write(build().cell, ROOT / "build" / "gds" / "tr_switch.gds")
+
+
+if __name__ == "__main__":
+    main()
