@@ -27,12 +27,15 @@ XMp1 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMp2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ring timer: d sits at vdd while tx is high and falls through Rd once tx falls; t_ring is
-* Rd Cd ln(vdd / v_trip), 0.26 to 0.34 us over the four corners
+* Rd Cd ln(vdd / v_trip), 0.25 to 0.34 us over the four corners; Rd's units are 20.6 um, not
+* 21.1, since the drawn cell's wiring (on db, which the 0.3 uA source slews, and round Cd)
+* lengthens the ring by 2.5 to 3%: so both this schematic and the extracted cell keep within
+* the window (doc/design-notes.md, T/R switch layout)
 XMd1 d txb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRd1 d d1 vss sky130_fd_pr__res_high_po w=0.35 l=21.1
-XRd2 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=21.1
-XRd3 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=21.1
-XRd4 d3 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.1
+XRd1 d d1 vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+XRd2 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+XRd3 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+XRd4 d3 vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
 XCd d vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * trip detector: an nfet in weak inversion against a 0.3 uA pfet source trips near its vth,
 * higher at ss and lower at ff, which takes out a third of the Rd Cd spread (1.66 : 1);

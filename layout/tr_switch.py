@@ -19,7 +19,7 @@ SIZE = {
     "XMh4": (1.5, 0.15, 1), "XMh5": (1.5, 0.15, 1), "XMh6": (1.5, 0.15, 1),
 }
 # res_high_po strings: name prefix -> (units, w, l in um)
-STRING = {"XRr": (4, 0.35, 25), "XRd": (4, 0.35, 21.1), "XRe": (2, 0.35, 26.5)}
+STRING = {"XRr": (4, 0.35, 25), "XRd": (4, 0.35, 20.6), "XRe": (2, 0.35, 26.5)}
 # MIM squares (um): reservoir, ring timer, gap timer
 MIM = {"XCr": 40, "XCd": 40, "XCe": 20}
 
@@ -28,8 +28,12 @@ SCHEMATIC = ROOT / "cells" / "tr_switch.spice"
 
 SMALL_SD = 1600     # strips of the logic devices: strips and gates 0.875 um apart, so that the other row's
                     # drops fit between them
+# the detectors' drains (db, eb) swing on 0.3 uA, so that every fF there adds 3 ns to a timer:
+# their strips as narrow as the drops allow
+DET_SD = 800        # XMd3, XMe3 (l 0.5 um): strip and gate 0.65 um apart
+SOURCE_SD = 400     # XMd2, XMe2 (l 4 um)
 CLEAR = 430         # between two met2 drops: a via pad's half, a drop's half and 0.14 um
-PITCH = 900         # channel tracks, met3 0.4 um wide
+PITCH = 800         # channel tracks, met3 0.4 um wide: 0.3 um between a via pad and the next track
 X_TRUNK = 2400      # in_lv on met3, from Mtr up to the top edge
 X_ROW = 15000       # left end of both logic rows; the exits to Mtr and to the top pins run left of it
 R_PITCH = 1200      # resistor units: npc 0.27 um apart and room for a met2 drop beside each
@@ -57,18 +61,18 @@ class Small:
     gates on bars on the channel's side, rail strips extended to the row's tap, every other strip
     and each gate group a pin that drops on met2 to its net's track"""
 
-    def __init__(self, kind, names, nets, gates, rail, inner=(), also=()):
+    def __init__(self, kind, names, nets, gates, rail, inner=(), also=(), sd=SMALL_SD):
         w, l, nf = fingers(names[0])
         assert all(fingers(name) == (w, l, 1) for name in names) or (len(names) == 1 and nf == len(gates))
         self.kind, self.w, self.l, self.nets, self.gates = kind, w, l, nets, gates
-        self.rail, self.inner, self.also = rail, set(inner), set(also)
-        self.length = len(gates) * l + len(nets) * SMALL_SD
+        self.rail, self.inner, self.also, self.sd = rail, set(inner), set(also), sd
+        self.length = len(gates) * l + len(nets) * sd
 
     def strip_u(self, j):
-        return j * (SMALL_SD + self.l) + SMALL_SD // 2
+        return j * (self.sd + self.l) + self.sd // 2
 
     def gate_mid(self, i):
-        return (i + 1) * SMALL_SD + i * self.l + self.l // 2
+        return (i + 1) * self.sd + i * self.l + self.l // 2
 
     def groups(self):
         out = []
@@ -97,7 +101,7 @@ class Small:
         self.x = x
         bars = set(range(len(self.gates)))
         m = Mos(lay, x, y, self.kind, self.w, self.l, self.nets, top=bars if side == "top" else (),
-                bottom=bars if side == "bottom" else (), sd=SMALL_SD, implant=False)
+                bottom=bars if side == "bottom" else (), sd=self.sd, implant=False)
         for group, net in self.groups():
             _, _, vc = m.bar(group, side)
             gx = x + self.gate_mid(group[0])
@@ -161,11 +165,26 @@ class Channel:
                 lines.append((x, min(y, y_from), max(y, y_from), net))
             for x in self.m4.get(net, []):
                 lay.via(x, y, 3, 4)
-        # no two met2 drops of different nets may come within a metal space
+            # landings of one net closer than a pad and a space: one pad between them
+            xs = sorted([x for x, _ in self.drops.get(net, [])] + self.m4.get(net, []))
+            for a, b in zip(xs, xs[1:]):
+                if b - a < 1000:
+                    lay.rect("met2", a, y - 185, b, y + 185)
+                    lay.rect("met3", a, y - 250, b, y + 250)
+        # no two met2 drops may come within a metal space, but where one net's land on one track
         for i, (x0, a0, b0, n0) in enumerate(lines):
             for x1, a1, b1, n1 in lines[i + 1:]:
-                if n0 != n1 and abs(x0 - x1) < CLEAR and a0 < b1 + 400 and a1 < b0 + 400:
+                if n0 == n1 and (a0 == a1 or b0 == b1):
+                    continue
+                if abs(x0 - x1) < CLEAR and a0 < b1 + 400 and a1 < b0 + 400:
                     sys.exit(f"layout/tr_switch.py: drops of {n0} and {n1} meet at x {x0}, {x1}")
+
+
+def free_x(x, taken):
+    # the first x from x on, in 0.5 um steps, 1 um from every x taken
+    while any(abs(x - other) < 1000 for other in taken):
+        x += 500
+    return x
 
 
 def string_unit(lay, x, y_foot, w, l):
@@ -230,10 +249,10 @@ def build():
         Small("n", ["XMr2"], ["vss", "rx"], ["tx"], "vss"),
         Small("n", ["XMt2"], ["vss", "txb"], ["tx"], "vss"),
         Small("n", ["XMp2"], ["vss", "porb"], ["por"], "vss"),
-        Small("n", ["XMd3"], ["vss", "db"], ["d"], "vss"),
+        Small("n", ["XMd3"], ["vss", "db"], ["d"], "vss", sd=DET_SD),
         Small("n", ["XMs4", "XMs5", "XMs6"], ["sh", "s1", "s2", "vss"], ["db", "txb", "porb"], "vss", inner=["s1", "s2"]),
         Small("n", ["XMs8"], ["vss", "shb"], ["sh"], "vss"),
-        Small("n", ["XMe3"], ["vss", "eb"], ["e"], "vss"),
+        Small("n", ["XMe3"], ["vss", "eb"], ["e"], "vss", sd=DET_SD),
         Small("n", ["XMh4", "XMh5", "XMh6"], ["hold", "h1", "h2", "vss"], ["eb", "shb", "porb"], "vss",
               inner=["h1", "h2"]),
     ]
@@ -242,11 +261,11 @@ def build():
         Small("p", ["XMt1"], ["vdd", "txb"], ["tx"], "vdd"),
         Small("p", ["XMp1"], ["vdd", "porb"], ["por"], "vdd"),
         Small("p", ["XMd1"], ["vdd", "d"], ["txb"], "vdd"),
-        Small("p", ["XMd2"], ["vdd", "db"], ["vss"], "vdd"),
+        Small("p", ["XMd2"], ["vdd", "db"], ["vss"], "vdd", sd=SOURCE_SD),
         Small("p", ["XMs1", "XMs2", "XMs3"], ["vdd", "sh", "vdd", "sh"], ["db", "txb", "porb"], "vdd"),
         Small("p", ["XMs7"], ["vdd", "shb"], ["sh"], "vdd"),
         Small("p", ["XMe1"], ["vdd", "e"], ["shb"], "vdd"),
-        Small("p", ["XMe2"], ["vdd", "eb"], ["vss"], "vdd"),
+        Small("p", ["XMe2"], ["vdd", "eb"], ["vss"], "vdd", sd=SOURCE_SD),
         Small("p", ["XMh1", "XMh2", "XMh3"], ["vdd", "hold", "vdd", "hold"], ["eb", "shb", "porb"], "vdd"),
     ]
     # x places: islands 0.6 um apart under one implant; XMr1's own well (on vres) 1.27 um from the
@@ -276,23 +295,31 @@ def build():
     # exits to the top pins, left of the rows (the farthest pin leaves lowest)
     exits = {"hold": (10500, 19500), "por": (11500, 22000), "tx": (12500, 24500)}
 
-    # resistor strings and the MIMs above the pmos row; the strings' feet carry their ends
-    # (vdd, vres, d, e and vss), so that each end drops straight down to its track or rail
+    # the MIMs in a row above the pmos row, right of the top pins: Cd first, so that its top plate
+    # comes down onto d's devices; each string's end unit sits under its MIM's met4 stripe, which
+    # takes the string's end (d, e, vres) down to the track; the other ends (vss, vdd) drop to
+    # the p-tap and the vdd line below them
     p_w = max(dev.w for dev in prow)
-    # the channel needs its track count, which needs every exit's x: place the resistors first
-    x_res = row_right + 2500
-    order = [("XRe", 1), ("XRe", 2), ("XRd", 1), ("XRd", 2), ("XRd", 3), ("XRd", 4),
-             ("XRr", 4), ("XRr", 3), ("XRr", 2), ("XRr", 1)]
-    res_x = {key: x_res + k * R_PITCH for k, key in enumerate(order)}
     side = {name: nm(s) for name, s in MIM.items()}
-    x_ce = 28000
-    x_cd = x_ce + side["XCe"] + 2000        # capm.2b: plates grown 0.14 um, 1.2 um apart
-    x_cr = x_cd + side["XCd"] + 2000
-    mim_x = {"XCe": x_ce, "XCd": x_cd, "XCr": x_cr}
-    for name, net in (("XCe", "e"), ("XCd", "d"), ("XCr", "vres")):
-        ch.place(net, mim_x[name] + side[name] // 4, "m4")
-    for net, key in (("e", ("XRe", 1)), ("d", ("XRd", 1)), ("vres", ("XRr", 4))):
-        ch.drop(net, res_x[key], None)
+    mim_x = {"XCd": 26500}
+    mim_x["XCe"] = mim_x["XCd"] + side["XCd"] + 2000        # capm.2b: plates grown 0.14 um, 1.2 um apart
+    mim_x["XCr"] = mim_x["XCe"] + side["XCe"] + 2000
+    plate_net = {"XCd": "d", "XCe": "e", "XCr": "vres"}
+    string_of = {"XCd": "XRd", "XCe": "XRe", "XCr": "XRr"}
+    stripe, res_x = {}, {}
+    for name, net in plate_net.items():
+        x0, s = mim_x[name], side[name]
+        pins = [x for x, _ in ch.drops.get(net, [])] + [x for dev, px in zip(prow, p_x) for n, x in dev.pins(px)
+                                                         if n == net]
+        mid = sum(pins) / len(pins)
+        stripe[name] = min((x0 + s // 4, x0 + 3 * s // 4), key=lambda x: abs(x - mid))
+        ch.place(net, stripe[name], "m4")
+        count = STRING[string_of[name]][0]
+        ends = list(range(1, count + 1))
+        if name == "XCr":
+            ends.reverse()                  # vres at the end unit, vdd at the far one
+        for k, unit in enumerate(ends):
+            res_x[(string_of[name], unit)] = stripe[name] + k * R_PITCH
     for net, (xe, _) in exits.items():
         ch.drop(net, xe, None)
     ch.place("in_lv", X_TRUNK, "touch")
@@ -319,9 +346,9 @@ def build():
     # ---- band above the pmos row: a p-tap (vss) under the MIMs, the strings' feet above it
     y_vs = y_pt + TAP + 400 + 800
     y_foot = y_vs + TAP + 1200
-    y_m0 = y_vs + TAP + 1500
+    y_m0 = y_foot + Resistor.HEAD + 900      # the feet's via stacks 0.3 um below the bottom plates
     top = y_m0 + max(side.values()) + 140 + 800
-    width = x_cr + side["XCr"] + 140 + 800 + RAIL
+    width = mim_x["XCr"] + side["XCr"] + 140 + 800 + RAIL
     lay.rect("met1", p_right, y_pt, width - RAIL, y_pt + TAP)
     tap_strip(lay, 0, y_vs, width - RAIL - 600, y_vs + TAP, "p")
 
@@ -329,8 +356,10 @@ def build():
     for key, xr in res_x.items():
         _, w, l = STRING[key[0]]
         units[key] = string_unit(lay, xr, y_foot, nm(w), nm(l))
-    heads = [u.y + u.l // 2 + Resistor.HEAD for u in units.values()]
-    array_implants(lay, x_res - 175, y_foot, x_res + (len(order) - 1) * R_PITCH + 175, max(heads))
+    for name in string_of.values():
+        xs = [units[key].x for key in units if key[0] == name]
+        heads = [units[key].y + units[key].l // 2 + Resistor.HEAD for key in units if key[0] == name]
+        array_implants(lay, min(xs) - 175, y_foot, max(xs) + 175, max(heads))
     # links between a string's neighbours: the head (top) or the foot
     for name, count in (("XRr", 4), ("XRd", 4), ("XRe", 2)):
         for k in range(1, count):
@@ -338,28 +367,26 @@ def build():
             end = "top" if k % 2 else "bottom"
             ya = a.ends[end][1]
             lay.rect("met1", min(a.x, b.x) - 155, ya - 600, max(a.x, b.x) + 155, ya + 600)
-    # ends: vdd to the vdd line, vss to the p-tap, the others to their tracks
+    # ends: vdd to the vdd line, vss to the p-tap, the others up a via stack to their MIM's stripe
     for key, to in ((("XRr", 1), y_pt + TAP // 2), (("XRd", 4), y_vs + TAP // 2), (("XRe", 2), y_vs + TAP // 2)):
         xr, yr = units[key].ends["bottom"]
         via(xr, yr, 1, 2)
         lay.wire("met2", xr, yr, xr, to, 200)
         via(xr, to, 1, 2)
-    for net, key in (("e", ("XRe", 1)), ("d", ("XRd", 1)), ("vres", ("XRr", 4))):
+    for name, key in (("XCd", ("XRd", 1)), ("XCe", ("XRe", 1)), ("XCr", ("XRr", 4))):
         xr, yr = units[key].ends["bottom"]
-        via(xr, yr, 1, 2)
-        entry = ch.drops[net].index((xr, None))
-        ch.drops[net][entry] = (xr, yr)
+        assert xr == stripe[name]
+        via(xr, yr, 1, 4)
 
     # MIMs: bottom plates (met3) on vss through a via stack to the p-tap, top plates (met4) down
-    # to their tracks
-    plates = {}
-    for name in ("XCe", "XCd", "XCr"):
+    # from a stripe to their tracks
+    drops_x = list(res_x.values()) + [xe for xe, _ in exits.values()]
+    for name in ("XCd", "XCe", "XCr"):
         x0, s = mim_x[name], side[name]
-        stripes = mim(lay, x0, y_m0, s, y_m0 + s - 50)
-        xv = x0 + s // 2
+        mim(lay, x0, y_m0, s, y_m0 + s - 50)
+        xv = free_x(x0 + 1500, drops_x)
         lay.rect("met3", xv - 400, y_vs + TAP // 2 - 250, xv + 400, y_m0)
         via(xv, y_vs + TAP // 2, 1, 3)
-        plates[{"XCe": "e", "XCd": "d", "XCr": "vres"}[name]] = (stripes[0], y_m0 + 200)
 
     # exits: up from the track to a jog, right on met2 to the pin's column, up to a met3 pad at the
     # top edge
@@ -375,8 +402,8 @@ def build():
         lay.label("met3", net, xp, top - 500, port=True)
 
     ch.draw(y_c0)
-    for net, (xs, y_to) in plates.items():
-        lay.rect("met4", xs - 250, ch.y[net] - 250, xs + 250, y_to)
+    for name, net in plate_net.items():
+        lay.rect("met4", stripe[name] - 250, ch.y[net] - 250, stripe[name] + 250, y_m0 + 200)
     # internal nets that the bench reads, labelled on their tracks
     for net in ("sh", "rx", "d", "e", "vres"):
         lo, _ = ch.spans[net]
