@@ -35,7 +35,8 @@ SOURCE_SD = 400     # XMd2, XMe2 (l 4 um)
 CLEAR = 430         # between two met2 drops: a via pad's half, a drop's half and 0.14 um
 PITCH = 800         # channel tracks, met3 0.4 um wide: 0.3 um between a via pad and the next track
 X_TRUNK = 2400      # in_lv on met3, from Mtr up to the top edge
-X_ROW = 15000       # left end of both logic rows; the exits to Mtr and to the top pins run left of it
+X_ROW = 18500       # left end of both logic rows, right of Mtr's hvi; rx and the exits to the top pins
+                    # run between them
 R_PITCH = 1200      # resistor units: npc 0.27 um apart and room for a met2 drop beside each
 RAIL = 1200
 
@@ -234,16 +235,21 @@ def build():
         for x in (X_TRUNK, X_TRUNK + 700):
             via(x, ym + v, 2, 3)
     trunk_y0 = ym + 6600 - 500
+    # rx: from the gate strap on met2, over the ring, to its drop right of the hvi
     x_rx = xm + su1 - 200
     y_rx = ym + vc
     via(x_rx, y_rx, 1, 2)
+    x_rxd = ring_x1 + 1500
+    lay.wire("met2", x_rx, y_rx, x_rxd, y_rx, 200)
 
     # ---- logic rows: nmos on a p-tap (vss) below, pmos in an n-well (vdd) above, a channel of met3
     # tracks between them
-    y_nt = hvi_y1 + 1000
+    # the nmos row's p-tap along the bottom edge, its met1 joined to the ring's
+    y_nt = ring_y0
+    x_nt = ring_x1 + 500 + 1000
     y_n = y_nt + TAP + 800
     ch = Channel(lay)
-    ch.drop("rx", x_rx, y_rx)
+    ch.drop("rx", x_rxd, y_rx)
     nrow = [
         Small("n", ["XMsh"], ["vss", "in_lv", "vss"], ["sh", "sh"], "vss", also=["vss"]),
         Small("n", ["XMr2"], ["vss", "rx"], ["tx"], "vss"),
@@ -290,10 +296,11 @@ def build():
     nrow_devs = [dev.draw(lay, px, y_n, "top", y_nt + TAP // 2, ch) for dev, px in zip(nrow, n_x)]
     n_top = y_n + max(dev.w for dev in nrow)
     lay.rect("nsdm", n_x[0] - 125, y_n - 125, n_right + 125, n_top + 125)
-    tap_strip(lay, 0, y_nt, row_right + 600, y_nt + TAP, "p")
+    tap_strip(lay, x_nt, y_nt, row_right + 600, y_nt + TAP, "p")
+    lay.rect("met1", ring_x1, y_nt, x_nt, y_nt + TAP)
 
     # exits to the top pins, left of the rows (the farthest pin leaves lowest)
-    exits = {"hold": (10500, 19500), "por": (11500, 22000), "tx": (12500, 24500)}
+    exits = {"hold": (14500, 19500), "por": (15500, 22000), "tx": (16500, 24500)}
 
     # the MIMs in a row above the pmos row, right of the top pins: Cd first, so that its top plate
     # comes down onto d's devices; each string's end unit sits under its MIM's met4 stripe, which
@@ -410,6 +417,8 @@ def build():
         lay.label("met3", net, lo, ch.y[net])
 
     # in_lv: the trunk up the left side and a bar along the top edge for the strip to land on
+    trunk_y0 = min(trunk_y0, ch.y["in_lv"] - 200)
+    assert trunk_y0 > in_top + 300
     lay.rect("met3", X_TRUNK - 1000, trunk_y0, X_TRUNK + 1000, top)
     lay.rect("met3", X_TRUNK - 1000, top - 2000, 17000, top)
     lay.label("met3", "in_lv", 9000, top - 1000, port=True)

@@ -7,7 +7,7 @@ import klayout.lay as lay
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # picture size in pixels, about the cell's aspect
-SIZES = {"lna_in": (1300, 400), "lna_core": (900, 1300), "tgc": (1300, 1000), "buf": (900, 620), "bias": (1300, 660), "tr_switch": (1300, 740),
+SIZES = {"lna_in": (1300, 400), "lna_core": (900, 1300), "tgc": (1300, 1000), "buf": (900, 620), "bias": (1300, 660), "tr_switch": (1300, 640),
          "rx_channel": (800, 1180)}
 
 # drawing layers only; implants, markers and contacts clutter a small picture
