@@ -217,10 +217,11 @@ def build():
     # hvi over the whole ring: 0.5 um beyond the tap, no lv diffusion within 1 um of it
     hvi_y1 = ring_y1 + 500
     lay.rect("hvi", ring_x0 - 500, ring_y0 - 500, ring_x1 + 500, hvi_y1)
-    # in: two 1 um met2 lines over the strips' feet, via2 at every strip into a met3 sheet that runs
-    # down to the cell's bottom edge, 6.6 um wide for the column's peaks
+    # in: three 1 um met2 lines over the strips' feet, which merge into one sheet, with a via1 and
+    # a via2 at every strip on each, into a met3 sheet that runs down to the cell's bottom edge,
+    # 6.6 um wide for the column's peaks
     in_top = 0
-    for v in (1200, 3000):
+    for v in (1200, 2100, 3000):
         xs = mtr.track("in", v)
         span(lay, "met2", xs, ym + v, 1000)
         for x in xs:
