@@ -358,7 +358,7 @@ def build():
     top = y_m0 + max(side.values()) + 140 + 800
     width = mim_x["XCr"] + side["XCr"] + 140 + 800 + RAIL
     lay.rect("met1", p_right, y_pt, width - RAIL, y_pt + TAP)
-    tap_strip(lay, 0, y_vs, width - RAIL - 600, y_vs + TAP, "p")
+    tap_strip(lay, 125, y_vs, width - RAIL - 600, y_vs + TAP, "p")     # its implant inside the cell
 
     units = {}
     for key, xr in res_x.items():
