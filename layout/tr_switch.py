@@ -209,6 +209,8 @@ def build():
     ring_x0, ring_y0 = RAIL, 600
     clear = 1000                    # diffusion to the ring: 0.37 um (mv n-diff to mv p-tap) and then some
     xm, ym = ring_x0 + TAP + clear, ring_y0 + TAP + clear
+    # nfet_g5v0d10v5: 8 fingers of 10 x 0.5 um; the 0.29 um strips keep their contacts 0.06 um
+    # from the gates (licon.11 asks 0.055 for mv too) and overhang the end gates by 0.29 (poly.7)
     mtr = Mos(lay, xm, ym, "n", wt, lt, alternate("in", "in_lv", nft), top=range(nft))
     su0, su1, vc = mtr.bar(range(nft), "top")
     ring_x1 = xm + mtr.length + clear + TAP
@@ -294,7 +296,8 @@ def build():
         x += dev.length + 600
     n_right = x - 600
     row_right = max(n_right, p_right)
-    nrow_devs = [dev.draw(lay, px, y_n, "top", y_nt + TAP // 2, ch) for dev, px in zip(nrow, n_x)]
+    for dev, px in zip(nrow, n_x):
+        dev.draw(lay, px, y_n, "top", y_nt + TAP // 2, ch)
     n_top = y_n + max(dev.w for dev in nrow)
     lay.rect("nsdm", n_x[0] - 125, y_n - 125, n_right + 125, n_top + 125)
     tap_strip(lay, x_nt, y_nt, row_right + 600, y_nt + TAP, "p")
@@ -339,9 +342,8 @@ def build():
     y_c0 = n_top + 690 + 1000
     y_p = y_c0 + (tracks - 1) * PITCH + 1000 + 690
     y_pt = y_p + p_w + 700
-    prow_devs = []
-    for k, (dev, px) in enumerate(zip(prow, p_x)):
-        prow_devs.append(dev.draw(lay, px, y_p, "bottom", y_pt + TAP // 2, ch))
+    for dev, px in zip(prow, p_x):
+        dev.draw(lay, px, y_p, "bottom", y_pt + TAP // 2, ch)
     lay.rect("psdm", p_x[0] - 125, y_p - 125, p_x[0] + prow[0].length + 125, y_p + prow[0].w + 125)
     lay.rect("psdm", p_x[1] - 125, y_p - 125, p_right + 125, y_p + p_w + 125)
     # wells and their taps: XMr1's on vres, the rest on vdd, whose tap runs on met1 to the vdd rail
