@@ -502,6 +502,48 @@ resized LNA core:
   ib_buf 33.1 and out 1.0 fF. por and the three bias lines run the strip's length on met5.
   tests/test_wiring.py holds the file to a fresh extraction in every `make test`.
 
+## T/R switch layout
+
+layout/tr_switch.py draws the switch in 132.6 x 63.6 um: Mtr (nfet_g5v0d10v5) under hvi in a p+
+guard ring at the bottom left, the logic in two rows about a channel of met3 tracks beside it, and
+the three MIMs in a row above with the resistor strings under them. Runs named `signoff run` or
+`signoff sim` below are of signoff/tr_switch.toml; figures of the drawn cell are extracted.
+
+- **Tracks shorter than their pins.** The first GDS left 35 nets in the layout against 21 in the
+  schematic (`signoff run --only drc,lvs`): the channel assigned its tracks before the pmos row was
+  drawn, so each track spanned only the nmos row's pins and the pmos row's drops landed beside
+  their tracks. The pmos row's pins now reserve their x on their nets' tracks before the tracks
+  are assigned; LVS matches.
+- **Drops of the two rows.** With 0.8 um strips the two rows' met2 drops stood 0.475 um apart
+  inside each island, and no offset of the pmos row (-1.5 to +1.5 um in 25 nm steps, with 0.6 to
+  1.1 um between islands) cleared every pair that overlaps in height. The strips are 1.6 um wide,
+  so that strips and gates stand 0.875 um apart, and each nmos island is placed at the first x
+  right of its neighbour where its drops stand 0.43 um (a via pad's half, a drop's half and the
+  0.14 um space) from every pmos drop.
+- **Landings of one net.** An nmos and a pmos drop of one net landed 0.46 um apart on one track, so
+  their via pads stood 0.09 um apart (KLayout m2.2 and m3.2, Magic met2.2 and met3.2), and a MIM's
+  vss via stack fell on a resistor's drop, which joined d and e to vss in LVS. Landings of one net
+  closer than 1 um on a track share one pad, and each MIM's vss stack takes the first place 1 um
+  from every drop.
+- **Ring time on the drawn cell.** With Rd's units at 21.1 um the extracted cell read t_ring 289.1,
+  313.2, 357.0 and 264.8 ns at tt, ss_cold, ss_hot and ff_hot (`signoff sim ... tr_switch --corner
+  X`, first layout), against 279.5, 300.8, 343.2 and 256.6 ns on the schematic: ss_hot over the
+  window's 350 ns. The extraction names the units sky130_fd_pr__res_high_po_0p35, but the
+  schematic with that model reads the same 279.5 ns at tt, so the model is not the cause. The next
+  layout (narrow strips on the detectors' drains) read 287.7 ns at tt; its tt deck, rerun in
+  ngspice without the extraction's wiring capacitors, read 280.6 ns, and without those of one net
+  at a time 3.0 ns less for d (30.1 fF), 4.2 ns less for db (4.8 fF, slewed by the detector's
+  0.3 uA source) and 2.0 ns less for sh; the last 1.1 ns over the schematic is in the devices as
+  extracted, whose junction areas and perimeters are larger than the schematic's. Cd first in the
+  MIM row with its stripe over d's devices and the string's end unit under that stripe shortened
+  d's track from about 40 to 6 um and took d to 22 fF, but its part to vss fell only from 20.1 to
+  18.8 fF, so most of it lies at Cd and its stripe; the ring read 286.7 and 353.3 ns at tt and
+  ss_hot. Rd's units are now 20.6 um in the schematic and the layout (Rd 2.4% lower): the
+  extracted cell reads 280.1, 302.9, 345.3 and 256.8 ns (`signoff run signoff/tr_switch.toml
+  -j 2`, SIGNOFF PASS), the schematic 273.2, 293.9, 335.4 and 250.7 ns (`signoff sim ...
+  --schematic`). The margins are 1.3% at ss_hot on the extracted cell and 0.3% at ff_hot on the
+  schematic; mismatch was not simulated.
+
 ## Supply rejection
 
 - **Where the ripple comes in.** The psrr bench (benches/psrr.sp: 1 V AC on the supply source
