@@ -536,7 +536,7 @@ the three MIMs in a row above with the resistor strings under them. Runs named `
   0.3 uA source) and 2.0 ns less for sh; the last 1.1 ns over the schematic is in the devices as
   extracted, whose junction areas and perimeters are larger than the schematic's. Cd first in the
   MIM row with its stripe over d's devices and the string's end unit under that stripe shortened
-  d's track from about 40 to 6 um and took d to 22 fF, but its part to vss fell only from 20.1 to
+  d's track from 39 to 4 um and took d to 22 fF, but its part to vss fell only from 20.1 to
   18.8 fF, so most of it lies at Cd and its stripe; the ring read 286.7 and 353.3 ns at tt and
   ss_hot. Rd's units are now 20.6 um in the schematic and the layout (Rd 2.4% lower): the
   extracted cell reads 280.1, 302.9, 345.3 and 256.8 ns (`signoff run signoff/tr_switch.toml
