@@ -17,6 +17,7 @@ SIZE = {
     "XMe1": (2, 0.15, 1), "XMe2": (0.42, 4, 1), "XMe3": (2, 0.5, 1),
     "XMh1": (1, 0.15, 1), "XMh2": (1, 0.15, 1), "XMh3": (1, 0.15, 1),
     "XMh4": (1.5, 0.15, 1), "XMh5": (1.5, 0.15, 1), "XMh6": (1.5, 0.15, 1),
+    "XMi1": (1, 0.15, 1), "XMi2": (0.5, 0.15, 1), "XMb": (2, 0.15, 1),
 }
 # res_high_po strings: name prefix -> (units, w, l in um)
 STRING = {"XRr": (4, 0.35, 25), "XRd": (4, 0.35, 20.6), "XRe": (2, 0.35, 26.5)}
@@ -264,6 +265,7 @@ def build():
         Small("n", ["XMe3"], ["vss", "eb"], ["e"], "vss", sd=DET_SD),
         Small("n", ["XMh4", "XMh5", "XMh6"], ["hold", "h1", "h2", "vss"], ["eb", "shb", "porb"], "vss",
               inner=["h1", "h2"]),
+        Small("n", ["XMi2"], ["vss", "holdb"], ["hold"], "vss"),
     ]
     prow = [
         Small("p", ["XMr1"], ["vres", "rx"], ["tx"], "vres", also=["vres"]),
@@ -276,6 +278,8 @@ def build():
         Small("p", ["XMe1"], ["vdd", "e"], ["shb"], "vdd"),
         Small("p", ["XMe2"], ["vdd", "eb"], ["vss"], "vdd", sd=SOURCE_SD),
         Small("p", ["XMh1", "XMh2", "XMh3"], ["vdd", "hold", "vdd", "hold"], ["eb", "shb", "porb"], "vdd"),
+        Small("p", ["XMi1"], ["vdd", "holdb"], ["hold"], "vdd"),
+        Small("p", ["XMb"], ["vdd", "vres"], ["holdb"], "vdd"),
     ]
     # x places: islands 0.6 um apart under one implant; XMr1's own well (on vres) 1.27 um from the
     # main well, each 0.4 um round its diffusion
