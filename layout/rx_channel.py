@@ -1,16 +1,17 @@
-"""The whole receive channel as one strip of a column's pitch (cells/rx_channel.spice): the five
+"""The whole receive channel as one strip of a column's pitch (cells/rx_channel.spice): the six
 drawn leaves placed as GDS subcells from the PMUT's end (in, at the bottom) to the ADC's end (out,
-at the top), and joined by straight wires placed here by hand on met4 and met5.
+at the top), and joined by straight wires placed here by hand on met3 to met5.
 
     y  ^   buf                      out pin on the top edge
        |   tgc                      code pins on the left edge, beside the tgc's decoder
        |   lna_core | bias
-       |   lna_in (turned over)     in and vref pins on the bottom edge
+       |   lna_in (turned over)
+       |   tr_switch (turned over)  tx pin on the left edge above it; in and vref on the bottom edge
        +------------------------> x   (at most 195 um)
 
 vss is a met5 rail and vdd a met4 rail along the strip's left edge, each leaf's own left-edge
 rail joining them through a via stack in the margin; the bias block's rails continue the LNA
-core's, and lna_in's vss rises to the bias block's. Leaf ports are found by their labels in each
+core's, lna_in's vss rises to the bias block's and the T/R switch's to lna_in's. Leaf ports are found by their labels in each
 leaf's GDS; every via stack into a leaf is checked against that leaf's metal, so that a wire
 lands on its own pin and on nothing else. Coordinates are integers in nm.
 """
@@ -182,6 +183,7 @@ class Strip:
 MARGIN = 6500
 ROW_GAP = 2000
 COLUMN_GAP = 3000
+TR_GAP = 8500       # between the T/R switch and lna_in: tx, hold, por and in_lv cross here
 # supply rails in the margin: vss on met5, vdd on met4, each leaf's rail joining them by a stub
 VSS_X, VSS_W = 1100, 1800
 VDD_X, VDD_W = 4400, 2000
@@ -190,11 +192,13 @@ M5_TRACK = 1600     # met5 signal wires
 
 
 def build():
-    leaves = {"lna_in": Leaf("lna_in", mirror=True), "lna_core": Leaf("lna_core"), "bias": Leaf("bias"),
-              "tgc": Leaf("tgc"), "buf": Leaf("buf")}
-    lin, core, bias, tgc, buf = (leaves[n] for n in ("lna_in", "lna_core", "bias", "tgc", "buf"))
-    # lna_in turned over, so that its in pin sits at the strip's right and its vdd rail faces the margin
-    lin.place(MARGIN, 0)
+    leaves = {"tr_switch": Leaf("tr_switch", mirror=True), "lna_in": Leaf("lna_in", mirror=True),
+              "lna_core": Leaf("lna_core"), "bias": Leaf("bias"), "tgc": Leaf("tgc"), "buf": Leaf("buf")}
+    trs, lin, core, bias, tgc, buf = (leaves[n] for n in ("tr_switch", "lna_in", "lna_core", "bias", "tgc", "buf"))
+    # the T/R switch and lna_in turned over, so that in_lv joins them at the strip's right and their
+    # vdd rails face the margin
+    trs.place(MARGIN, 0)
+    lin.place(MARGIN, trs.top + TR_GAP)
     y_core = lin.top + ROW_GAP
     core.place(MARGIN, y_core)
     bias.place(core.right + COLUMN_GAP, y_core)
@@ -224,6 +228,8 @@ def build():
 
     lin_vdd = lin.pin_shapes("vdd")[1][0]
     stub("vdd", lin, (lin_vdd[1] + lin_vdd[3]) // 2, 600)
+    trs_vdd = trs.pin_shapes("vdd")[1][0]
+    stub("vdd", trs, (trs_vdd[1] + trs_vdd[3]) // 2, 600)
     for net in ("vss", "vdd"):
         shape = core.pin_shapes(net)[1][0]
         stub(net, core, (shape[1] + shape[3]) // 2)
@@ -239,12 +245,28 @@ def build():
     shape = lin.pin_shapes("vss")[1][0]
     rail = bias.pin_shapes("vss")[1][0]
     lay.rect("met1", shape[0], shape[3] - 410, shape[2], rail[3])
+    # the T/R switch's vss rail (its right edge) rises to lna_in's across the gap
+    trs_vss = trs.pin_shapes("vss")[1][0]
+    link = (trs_vss[0], trs_vss[3] - 410, shape[2], shape[1] + 410)
+    # lna_in's substrate tap along its bottom edge joins its vss rail there
+    tap = [r for r in lin.clashes(1, link) if r[1] < lin.bottom + 1000 and r[2] >= shape[0]]
+    strip.check("vss", 1, link, own=[trs_vss, shape] + tap)
+    lay.rect("met1", *link)
 
     # ---- in, inn and lna_out: short, at the left, away from the code lines ------------------
-    _, shapes = lin.pin_shapes("in")
+    # in: the switch's met3 sheet, which reaches the bottom edge
+    _, shapes = trs.pin_shapes("in")
     a, b, c, d = shapes[0]
-    lay.rect("met3", a, 0, c, b + 2000)
     lay.label("met3", "in", (a + c) // 2, 600, port=True)
+
+    # in_lv: the switch's bar at its top edge, right across the gap to lna_in's pin
+    _, bar_lv = trs.pin_shapes("in_lv")
+    _, pin_lv = lin.pin_shapes("in_lv")
+    _, x_lv, _ = trs.port("in_lv")
+    _, x_lin, y_lin = lin.port("in_lv")
+    y_lv = trs.top + 3000
+    strip.wire("in_lv", 3, [(x_lv, bar_lv[0][3] - 500), (x_lv, y_lv), (x_lin, y_lv), (x_lin, y_lin)], TRACK_W,
+               own=bar_lv + pin_lv)
 
     # inn: lna_in's top-plate bar up to the core's inn, on met4 over the core's lower half
     _, x_inn, _ = core.port("inn")
@@ -291,32 +313,49 @@ def build():
         lay.rect("met3", 0, b, a + 500, d)
         lay.label("met3", name, 300, (b + d) // 2, port=True)
 
-    # ---- vref and por from lna_in's bottom edge, bias lines from the bias block -------------
-    # vref: lna_in's pin to the strip's bottom edge, and on met5 to the core and the tgc
-    _, xv, yv = lin.port("vref")
-    strip.land("vref", lin, "vref", hi=5)
-    lay.rect("met3", xv - 250, 0, xv + 250, yv)
-    lay.label("met3", "vref", xv, 300, port=True)
+    # ---- vref, tx, por and hold; bias lines from the bias block -----------------------------
+    # vref: from the bottom edge on met5, over the switch and lna_in, to the core and the tgc
     _, xvc, yvc = core.port("vref")
     _, xvt, yvt = tgc.port("vref")
     x_up = xvc + 5000
-    strip.wire("vref", 5, [(xv, yv), (xv, yvc), (x_up, yvc), (x_up, yvt), (xvt, yvt)], M5_TRACK)
+    strip.wire("vref", 5, [(x_up, 0), (x_up, yvt), (xvt, yvt)], M5_TRACK)
     strip.land("vref", core, "vref", x=x_up, hi=5)
     strip.land("vref", tgc, "vref", hi=5)
+    lay.label("met5", "vref", x_up, 800, port=True)
 
-    # por: the bias block's pin to the core's (met4 over the core) and to lna_in's (met5)
-    _, xp, yp = bias.port("por")
+    # tx: the switch's pad up into the gap and left to the strip's left edge on met3
+    _, xt, yt = trs.port("tx")
+    _, pad_tx = trs.pin_shapes("tx")
+    y_tx = trs.top + 1200
+    strip.wire("tx", 3, [(xt, yt), (xt, y_tx), (0, y_tx)], TRACK_W, own=pad_tx)
+    lay.label("met3", "tx", 300, y_tx, port=True)
+
+    # hold: the switch's pad up into the gap, left on met4, and up on met5 to the core's reset pin
+    _, xh, yh = trs.port("hold")
+    _, pad_hold = trs.pin_shapes("hold")
     _, xpc, ypc = core.port("por")
-    _, xpl, ypl = lin.port("por")
+    y_hold = trs.top + 3000
+    strip.wire("hold", 3, [(xh, yh), (xh, y_hold)], TRACK_W, own=pad_hold)
+    strip.stack("hold", xh, y_hold, 3, 4)
+    strip.wire("hold", 4, [(xh, y_hold), (xpc, y_hold)], TRACK_W)
+    strip.stack("hold", xpc, y_hold, 4, 5)
+    strip.wire("hold", 5, [(xpc, y_hold), (xpc, ypc)], M5_TRACK)
+    strip.land("hold", core, "por", hi=5)
+    lay.label("met4", "hold", (xh + xpc) // 2, y_hold)
+
+    # por: the bias block's pin straight down on met5, right of lna_in and clear of ib_lna's line
+    # along the bias block's lower edge, then left in the gap to the switch's pad
+    _, xp, yp = bias.port("por")
+    _, xs, ys = trs.port("por")
+    _, pad_por = trs.pin_shapes("por")
+    y_por = trs.top + 5500
     strip.land("por", bias, "por", hi=5)
-    x_gap = core.right + COLUMN_GAP // 2
-    strip.wire("por", 5, [(xp, yp), (x_gap, yp), (x_gap, ypc)], M5_TRACK)
-    strip.stack("por", x_gap, ypc, 4, 5)
-    strip.wire("por", 4, [(x_gap, ypc), (xpc, ypc)], TRACK_W)
-    strip.land("por", core, "por", hi=5)
-    strip.wire("por", 5, [(xpc, ypc), (xpl, ypc), (xpl, ypl)], M5_TRACK)
-    strip.land("por", lin, "por", hi=5)
-    lay.label("met4", "por", (x_gap + xpc) // 2, ypc)
+    strip.wire("por", 5, [(xp, yp), (xp, y_por)], M5_TRACK)
+    strip.stack("por", xp, y_por, 4, 5)
+    strip.wire("por", 4, [(xp, y_por), (xs, y_por)], TRACK_W)
+    strip.stack("por", xs, y_por, 3, 4)
+    strip.wire("por", 3, [(xs, ys), (xs, y_por)], TRACK_W, own=pad_por)
+    lay.label("met4", "por", (xp + xs) // 2, y_por)
 
     # ib_lna: left along the bias block's lower edge, up the gap to the core's ib (met3)
     _, xa, ya = bias.port("ib_lna")
