@@ -17,11 +17,14 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 # net of rx_channel's flat extraction -> (bench node, [(leaf, port)])
 NETS = {
-    "in": ("in", [("lna_in", "in")]),
+    "in": ("in", [("tr_switch", "in")]),
+    "in_lv": ("xdut.in_lv", [("tr_switch", "in_lv"), ("lna_in", "in_lv")]),
     "xlna_inn": ("xdut.xlna.inn", [("lna_in", "inn"), ("lna_core", "inn")]),
     "lna_out": ("xdut.lna_out", [("lna_core", "out"), ("tgc", "in")]),
     "tgc_out": ("xdut.tgc_out", [("tgc", "out"), ("buf", "in")]),
-    "por": ("xdut.por", [("bias", "por"), ("lna_in", "por"), ("lna_core", "por")]),
+    "por": ("xdut.por", [("bias", "por"), ("tr_switch", "por")]),
+    "hold": ("xdut.hold", [("tr_switch", "hold"), ("lna_core", "por")]),
+    "tx": ("tx", [("tr_switch", "tx")]),
     "ib_lna": ("xdut.ib_lna", [("bias", "ib_lna"), ("lna_core", "ib")]),
     "ib_tgc": ("xdut.ib_tgc", [("bias", "ib_tgc"), ("tgc", "ib")]),
     "ib_buf": ("xdut.ib_buf", [("bias", "ib_buf"), ("buf", "ib")]),
