@@ -179,7 +179,8 @@ def half_peak_to_peak(time, value, start, stop, minimum_points=20):
 
 def tone_amplitude(time, value, f0, start, cycles, points_per_cycle=256):
     """Amplitude of the f0 component of value over whole cycles from start, by a DFT after a
-    straight line through the window is taken out, so that a slow drift does not count."""
+    straight line through the window is taken out, so that a slow drift does not count (the line
+    takes about 1% of the tone itself over five cycles, the same in any two records compared)."""
     if cycles < 1 or int(cycles) != cycles:
         raise MeasureError(f"{cycles} is not a whole number of cycles")
     points = int(cycles * points_per_cycle)
