@@ -558,6 +558,47 @@ referred to the source through C0 at -62.3 dB at tt, -63.6 at ss_hot and -61.2 a
   ib_buf 33.1 and out 1.0 fF. por and the three bias lines run the strip's length on met5.
   tests/test_wiring.py holds the file to a fresh extraction in every `make test`.
 
+## T/R switch
+
+**Ring timer spread.** A plain RC delay with a vdd / 2 trip cannot hold t_ring in its window:
+res_high_po times the MIM spans 0.787 (ff_hot) to 1.305 (ss_hot) of its tt value, 1.66 : 1, while
+0.25 to 0.35 us allows 1.40 : 1. The trip detector is an nfet in weak inversion against a 0.3 uA
+pfet source, whose threshold sits near the nfet's vth, so that ln(vdd / v_trip) grows where the RC
+falls (ff, 1.98 V) and shrinks where it rises. Hand decks of the timer alone at the four corners
+gave 1.47 : 1 with a skewed inverter, 1.33 : 1 with the weak-inversion detector; two stacked
+detector nfets tripped near 1.2 V with twice the temperature coefficient and were dropped. On
+the schematic (`signoff sim signoff/tr_switch.toml tr_switch`) t_ring reads 256.6 to 343.2 ns;
+the margins are about 2.6% at each end, and the crossings that pair slow transistors with low
+passives (or fast with high) leave the window (278 ns at ss_hot_rc_low, 530 ns at
+ff_hot_rc_high in the hand decks), which the signoff corners do not run.
+
+**Reservoir droop.** When rx rises after a transmit, Mtr's 0.13 pF gate takes about 70 mV from
+the 3.2 pF reservoir, which came back through Rr in about 0.3 us. Mtr's channel charge followed,
+so in_lv moved by about 0.5 mV after the LNA was released: at code 7 the output dipped by 30 mV
+and tr_recovery read 1.98 us at tt (schematic of tr_switch and lna_core, dev configuration). A
+pfet beside Rr, on while hold is high, refills the reservoir while the LNA is still held and
+opens with hold; in_lv then stays flat to within 0.05 mV after the release. The ripple filter is
+unchanged in receive.
+
+**The held LNA core.** See "LNA core reset after a transmit": its reset switch was weak enough
+that the held core amplified the ring on in_lv and the release sampled it onto Cf.
+
+**tr_noise.** With the idle pulser's 1 pF on the column the code-7 noise reads 6.52 nV/rtHz at
+ss_hot against the 6 nV/rtHz row (`signoff sim` tr_rx, ss_hot, schematic of tr_switch, other
+leaves extracted). The 1 pF and Mtr's 0.15 pF divide the source ahead of Cin, which raises the
+input-referred noise of the whole LNA by about 13%; Ron's own noise is a small part. Attempts:
+1. As designed (Mtr w 80): 6.52 nV/rtHz.
+2. Mtr w 40 and w 120 (Ron 145 and 49 Ohm at ss_hot): 6.57 and 6.54 nV/rtHz; Ron is not the
+   lever, since a wider switch adds capacitance on the column.
+3. The LNA's current raised through the bias block's ib_lna mirror, every LNA device at its size:
+   +25% gave 6.08 nV/rtHz at ss_hot with 2.146 mA at tt; +35% gave 5.94 nV/rtHz with 2.233 mA at
+   tt, over the 2.2 mA the architecture allows (schematic bias block, headroom 51 mV at ss_cold).
+   The current that fits the budget (about +31%) would leave no margin on the schematic, and the
+   extracted channel reads about 0.2 nV/rtHz higher than the schematic one.
+Closing it within 2.2 mA needs a lower Cp/Cs in the core (a larger Cin with Cf scaled, or a pair
+with less gate capacitance per gm), which means redrawing lna_in and lna_core; the row stays in
+signoff/pending with its figure.
+
 ## T/R switch layout
 
 layout/tr_switch.py draws the switch in 132.6 x 63.6 um: Mtr (nfet_g5v0d10v5) under hvi in a p+
