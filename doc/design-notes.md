@@ -568,9 +568,10 @@ falls (ff, 1.98 V) and shrinks where it rises. Hand decks of the timer alone at 
 gave 1.47 : 1 with a skewed inverter, 1.33 : 1 with the weak-inversion detector; two stacked
 detector nfets tripped near 1.2 V with twice the temperature coefficient and were dropped. On
 the schematic (`signoff sim signoff/tr_switch.toml tr_switch`) t_ring reads 256.6 to 343.2 ns;
-the margins are about 2.6% at each end, and the crossings that pair slow transistors with low
-passives (or fast with high) leave the window (278 ns at ss_hot_rc_low, 530 ns at
-ff_hot_rc_high in the hand decks), which the signoff corners do not run.
+the margins are about 2.6% at each end. The crossings that pair slow transistors with low
+passives (or fast with high) were not run on the final timer; there the detector works against
+the RC spread instead of with it, and the first hand-deck timer read 278 ns at ss_hot_rc_low and
+530 ns at ff_hot_rc_high, so the window is not expected to hold there.
 
 **Reservoir droop.** When rx rises after a transmit, Mtr's 0.13 pF gate takes about 70 mV from
 the 3.2 pF reservoir, which came back through Rr in about 0.3 us. Mtr's channel charge followed,
