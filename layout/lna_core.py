@@ -1,6 +1,6 @@
 import pathlib
 
-from draw import (TAP, Layout, Mos, abba, alternate, centroid, check_mim, check_sizes, finger_sizes, mim, nm, ring,
+from draw import (SD, TAP, Layout, Mos, abba, alternate, centroid, check_mim, check_sizes, finger_sizes, mim, nm, ring,
                   span, tap_strip, write)
 
 # sizes as in cells/lna_core.spice: total w (um), l (um), fingers
@@ -11,7 +11,7 @@ SIZE = {
     "XM8": (10, 0.5, 2), "XM9": (10, 0.5, 2), "XM10": (5, 1, 1), "XM11": (5, 1, 1),
     "XM12": (10, 2, 1), "XM13": (20, 2, 2), "XM14": (12, 2, 2), "XM15": (0.6, 2, 1),
     "XM16": (1.8, 0.5, 1), "XM17": (10, 2, 1), "XM18": (0.6, 2, 1), "XM19": (0.42, RFB_L, 1),
-    "XM20": (1, 0.15, 1), "XM21": (0.42, 0.15, 1), "XM22": (0.42, 0.5, 1),
+    "XM20": (1, 0.15, 1), "XM21": (0.42, 0.15, 1), "XM22": (0.84, 0.5, 2), "XM23": (0.42, 0.5, 1),
 }
 CF_SIDE = 12.4
 
@@ -44,9 +44,9 @@ def build():
     w8, l8, nf8 = fingers("XM8")
     w10, l10, _ = fingers("XM10")
     w19, l19, _ = fingers("XM19")
-    w22, l22, _ = fingers("XM22")
-    assert w19 == w22
-    # inn sits between the long rfb and the switch, at the right end of the feedback devices
+    w22, l22, nf22 = fingers("XM22")
+    assert w19 == w22 == fingers("XM23")[0] and nf22 == 2
+    # inn at the right end of the long rfb, below the reset switch's inn end
     x_hub = x_rfb + 2 * 290 + l19 - 145
 
     # nmos region, bottom up: cascodes and mirror, tap, tail, then the pair beside cf and the bias sinks
@@ -309,9 +309,9 @@ def build():
     lay.label("met3", "fa", x_fa[0], y1 + pair_v["fa"] + 1500)
     lay.label("met3", "fb", x_fb[0], y1 + pair_v["fb"] + 1500)
 
-    # rfb and reset switch in one horizontal diffusion at the band's top: out, rfb, inn, switch, out
+    # rfb alone in a horizontal diffusion at the band's top: out, rfb, inn
     fy = yc + 5500
-    feedback = Mos(lay, x_rfb, fy, "plvt", w19, [l19, l22], ["out", "inn", "out"], bottom={0}, top={1})
+    feedback = Mos(lay, x_rfb, fy, "plvt", w19, l19, ["out", "inn"], bottom={0})
     out_x0, out_y = feedback.at(0)
     via(out_x0, out_y, 1, 2)
     lay.wire("met2", x_trunk, out_y, out_x0, out_y)
@@ -319,10 +319,6 @@ def build():
     inn_x, inn_y2 = feedback.at(1)
     assert inn_x == x_hub
     via(x_hub, inn_y2, 1, 3)
-    lay.wire("met3", x_hub, hub_y, x_hub, inn_y2, 500)
-    out_x2 = feedback.at(2)[0]
-    via(out_x2, out_y, 1, 2)
-    lay.wire("met2", out_x2, yc + c_v["out"], out_x2, out_y)
     lay.wire("met3", x_trunk, y3 + 700, x_trunk, out_y, 1000)
     lay.label("met3", "out", x_trunk, y3 + 2000, port=True)
     # rfb gate to vss: a met3 drop to the nmos ring
@@ -331,12 +327,38 @@ def build():
     via(gx, gy, 1, 3)
     lay.wire("met3", gx, p_top - 205, gx, gy, 500)
     via(gx, p_top - 205, 1, 3)
-    # switch gate: porb comes along met2 above the diffusion
-    su0, su1, vc = feedback.bar([1], "top")
-    sx, porb_y1 = feedback.xy((su0 + su1) // 2, vc)
-    via(sx, porb_y1, 1, 2)
-    lay.wire("met2", x_porb, porb_y1, sx, porb_y1)
-    via(x_porb, porb_y1, 2, 3)
+
+    # reset switch and its dummy in one diffusion just above rfb's inn end, one orientation and
+    # finger width, so that the dummy's channel matches half the switch's:
+    # inn, dummy XM23 (por), inn, XM22 (porb), out, XM22 (porb), inn
+    l23 = fingers("XM23")[1]
+    sw_length = 4 * SD + l23 + 2 * l22
+    # the dummy's gate bar below clears rfb's poly end cap by 0.28 um
+    sy = fy + w19 + 1100
+    switch = Mos(lay, x_hub + SD // 2 - sw_length, sy, "plvt", w22, [l23, l22, l22], ["inn", "inn", "out", "inn"],
+                 bottom={0}, top={1, 2})
+    # inn: the three strips on met2 across the out strip, down rfb's inn stack on met3
+    inn_xs = switch.track("inn", w22 // 2)
+    assert inn_xs[-1] == x_hub
+    lay.wire("met2", inn_xs[0], sy + w22 // 2, x_hub, sy + w22 // 2)
+    via(x_hub, sy + w22 // 2, 2, 3)
+    lay.wire("met3", x_hub, hub_y, x_hub, sy + w22 // 2, 500)
+    # out: its strip down on met1 past the diffusion, then met2 down to the band's out track
+    out_x2 = switch.at(2)[0]
+    out_v = -515
+    switch.extend(2, out_v)
+    via(out_x2, sy + out_v, 1, 2)
+    lay.wire("met2", out_x2, yc + c_v["out"], out_x2, sy + out_v)
+    # switch gates: porb on the bar above, strapped on met1 to the inverter's output line
+    bar = switch.bar([1, 2], "top")
+    switch.strap(bar, x_porb - switch.x)
+    porb_y1 = sy + bar[2]
+    via(x_porb, porb_y1, 1, 3)
+    # dummy gate: por on the bar below, strapped on met1 to the inverter's input line
+    bar = switch.bar([0], "bottom")
+    switch.strap(bar, x_por - switch.x)
+    por_y2 = sy + bar[2]
+    via(x_por, por_y2, 1, 3)
 
     # reset inverter, pmos half below the feedback devices
     w20, l20, _ = fingers("XM20")
@@ -347,7 +369,7 @@ def build():
     por_y1 = inv_p.y + bar[2]
     via(x_por, por_y1, 1, 3)
     via(x_porb, inv_p.at(0)[1], 1, 3)
-    lay.wire("met3", x_por, por_y0, x_por, por_y1, 500)
+    lay.wire("met3", x_por, por_y0, x_por, por_y2, 500)
     lay.wire("met3", x_porb, porb_y0, x_porb, porb_y1, 500)
     lay.label("met3", "por", x_por, por_y0 + 1500, port=True)
     lay.label("met3", "porb", x_porb, porb_y0 + 1500)
