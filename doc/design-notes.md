@@ -200,6 +200,34 @@ resized LNA core:
   source. Tying its n-well to vref or to out lowers its resistance and made it worse in the same
   test. No committed bench measures the LNA's own THD yet.
 
+## LNA core reset after a transmit
+
+- **The reset switch's charge at release.** The core is held (XM22 on, out tied to inn) while
+  the column transmits, and the held core samples the transmit's residue. When hold falls, the
+  channel charge of XM22 (pfet_01v8_lvt, w 0.42, l 0.5) split onto inn and put a 20 mV step on
+  the output at code 7, which decayed with Rfb Cf (2.1 MOhm, 0.317 pF, about 0.7 us) and missed
+  the 1 us recovery: tr_recovery at tt read 0.80 us (benches/tr_recovery.sp, schematic of
+  tr_switch and lna_core). Fix: XM22 as two fingers of w 0.42 (w 0.84, nf 2, 22 kOhm on) and a
+  half-size dummy XM23 (w 0.42, l 0.5, drain and source on inn, gate on por, body on vdd) that is
+  driven the other way and takes that charge back; the same run read 0.30 us. Neither recovery
+  figure has been rerun on the extracted core.
+- **Layout.** XM23 and the two fingers of XM22 share one diffusion in the PMOS band's n-well, in
+  one orientation and finger width: inn, XM23, inn, XM22, out, XM22, inn, with its right inn
+  strip straight above Rfb's inn end, so that the inn stack rises through both; Rfb keeps its
+  own row. porb reaches the switch's gates on a bar above, por the dummy's gate on a bar below,
+  each strapped on met1 to the reset inverter's lines. The outline (83.4 x 87.9 um) and every
+  port label are unchanged. `signoff run signoff/lna_core.toml -j 2` of 2026-12-22
+  (build/signoff/lna_core) ends SIGNOFF PASS: DRC clean, LVS matching uniquely (XM23 extracted
+  as one device with both diffusions on inn), fault_layout caught by LVS, and the LNA alone
+  (benches/block/lna_alone.sp, extracted core) reads 4.50 nV/rtHz at tt, 4.16 at ss_cold, 5.30
+  at ss_hot and 5.29 at ff_hot against 6.5 (4.50, 4.15, 5.29 and 5.29 in the datasheet's run
+  before). `signoff extract` gives 29.4 fF of wiring on inn and 58.7 fF on out, against
+  28.6 fF and 58.2 fF extracted from the previous drawing (layout/lna_core.py at 76086ef).
+- **A fault's build stopped at the strip.** The first full run failed its faults check: the
+  fault's build was `make build`, which stops at layout/rx_channel.py, since the strip still
+  lands on lna_in's pin in, which lna_in no longer has. fault_layout is built as
+  build/gds/lna_core.gds alone, as fault_lna is built as lna_in's GDS.
+
 ## LNA input network
 
 - **Drawn: spacing to the substrate tap.** The first GDS of layout/lna_in.py failed DRC
