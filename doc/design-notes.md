@@ -225,8 +225,9 @@ resized LNA core:
   28.6 fF and 58.2 fF extracted from the previous drawing (layout/lna_core.py at 76086ef).
 - **A fault's build stopped at the strip.** The first full run failed its faults check: the
   fault's build was `make build`, which stops at layout/rx_channel.py, since the strip still
-  lands on lna_in's pin in, which lna_in no longer has. fault_layout is built as
-  build/gds/lna_core.gds alone, as fault_lna is built as lna_in's GDS.
+  lands on lna_in's pin in, which lna_in no longer has. fault_layout was built as
+  build/gds/lna_core.gds alone for that run; with the strip redrawn it is built by `make build`
+  again.
 
 ## LNA input network
 
@@ -278,9 +279,10 @@ extracted input network with the core's schematic, unless another run is named.
   under its ceiling. The replica went to 21 um (Rin up about 13 %), which evens the two margins.
 - **fault_lna's build.** The first full run failed its faults check, as the fault's build
   (`make build`) stopped in layout/rx_channel.py, which still lands on lna_in's former pin `in`.
-  The fault is built as lna_in's GDS alone (`make build/gds/lna_in.gds`) until the strip follows
-  the new pins; the next full run ended SIGNOFF PASS with the fault caught by lna_in_rin (0.97 to
-  1.55 MOhm over the four corners, strong inversion with the gates on vdd).
+  The fault was built as lna_in's GDS alone (`make build/gds/lna_in.gds`) until the strip followed
+  the new pins; that run ended SIGNOFF PASS with the fault caught by lna_in_rin (0.97 to 1.55 MOhm
+  over the four corners, strong inversion with the gates on vdd). With the strip redrawn the fault
+  is built by `make build` again, as is the core's fault_layout.
 
 Rin, extracted, with 1 mV across (benches/block/lna_in_rin.sp): 20.4 MOhm at tt, 25.0 at ss_cold,
 33.4 at ss_hot, 18.1 at ff_hot (the sign-off run above). At the crossings, by hand:
