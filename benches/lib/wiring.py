@@ -77,7 +77,10 @@ def wiring(strip, leaves):
             if leaf not in leaves or port not in leaves[leaf]:
                 raise WiringError(f"{leaf}: no port {port} in its extraction")
             own += leaves[leaf][port]
+        # a net drawn wholly inside one leaf (the switch's in sheet) adds nothing, to rounding
         added[net] = strip[net] - own
+        if -1e-18 < added[net] < 0:
+            added[net] = 0.0
         if added[net] < 0:
             raise WiringError(f"{net}: the strip carries {strip[net]:.4g} F, less than its leaves' {own:.4g} F")
     return added
