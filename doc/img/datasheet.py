@@ -27,10 +27,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import measure  # noqa: E402
+import tr as tr_post  # noqa: E402
 
 SCRIPT = "doc/img/datasheet.py"
 DEFAULT_RUNS = ["build/signoff/rousonic", "build/signoff/lna_core", "build/signoff/tgc", "build/signoff/lna_in",
-                "build/signoff/buf", "build/signoff/bias", "build/signoff/rx_channel"]
+                "build/signoff/buf", "build/signoff/bias", "build/signoff/rx_channel", "build/signoff/tr_switch"]
 F0 = 7.58e6
 CODES = range(8)
 
@@ -43,9 +44,10 @@ MODEL_BENCH = "model"
 MODEL_AGAINST_TRANSISTORS = {"gain_err_db"}
 
 # the blocks in signal order, as a source mark names them and as a sentence does
-CELL_NAMES = {"lna_in": "LNA input network", "lna_core": "LNA core", "tgc": "TGC", "buf": "buffer", "bias": "bias"}
-BLOCK_NAMES = {"lna_in": "the LNA input network", "lna_core": "the LNA core", "tgc": "the TGC", "buf": "the buffer",
-               "bias": "the bias block"}
+CELL_NAMES = {"tr_switch": "T/R switch", "lna_in": "LNA input network", "lna_core": "LNA core", "tgc": "TGC",
+              "buf": "buffer", "bias": "bias"}
+BLOCK_NAMES = {"tr_switch": "the T/R switch", "lna_in": "the LNA input network", "lna_core": "the LNA core",
+               "tgc": "the TGC", "buf": "the buffer", "bias": "the bias block"}
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 
 # the whole channel drawn as one strip: its run draws this cell alone, and holds the leaves as subcells
@@ -56,16 +58,28 @@ SIZE_WHERE = "the bounding box of {cell}"
 # the wiring between the blocks that the channel benches' fixture carries
 WIRING = "benches/lib/wiring.spice"
 
+# transmit and receive: the switch's cell, the channel's benches of it (named tr_...), and the record of a
+# transmit at tt that the tr_echo bench writes in its run folder, with the columns drawn from it
+TR_CELL = "tr_switch"
+TR_PREFIX = "tr_"
+TR_BENCH = "tr_echo"
+TR_RECORD = "tr_transmit.txt"
+TR_COLUMNS = ["time", "v(tx)", "hold", "sh", "v(in)", "in_lv", "v(out)"]
+TR_PEAK = f"{TR_BENCH}.in_peak_v"
+
 # least decimals shown, by unit
 DECIMALS = {"dB": 2, "deg": 1, "mV": 1, "um": 2}
 
 PINS = [
-    ("in", "analog in", "1.0 V DC", "PMUT electrode, held at vref by Rin, and by a switch while por is high"),
+    ("in", "analog in", "0 V DC in receive, 0 to 10 V in transmit",
+     "PMUT column, shared with the pulser; at vss in receive through the T/R switch (Mtr on, Rin to vss), "
+     "isolated from the LNA while tx is high"),
     ("out", "analog out", "0.45 V DC at tt", "to the ADC input (2 pF)"),
     ("vref", "supply", "1.0 V", "reference from the board, 100 nF to ground at the pin"),
     ("code0", "digital in", "0 / vdd", "TGC code, least significant bit"),
     ("code1", "digital in", "0 / vdd", "TGC code"),
     ("code2", "digital in", "0 / vdd", "TGC code, most significant bit"),
+    ("tx", "digital in", "0 / vdd", "high while the pulser drives the column"),
     ("vdd", "supply", "1.62 to 1.98 V", "supply"),
     ("vss", "supply", "0 V", "ground"),
 ]
@@ -86,6 +100,8 @@ CONDITIONS = [
     ("source", "PMUT, Butterworth-Van Dyke: C0 5.72 pF, motional branch at 7.58 MHz, -6 dB bandwidth 4.55 MHz"),
     ("gain code", "0 to 7, 6 to 20 dB in the TGC in 2 dB steps"),
     ("sequencer clock", "40 MHz in the echo bench, a code step every 60 clocks (1.5 us)"),
+    ("transmit", "0 to 10 V on in, unipolar; tx high from at least 20 ns before the pulser's first edge to at "
+                 "least 20 ns after its last"),
 ]
 
 
@@ -684,6 +700,40 @@ def model_error(freq, model, channel):
     return measure.value_at(freq, model[7], F0) - measure.value_at(freq, channel, F0)
 
 
+@dataclass
+class TransmitRecord:
+    path: Path
+    columns: dict          # TR_COLUMNS -> values against time
+    rise: float            # tx's rise, s
+    fall: float            # tx's fall
+    opened: float          # sh's fall after tx's: the shunt opens
+    release: float         # hold's fall after tx's: the LNA is released
+    peak: float            # largest |in_lv| from tx's rise to hold's fall, V
+
+
+def transmit_record(run):
+    """The transmit at tt from the tr_echo bench's record, its edges found as the bench's post step finds them;
+    in_lv's peak agrees with the printed figure."""
+    path = run.bench_folder(TR_BENCH, "tt") / TR_RECORD
+    if not path.is_file():
+        raise DatasheetError(f"no {path}: the {TR_BENCH} bench must write {TR_RECORD}")
+    try:
+        data = measure.read_wrdata(str(path))
+        columns = {name: np.real(measure.column(data, name)) for name in TR_COLUMNS}
+        rise, fall, release = tr_post.sequence(data)
+        time = columns["time"]
+        opened = measure.edge(time, columns["sh"], 0.5 * float(columns["v(tx)"].max()), rising=False, after=fall)
+        peak = measure.largest_magnitude(time, columns["in_lv"], rise, release)
+    except measure.MeasureError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    printed = [entry.value for name, row in run.config.rows.items() if row["figure"] == TR_PEAK
+               for entry in run.values.get(name, []) if entry.corner == "tt" and entry.sample is None]
+    for value in printed:
+        if abs(peak - value) > 0.01 * abs(value):
+            raise DatasheetError(f"{path}: in_lv's peak is {peak:.4g} V, the bench printed {value:.4g}")
+    return TransmitRecord(path, columns, rise, fall, opened, release, peak)
+
+
 def layout_size(run, cell):
     """Width and height in um of a cell's GDS as the run checked it, and its area figure."""
     import gdstk
@@ -793,6 +843,29 @@ def draw_model(pyplot, freq, model, channel, path):
     save(pyplot, figure, path)
 
 
+def draw_transmit(pyplot, record, path):
+    columns = record.columns
+    time = columns["time"] * 1e6
+    figure, (logic, column, low, out) = pyplot.subplots(4, 1, figsize=(6, 5), sharex=True, layout="constrained",
+                                                        gridspec_kw={"height_ratios": [1, 2, 2, 2]})
+    logic.plot(time, columns["v(tx)"], label="tx")
+    logic.plot(time, columns["hold"], label="hold")
+    logic.set_ylabel("V")
+    logic.legend(loc="upper right", ncol=2)
+    logic.set_title("transmit and receive, tt; dotted: tx falls, the shunt opens, hold falls")
+    column.plot(time, columns["v(in)"], color="C2")
+    column.set_ylabel("in, column (V)")
+    low.plot(time, columns["in_lv"] * 1e3, color="C3")
+    low.set_ylabel("in_lv (mV)")
+    out.plot(time, columns["v(out)"], color="C0", linewidth=0.6)
+    out.set_ylabel("out (V)")
+    out.set_xlabel("time (us)")
+    for axes in (logic, column, low, out):
+        for moment in (record.fall, record.opened, record.release):
+            axes.axvline(moment * 1e6, color="grey", linestyle=":", linewidth=0.8)
+    save(pyplot, figure, path)
+
+
 # the document
 
 INTRODUCTION = """\
@@ -801,10 +874,13 @@ SKY130. One channel serves one column of a pulse-echo array imaging through 1 to
 It amplifies the PMUT's echo at 7.58 MHz with 26 to 40 dB of gain, stepped in 2 dB steps by the
 sequencer tgc_seq while the echo comes back, and drives a 2 pF ADC input.
 
-The signal path is a capacitive-feedback transimpedance LNA on a single-stage folded-cascode OTA,
-whose DC point is set by a long-channel MOS feedback resistor, then a non-inverting TGC amplifier
-with a res_high_po ladder, then an nfet_01v8_lvt source follower. A beta-multiplier reference with
-start-up biases the three."""
+The column is shared with the system's 10 V pulser: a transmit/receive switch ahead of the LNA
+isolates the channel while tx is high, shunts the transducer's ring to vss after the burst and
+holds the LNA core in reset until the ring has decayed. The signal path is then a
+capacitive-feedback transimpedance LNA on a single-stage folded-cascode OTA, whose DC point is set
+by a long-channel MOS feedback resistor, then a non-inverting TGC amplifier with a res_high_po
+ladder, then an nfet_01v8_lvt source follower. A beta-multiplier reference with start-up biases
+the three."""
 
 SOURCES_OTHERS = """\
 "model" is the Verilog-A model, "RTL in Icarus" the sequencer's RTL, "routed sequencer, stock
@@ -935,6 +1011,7 @@ def write(runs, doc, images, bench_runs=(), root=ROOT):
     spectra = noise_spectra(channel)
     time, out, code = echo_record(channel)
     model = model_table(channel) if MODEL_BENCH in channel.config.benches else None
+    transmit = transmit_record(channel) if TR_BENCH in channel.config.benches else None
     sizes = [(run, cell, layout_size(run, cell)) for run, cell in layouts]
     if strip:
         strip_size = layout_size(strip, STRIP)
@@ -955,6 +1032,8 @@ def write(runs, doc, images, bench_runs=(), root=ROOT):
     draw_echo(pyplot, time, out, code, images / "echo.png")
     if model:
         draw_model(pyplot, *model, images / "model.png")
+    if transmit:
+        draw_transmit(pyplot, transmit, images / "tr_sequence.png")
 
     text = []
     say = text.append
@@ -1034,6 +1113,8 @@ def write(runs, doc, images, bench_runs=(), root=ROOT):
         f"{source_of_bench(channel, 'echo')}, with the sequencer's RTL in Icarus through d_cosim, run "
         f"{channel.label}).\n")
 
+    say(transmit_section(channel, layouts, transmit, picture))
+
     say("## Model against transistors\n")
     if model:
         error = model_error(*model)
@@ -1045,7 +1126,7 @@ def write(runs, doc, images, bench_runs=(), root=ROOT):
 
     say("## Layout\n")
     if strip:
-        say(strip_section(strip, strip_size, pitch, lef_path, abstract, places, picture))
+        say(strip_section(strip, strip_size, pitch, lef_path, abstract, places, picture, blocks(channel.config)))
     else:
         say("The channel is not drawn as one strip yet; its blocks are drawn one by one.\n")
     for run, cell, (width, height, area) in sizes:
@@ -1091,20 +1172,99 @@ def write(runs, doc, images, bench_runs=(), root=ROOT):
     return len(lines_spec) + len(lines_own)
 
 
-def strip_section(run, size, pitch, lef_path, abstract, places, picture):
+COUNTS = {4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
+
+
+TRANSMIT_TEXT = """\
+The column is shared with the pulser. While tx is high the series switch Mtr (nfet_g5v0d10v5) is
+open, the shunt Msh holds in_lv at vss and the LNA core is held in reset (hold). When tx falls Mtr
+closes, and Msh stays closed for the ring time t_ring, so that the transducer's ring flows through
+Mtr and Msh to vss while the LNA is still held; hold falls t_gap after Msh opens and releases the
+LNA. In receive, in and in_lv sit at vss through Mtr and Rin."""
+
+
+def outside(row, value):
+    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+
+
+def corner_figures(run, name):
+    """A row's value at each corner of its run's configuration, a value outside the row's limit marked."""
+    row = run.config.rows[name]
+    unit = row.get("unit", "")
+    cells = []
+    for corner in run.config.corners:
+        values = [entry.value for entry in run.values.get(name, []) if entry.corner == corner]
+        if not values:
+            cells.append("")
+            continue
+        low, high = min(values), max(values)
+        text = number(low, unit) if low == high else f"{number(low, unit)} to {number(high, unit)}"
+        cells.append(text + (" (outside)" if any(outside(row, value) for value in values) else ""))
+    return cells
+
+
+def corner_table(run, names):
+    """Rows with their value at each corner, as the run judged them."""
+    lines = [[f"`{name}`", run.config.rows[name].get("about", name), limit_text(run.config.rows[name]),
+              *corner_figures(run, name), run.config.rows[name].get("unit", ""), source(run, name),
+              status_text(run, name)] for name in names]
+    return "\n".join(table(["row", "figure", "limit", *run.config.corners, "unit", "source", "status"], lines)) + "\n"
+
+
+def transmit_rows(run):
+    """The channel's rows on transmit and receive: those of its tr_ benches, in the configuration's order."""
+    return [name for name in run.config.rows if run.config.rows[name]["figure"].split(".")[0].startswith(TR_PREFIX)]
+
+
+def transmit_section(channel, layouts, record, picture):
+    """The sequence, the channel's T/R rows and the switch's own at each corner, and the transmit at tt."""
+    text = ["## Transmit and receive\n", TRANSMIT_TEXT + "\n"]
+    if names := transmit_rows(channel):
+        text.append(f"The channel's rows on transmit and receive at each corner (run {channel.label}); a value "
+                    "outside its row's limit is marked:\n")
+        text.append(corner_table(channel, names))
+    switch = [run for run, cell in layouts if cell == TR_CELL]
+    if switch:
+        run = switch[0]
+        names = [name for name, row in run.config.rows.items() if not size_cell(row, run.config)]
+        decks = spoken_list(f"`{run.config.benches[bench]['deck']}`" for bench in
+                            dict.fromkeys(run.config.rows[name]["figure"].split(".")[0] for name in names)
+                            if "deck" in run.config.benches.get(bench, {}))
+        text.append(f"The T/R switch's own rows on its block bench ({decks}) at each corner (run {run.label}):\n")
+        text.append(corner_table(run, names))
+    elif TR_CELL in blocks(channel.config):
+        text.append("The channel simulates the T/R switch on its schematic, and no run of the switch alone is "
+                    "among these runs.\n")
+    if record is None:
+        text.append(f"The channel's configuration has no {TR_BENCH} bench, so there is no record of a transmit.\n")
+        return "\n".join(text)
+    deck = channel.config.benches[TR_BENCH].get("deck")
+    text.append(f"![transmit and receive at tt]({picture('tr_sequence.png')})\n")
+    text.append(f"tx, hold, the column (in), in_lv and out against time at tt, through a transmit and the echoes "
+                f"after it ({TR_BENCH} bench{f' `{deck}`' if deck else ''}, {source_of_bench(channel, TR_BENCH)}, "
+                f"run {channel.label}). In this record the shunt opens {(record.opened - record.fall) * 1e9:.0f} ns "
+                f"after tx falls and hold falls {(record.release - record.fall) * 1e9:.0f} ns after tx falls; "
+                f"in_lv's largest magnitude from tx's rise to hold's fall is {record.peak * 1e3:.1f} mV.\n")
+    return "\n".join(text)
+
+
+def strip_section(run, size, pitch, lef_path, abstract, places, picture, leaves):
     """The whole channel drawn as one strip: size against the pitch, picture, views shipped, pins' places."""
     width, height, area = size
     row = run.config.rows[pitch]
     (entry,) = run.values[pitch]
+    count = COUNTS.get(len(leaves), str(len(leaves)))
+    start = ("the T/R switch by in and vref with tx at the left edge above it, then the LNA input network"
+             if TR_CELL in leaves else "the LNA input network by in and vref")
     text = [f"### The whole channel as one strip\n",
-            f"rx_channel is drawn as one strip (`layout/rx_channel.py`): the five blocks placed as subcells and "
-            f"joined by hand on met4 and met5. The strip is {width:.3f} x {height:.3f} um ({area:.0f} um2 as "
+            f"rx_channel is drawn as one strip (`layout/rx_channel.py`): the {count} blocks placed as subcells and "
+            f"joined by hand on met3 to met5. The strip is {width:.3f} x {height:.3f} um ({area:.0f} um2 as "
             f"sign-off measures it), from the GDS checked in run {run.label} (SIGNOFF {run.report['verdict']}). "
             f"Row `{pitch}` holds its width, {number(entry.value, row.get('unit', ''))} um, to {limit_text(row)} um, "
             f"the pitch of a column ({status_text(run, pitch)}), {row['max'] - entry.value:.2f} um to spare.\n",
             f"![strip layout]({picture(f'{STRIP}_layout.png')})\n",
             "The strip's layout (drawn by `doc/img/layout.py rx_channel` from `build/gds/rx_channel.gds`), from the "
-            "PMUT's end at the bottom to the ADC's end at the top: the LNA input network by in and vref, the LNA "
+            f"PMUT's end at the bottom to the ADC's end at the top: {start}, the LNA "
             "core with the bias block beside it, the TGC with the code pins at its left, and the buffer by out; "
             "the vss and vdd rails run along the left edge.\n",
             "The IP ships these views of rx_channel: the GDS (`build/gds/rx_channel.gds`, built by `make build`), "

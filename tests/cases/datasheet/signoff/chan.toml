@@ -41,6 +41,20 @@ max = 42
 unit = "dB"
 about = "Echo through the PMUT model, whole channel with sequencer"
 
+[[spec]]
+name = "tr_in_peak"
+figure = "tr_echo.in_peak_v"
+max = 0.2
+unit = "V"
+about = "Transmit: largest |v(in_lv)| from tx's rise to hold's fall"
+
+[[spec]]
+name = "tr_noise"
+figure = "tr_rx.vn_in_nv"
+max = 6
+unit = "nV/rtHz"
+about = "Receive with the pulser's 1 pF on the column: input-referred noise at 7.58 MHz, code 7"
+
 [library]
 cells = ["lna_core", "tgc", "buf", "bias"]
 schematic = "cells/{cell}.spice"
@@ -77,6 +91,14 @@ deck = "benches/psrr.sp"
 [[bench]]
 name = "echo"
 deck = "benches/echo.sp"
+
+[[bench]]
+name = "tr_echo"
+deck = "benches/tr_echo.sp"
+
+[[bench]]
+name = "tr_rx"
+deck = "benches/tr_rx.sp"
 
 [[bench]]
 name = "model"
