@@ -107,7 +107,7 @@ crossings:
 # the datasheet and its curves from the last sign-off runs of the channel, of each drawn block and of
 # the strip
 DATASHEET_RUNS ?= build/signoff/rousonic build/signoff/lna_core build/signoff/tgc build/signoff/lna_in \
-	build/signoff/buf build/signoff/bias build/signoff/rx_channel
+	build/signoff/buf build/signoff/bias build/signoff/rx_channel build/signoff/tr_switch
 
 .PHONY: datasheet
 datasheet:
