@@ -598,7 +598,7 @@ def test_document_with_the_switch_drawn(case):
     ron = next(line for line in section.splitlines() if line.startswith("| `tr_ron` |"))
     assert "| at most 100 | 47.5 | 72.4 | Ohm | extracted T/R switch | met |" in ron
     ring = next(line for line in section.splitlines() if line.startswith("| `tr_t_ring` |"))
-    assert "| 250 to 350 | 280 | 345 | ns |" in ring
+    assert "| 250 to 350 | 280.1 | 345.3 | ns |" in ring
     assert "extracted T/R switch and LNA core, other blocks schematic" in section
     entries, _ = layout_entries(text)
     assert entries == ["T/R switch", "LNA core"]

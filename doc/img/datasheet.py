@@ -69,6 +69,8 @@ TR_PEAK = f"{TR_BENCH}.in_peak_v"
 
 # least decimals shown, by unit
 DECIMALS = {"dB": 2, "deg": 1, "mV": 1, "um": 2}
+# at least these decimals, by unit (a time window's margin is a few ns in some hundred)
+MIN_DECIMALS = {"ns": 1}
 
 PINS = [
     ("in", "analog in", "0 V DC in receive, 0 to 10 V in transmit",
@@ -607,7 +609,7 @@ def number(value, unit):
     elif value == 0:
         return "0"
     else:
-        decimals = max(0, 2 - math.floor(math.log10(abs(value))))
+        decimals = max(MIN_DECIMALS.get(unit, 0), 2 - math.floor(math.log10(abs(value))))
     return f"{value:.{decimals}f}"
 
 
