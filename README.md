@@ -5,19 +5,29 @@ at transistor level on SKY130. One channel serves one column of a pulse-echo arr
 1 to 5 mm of liquid. It amplifies the PMUT's echo at 7.58 MHz with about 26 to 40 dB of gain, stepped in
 2 dB steps by a sequencer while the echo comes back, and drives a 2 pF ADC input.
 
-The channel is a capacitive-feedback transimpedance LNA on a single-stage folded-cascode OTA, whose
-DC point is set by a long-channel MOS feedback resistor, followed by a non-inverting TGC with a
-res_high_po ladder, an nfet_01v8_lvt source follower and a beta-multiplier reference. The
-SystemVerilog sequencer `tgc_seq` steps the gain code during an echo.
+The column is shared with the system's 10 V pulser: a transmit/receive switch ahead of the LNA
+isolates the channel while `tx` is high, shunts the transducer's ring to vss after the burst and
+holds the LNA core in reset until the ring has decayed. The channel is then a capacitive-feedback
+transimpedance LNA on a single-stage folded-cascode OTA, whose DC point is set by a long-channel
+MOS feedback resistor, followed by a non-inverting TGC with a res_high_po ladder, an
+nfet_01v8_lvt source follower and a beta-multiplier reference. The SystemVerilog sequencer
+`tgc_seq` steps the gain code during an echo.
 
 ```
-        PMUT (bench)              rx_channel
-  Vs --C0--+--- in --+--||Cin--- inn -+-[ lna_core: folded-cascode OTA ]-- lna_out --+
-  (Lm Cm Rm)         |                |   + input = vref                             |
-                 Rin (lvt PMOS,       +---- Cf ----+-- Rfb (long lvt PMOS) ----------+
-                 12.5 MOhm, vref)     +---- reset switch, closed while por is high --+
-                 reset switch to vref                                                |
-                 while por is high                                                   |
+        PMUT (bench)         pulser (bench: 0/10 V, 3 cycles; 1 pF on the column while idle)
+  Vs --C0--+----------------------+
+  (Lm Cm Rm)                      |                rx_channel
+                                  in (column)
+                                  |
+  tx --> [ tr_switch: Mtr nfet_g5v0d10v5 from in to in_lv, gate rx = not tx, rx's high level
+           from a res_high_po + MIM reservoir; Msh nfet_01v8 from in_lv to vss, gate sh;
+           sh = por or tx, falling t_ring after tx; hold = por or sh, falling t_gap after sh ]
+                                  |
+                                in_lv --+--||Cin--- inn -+-[ lna_core: folded-cascode OTA ]-- lna_out --+
+                                        |                |   + input = vref                             |
+                             Rin (nfets, gates from      +---- Cf ----+-- Rfb (long lvt PMOS) ----------+
+                             a replica) to vss           +---- reset switch, closed while hold is high -+
+                                                                                                        |
         lna_out --> [ tgc: two-stage Miller OTA, + input; - input from a ladder tap ] --> tgc_out
                     [ res_high_po ladder tgc_out..vref, 8 taps, 8 pfet_01v8_lvt switches ]
                     [ decoder from code[2:0]: selects the tap and the Miller capacitor ]
@@ -26,10 +36,38 @@ SystemVerilog sequencer `tgc_seq` steps the gain code during an echo.
   clk, rst_n, fire, n_step[7:0] --> [ tgc_seq (SystemVerilog) ] --> code[2:0]
 ```
 
+## Transmit and receive
+
+The column pin `in` is shared with the system's pulser (0 to 10 V, unipolar). `tx` is the
+pulser's enable, high from at least 20 ns before its first edge to at least 20 ns after its last.
+tr_switch (cells/tr_switch.spice, layout/tr_switch.py) sits between `in` and the LNA's input
+in_lv:
+
+- tx rises: Mtr opens (its gate rx goes to vss), Msh closes (sh high) and holds in_lv at vss, and
+  the LNA core is held in reset (hold high).
+- tx falls: Mtr closes at once, so the transducer's ring flows through Mtr and Msh to vss; Msh
+  stays closed for t_ring (the architecture's window, 0.25 to 0.35 us) and opens while the LNA is
+  still held; hold falls t_gap (30 to 80 ns) after Msh opens and releases the LNA core.
+- In receive, `in` and in_lv sit at vss through Mtr and Rin (10 to 50 MOhm, from in_lv to vss).
+  rx's driver pulls up to a reservoir (res_high_po and a 3.2 pF MIM), so that supply ripple
+  reaches Mtr's gate filtered; while hold is high a bypass refills the reservoir from vdd, so that
+  its droop after rx rises is gone before the LNA is released.
+- por holds sh and hold high at power-up. The LNA core's reset switch, on hold, is in two fingers
+  with a half-size dummy on inn, so that its release leaves no charge on Cf.
+
+The ring timer's trip is an nfet in weak inversion against a 0.3 uA source, near its threshold,
+which takes out a third of the RC's 1.66 : 1 spread over the corners; its margins to the window
+are thin (see the T/R rows below and doc/design-notes.md, T/R switch layout).
+
 ## Results
 
-Every figure below comes from the sign-off runs of 2026-12-22 on the strip's tree, the design of
-this commit: `signoff run` on signoff/rousonic.toml (the channel), on the five drawn
+Every figure in the table below, except the transmit/receive rows at its end, comes from the
+sign-off runs of 2026-12-22 on the strip's tree before the T/R switch landed: the channel with
+`in` at vref, five drawn blocks and no switch. The T/R switch moved the input's DC level to vss,
+changed the LNA input network (Rin from in_lv to vss, no input reset switch) and the LNA core's
+reset switch, and made the strip longer; those runs have not been repeated on this tree, and the
+next CI run's report and `make datasheet` take their place. The runs were `signoff run` on
+signoff/rousonic.toml (the channel), on the five drawn
 blocks' configurations (lna_in, lna_core, tgc, buf, bias) and on signoff/rx_channel.toml (the
 strip), each ending SIGNOFF PASS. Each channel bench simulates all five blocks extracted from their
 layouts (capacitance only), which the source column calls "extracted leaves" and the datasheet
@@ -75,6 +113,26 @@ corner with ss and their low corner with ff. Noise is a `.noise` result.
 | strip width, a column's pitch (own row) | at most 195 um | 191.03 | | layout (strip) |
 | input-referred noise at 7.58 MHz, code 7, on the strip (own row) | at most 6 nV/rtHz | 4.61 | 5.52 (ss_hot) | the strip's flat extraction |
 | gain at 7.58 MHz, code 7, on the strip (own row) | 38 to 42 dB | 40.11 | 39.14 (ss_hot), 40.92 (ff_hot) | the strip's flat extraction |
+| T/R: largest \|in_lv\| from tx's rise to hold's fall, a 0/10 V burst through the whole PMUT model (own row tr_in_peak) | at most 0.2 V | datasheet | datasheet | datasheet |
+| T/R: from tx's fall to out within 10 mV of idle, code 7 (own row tr_recovery) | at most 1 us | datasheet | datasheet | datasheet |
+| T/R: echo 2.70 us after the burst, against no transmit, code 0 (own row tr_echo_2mm) | within +/-0.5 dB | datasheet | datasheet | datasheet |
+| T/R: echo 1.35 us after the burst, against no transmit, code 0 (own row tr_echo_1mm) | within +/-1 dB | datasheet | datasheet | datasheet |
+| T/R: noise at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_noise) | at most 6 nV/rtHz | datasheet | missed at ss_hot; in signoff/pending | datasheet |
+| T/R: gain at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_gain) | 38 to 42 dB | datasheet | datasheet | datasheet |
+| T/R: in_lv's DC level in receive (own row in_lv_dc) | at most 20 mV | datasheet | datasheet | datasheet |
+| T/R switch: Mtr's on-resistance in receive (own row tr_ron) | at most 100 Ohm | 47.5 | 72.4 (ss_hot) | extracted T/R switch |
+| T/R switch: ring time, tx's fall to the shunt's gate at vdd / 2 (own row tr_t_ring) | 250 to 350 ns | 280.1 | 256.8 (ff_hot), 345.3 (ss_hot) | extracted T/R switch |
+| T/R switch: gap, the shunt's gate to hold at vdd / 2 (own row tr_t_gap) | 30 to 80 ns | 50.4 | 45.4 (ff_hot), 63.9 (ss_hot) | extracted T/R switch |
+
+The rows marked "datasheet" take their figures, corners and source from the CI run of
+signoff/rousonic.toml through `make datasheet` (doc/datasheet.md, section Transmit and receive,
+which tabulates each T/R row at every corner and draws tx, hold, the column, in_lv and out of the
+tt transmit, doc/img/tr_sequence.png). tr_noise is not met: it misses its 6 nV/rtHz at ss_hot
+(about 6.5 nV/rtHz in a schematic run of the tr_rx bench during the T/R work) and stays in
+signoff/pending. The T/R switch's rows are from `signoff run signoff/tr_switch.toml -j 2` of
+2026-12-22 (SIGNOFF PASS: DRC, LVS, a capacitance extraction and the three rows on the extracted
+switch, benches/block/tr_switch.sp); the ring time keeps 4.7 ns (1.3 %) inside its window at
+ss_hot, and the run simulated no mismatch.
 
 Each block is drawn by its own gdstk script in layout/ and signed off alone (signoff/<block>.toml,
 each with a picture in doc/img/<block>_layout.png); in the run above each ends SIGNOFF PASS with
@@ -106,6 +164,17 @@ and its one row simulated on its extraction at the four corners:
   reference current settles within 5 % in 0.91 to 1.32 us (ss_cold) after a 1 us ramp, against
   the architecture's 2 us.
 
+Since those runs lna_in has been redrawn for the input at vss (doc/design-notes.md, Input network
+at vss: `signoff run signoff/lna_in.toml -j 2` of 2026-12-22, SIGNOFF PASS, Rin 18.1 to 33.4 MOhm
+extracted against the architecture's 10 to 50), the LNA core's reset switch has two fingers and a
+dummy, and the sixth block is drawn:
+
+- The T/R switch (layout/tr_switch.py) is 132.6 x 63.6 um (8440 um2 as sign-off measures it): Mtr
+  under hvi in a p+ guard ring at the bottom left, the logic in two rows about a channel of met3
+  tracks beside it, and the three MIMs in a row above with the resistor strings under them.
+  `signoff run signoff/tr_switch.toml -j 2` of 2026-12-22 ends SIGNOFF PASS, with its three rows
+  on the extracted switch as in the table above.
+
 The whole channel is drawn as one strip (layout/rx_channel.py, picture in
 doc/img/rx_channel_layout.png): the five blocks placed as subcells from the PMUT's end at the
 bottom to the ADC's end at the top, and the wires between them placed by hand on met4 and met5.
@@ -116,14 +185,17 @@ leaves (346 devices and 8 ports match), an extraction with 3756 fF of wiring, th
 8 pins, all metal under a pin or an obstruction), the width row and the code-7 gain and noise on
 the strip's own flat extraction: 40.11 dB at tt, 39.14 (ss_hot) to 40.92 dB (ff_hot), and 4.61 to
 5.52 nV/rtHz (ss_hot) against the stretch limit of 6, within 0.01 dB and 0.01 nV/rtHz of the
-channel's figures on the extracted leaves with the fixture's wiring.
+channel's figures on the extracted leaves with the fixture's wiring. On this tree the strip holds
+six blocks, the T/R switch turned over at the in end, with `vref` on met5 and `in` on met3 at the
+bottom edge and `tx` on met3 at the left edge, and is 191.03 x 353.89 um; the figures of this
+paragraph are of the five-block strip of the earlier runs.
 
 The LEF is a view the IP ships: the IP is the GDS (build/gds/rx_channel.gds), the LEF abstract
 (build/lef/rx_channel.lef, written by Magic from that GDS through layout/lef.tcl), the extracted
 netlist (`signoff extract signoff/rx_channel.toml rx_channel`), the schematic
 (cells/rx_channel.spice), the Verilog-A model (model/rx_channel.va) and the datasheet. GDS, LEF and
-extraction are built by `make build` and `make test`, not committed. The pins' places on the
-strip, from the LEF, are in the ports table below and in the datasheet.
+extraction are built by `make build` and `make test`, not committed. The pins' layers and edges
+are in the ports table below, and their places on the strip, from the LEF, in the datasheet.
 
 The noise_shares bench splits the output noise power at 7.58 MHz, code 7, by group of devices,
 found by their nets on the extracted core; its own row lna_noise_budget holds the LNA's part to
@@ -150,7 +222,12 @@ one count late, caught by seq_tb), fault_layout (an LNA core finger's drain on t
 caught by LVS), fault_tgc_layout (two ladder units' ends joined in layout/tgc.py, caught by LVS),
 fault_buf (signoff/buf.toml: the follower's body on vss instead of out in schematic and layout,
 caught by buf_gain at -1.39 dB, ss_hot) and fault_strip (signoff/rx_channel.toml: the bias block's
-ib_tgc and ib_buf lines crossed in the strip's script, caught by LVS).
+ib_tgc and ib_buf lines crossed in the strip's script, caught by LVS). Since then fault_lna has
+moved to signoff/lna_in.toml (Rin's string with its gates on vdd, schematic and layout alike,
+caught by lna_in_rin at 0.97 to 1.55 MOhm in the lna_in run named above), and fault_tr
+(signoff/rousonic.toml: rx's driver on por instead of tx, in the switch's schematic and layout
+alike, so that Mtr stays on through the transmit) is to be caught by tr_in_peak; the CI run's
+faults check shows it.
 
 The Verilog-A model (model/rx_channel.va, doc/model.md) takes its parameters at each corner from
 the block benches in the `model` command bench, and agrees with the transistor channel within
@@ -161,13 +238,15 @@ from 1 to 5 mm with the sequencer's schedule, a long spectrum at code 7), outsid
 holds their results, run on the earlier design.
 
 The datasheet, doc/datasheet.md with its curves in doc/img/, is generated by `make datasheet`
-(doc/img/datasheet.py, beside the curves it draws) from the seven runs above, and gives every row
+(doc/img/datasheet.py, beside the curves it draws) from the runs of signoff/rousonic.toml and of
+each drawn block's and the strip's configuration (eight runs, with tr_switch), and gives every row
 with its minimum, typical and maximum and what it was simulated on, each drawn block's size with
 its picture, and the strip's size against the pitch, its views and its pins' places from its LEF.
 
 signoff/pending holds two items beyond the specification's rows, each with its three recorded
 attempts in doc/design-notes.md (TGC): the TGC block's upper -3 dB point against the
-architecture's 30 MHz budget, and the wiring on the TGC's inm against its 30 fF budget.
+architecture's 30 MHz budget, and the wiring on the TGC's inm against its 30 fF budget. The T/R
+work's own row tr_noise is not met: it misses at ss_hot and stays in signoff/pending beside them.
 
 ## Commands
 
@@ -182,12 +261,12 @@ The tests of the project's own measurement code:
 CI (`.ci/run`) installs what it uses, builds the sequencer, the model, the drawn blocks' and the
 strip's GDS and the strip's LEF, runs `make test`, then `make signoff`, which runs `signoff run` on
 each configuration in `signoff/` (the channel in rousonic.toml; the drawn blocks in lna_in.toml,
-lna_core.toml, tgc.toml, buf.toml and bias.toml; the strip in rx_channel.toml), and prints
+lna_core.toml, tgc.toml, buf.toml, bias.toml and tr_switch.toml; the strip in rx_channel.toml), and prints
 `signoff/pending`. One bench at one corner is `make sim-ac CORNER=ss_cold`; `make crossings`
 runs the block and channel benches at the crossings and writes doc/crossings.md; `make sizing`
 sweeps the gm/ID tables again. `make flow` runs the sequencer through the stock OpenROAD flow into
 build/flow; `make records` runs the long records through the model; `make datasheet` writes
-doc/datasheet.md and its curves from the seven runs of the last `make signoff`.
+doc/datasheet.md and its curves from the eight runs of the last `make signoff`.
 
 ## Tools
 
@@ -201,18 +280,20 @@ everything that fails is on the pending list.
 
 ## Ports of rx_channel
 
-Places on the strip from build/lef/rx_channel.lef as built for the run above, measured from the
-strip's lower-left corner (191.03 x 281.77 um as the LEF gives it); an edge pin's place is its
-centre.
+In the order of cells/rx_channel.spice. The layer and edge of each pin are those of
+layout/rx_channel.py on this tree (a strip of 191.03 x 353.89 um); each pin's position, measured
+from the strip's lower-left corner in the LEF (build/lef/rx_channel.lef), is in the datasheet
+(Layout, The whole channel as one strip), written by `make datasheet` from the strip's run.
 
 | port | direction | level | function | on the strip |
 |---|---|---|---|---|
-| in | analog in | 1.0 V DC | PMUT electrode; held at vref by Rin, and by a switch while por is high | met3, bottom edge, x = 140.16 um |
-| out | analog out | 0.45 V DC at tt | to the ADC input (2 pF) | met3, top edge, x = 39.73 um |
-| vref | supply | 1.0 V | reference from the board, 100 nF to ground at the pin | met3, bottom edge, x = 16.43 um |
-| code0, code1, code2 | digital in | 0 / vdd | TGC code, code 0 = 6 dB, code 7 = 20 dB | met3, left edge beside the TGC, y = 244.94, 243.73, 242.53 um |
-| vdd | supply | 1.62 to 1.98 V | | met4 rail along the left edge, x = 3.40 to 5.40 um, y = 104.82 to 160.66 um |
-| vss | supply | 0 V | | met5 rail along the left edge, x = 0.20 to 2.00 um, y = 140.47 to 257.18 um |
+| in | analog in | 0 V DC in receive, 0 to 10 V in transmit | PMUT column, shared with the pulser; at vss in receive through Mtr and Rin, isolated from the LNA while tx is high | met3, bottom edge |
+| out | analog out | 0.45 V DC at tt | to the ADC input (2 pF) | met3, top edge |
+| vref | supply | 1.0 V | reference from the board, 100 nF to ground at the pin | met5, bottom edge |
+| code0, code1, code2 | digital in | 0 / vdd | TGC code, code 0 = 6 dB, code 7 = 20 dB | met3, left edge beside the TGC |
+| tx | digital in | 0 / vdd | high while the pulser drives the column | met3, left edge above the T/R switch |
+| vdd | supply | 1.62 to 1.98 V | | met4 rail along the left edge |
+| vss | supply | 0 V | | met5 rail along the left edge |
 
 ## Sequencer
 
@@ -238,13 +319,13 @@ routes it with a 25 ns (40 MHz) clock at its slow and fast corners with a 5% der
 
 | path | contents |
 |---|---|
-| cells/ | one block a file: lna_in, lna_core, lna, tgc, buf, bias, rx_channel |
-| benches/ | ngspice decks, one a figure group, and strip.sp, the strip's gain and noise on its own flat extraction; lib/ holds the PMUT model, the bench supplies, fixture.spice (the channel's bench), channel.spice (the channel on it with the wiring between blocks), channel_metered.spice (the same with the bias block's three currents metered through 0 V sources) and wiring.spice, that wiring, written by wiring.py from the strip's and the leaves' extractions; post/ the measurement code; block/ the block benches and the crossings configuration; model/ the model bench and the long records |
-| layout/ | the gdstk scripts that draw each block (lna_in.py, lna_core.py, tgc.py, buf.py, bias.py) and the strip (rx_channel.py, the five blocks as subcells joined by hand), draw.py, their drawing primitives (layers, rules, MOS rows, taps, res_high_po units, MIM capacitors), and lef.tcl, which has Magic write the strip's LEF |
+| cells/ | one block a file: tr_switch, lna_in, lna_core, lna, tgc, buf, bias, rx_channel |
+| benches/ | ngspice decks, one a figure group (tr_echo.sp, tr_recovery.sp and tr_rx.sp for transmit and receive), and strip.sp, the strip's gain and noise on its own flat extraction; lib/ holds the PMUT model, the pulser (pulser.spice), the bench supplies, fixture.spice (the channel's bench), channel.spice (the channel on it with the wiring between blocks), channel_metered.spice (the same with the bias block's three currents metered through 0 V sources) and wiring.spice, that wiring, written by wiring.py from the strip's and the leaves' extractions; post/ the measurement code; block/ the block benches and the crossings configuration; model/ the model bench and the long records |
+| layout/ | the gdstk scripts that draw each block (tr_switch.py, lna_in.py, lna_core.py, tgc.py, buf.py, bias.py) and the strip (rx_channel.py, the six blocks as subcells joined by hand), draw.py, their drawing primitives (layers, rules, MOS rows, taps, res_high_po units, MIM capacitors), and lef.tcl, which has Magic write the strip's LEF |
 | model/ | rx_channel.va, the channel's Verilog-A model, and fit.py, which fits it from block runs |
 | flow/ | the sequencer's stock-flow configuration, constraints, run script and report reader |
 | rtl/, tb/ | the sequencer and its self-checking bench |
 | sizing/ | gm/ID tables swept from ngspice and the script that sweeps them |
-| signoff/ | configurations of the channel, of each drawn block (lna_in, lna_core, tgc, buf, bias) and of the strip (rx_channel), the locked limits and the pending list |
+| signoff/ | configurations of the channel, of each drawn block (tr_switch, lna_in, lna_core, tgc, buf, bias) and of the strip (rx_channel), the locked limits and the pending list |
 | tests/ | tests of the measurement code; cases/ their inputs; faults/ the planted faults' patches |
 | doc/ | the datasheet (generated), the model, design notes, the crossings, the review table, the design review; img/ the datasheet's curves, the model's records, the layouts' pictures and layout.py, which draws them from the built GDS (`$PYTHON_EXE doc/img/layout.py`) |
