@@ -6,7 +6,7 @@ rousonic tr_echo: a transmit through the whole PMUT model and echoes 1.35 and 2.
 .include $ROOT/benches/lib/codes.spice
 
 * the burst's first edge (benches/post/tr.py takes the same time)
-.param fire=1u
+.param fire=0.5u
 .include $ROOT/benches/lib/pulser.spice
 
 * echoes: 3-cycle bursts on the motional branch, which the pulser drives too, so that the
@@ -28,7 +28,7 @@ alterparam code = 0
 reset
 * with the transmit, then the same echoes with the pulser idle
 save v(out) v(in) v(tx) v(xdut.in_lv) v(xdut.hold) v(xdut.xtr.sh)
-tran 0.25n 4.4u 0 0.25n
+tran 0.5n 3.9u 0 0.5n
 let in_lv = v(xdut.in_lv)
 let hold = v(xdut.hold)
 let sh = v(xdut.xtr.sh)
@@ -36,7 +36,7 @@ wrdata tr_transmit.txt v(out) v(in) v(tx) in_lv hold sh
 alterparam transmit = 0
 reset
 save v(out) v(in) v(tx) v(xdut.in_lv) v(xdut.hold) v(xdut.xtr.sh)
-tran 0.25n 4.4u 0 0.25n
+tran 0.5n 3.9u 0 0.5n
 let in_lv = v(xdut.in_lv)
 let hold = v(xdut.hold)
 let sh = v(xdut.xtr.sh)

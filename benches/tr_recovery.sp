@@ -6,7 +6,7 @@ rousonic tr_recovery: the output's return to idle after a transmit, motional bra
 .include $ROOT/benches/lib/codes.spice
 
 * the burst's first edge
-.param fire=1u
+.param fire=0.5u
 .include $ROOT/benches/lib/pulser.spice
 
 * C0 alone on the column: only the channel's own switching moves the output
@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(in) v(tx) v(xdut.in_lv) v(xdut.hold)
-tran 0.25n 3.5u 0 0.25n
+tran 0.5n 3u 0 0.5n
 let in_lv = v(xdut.in_lv)
 let hold = v(xdut.hold)
 wrdata tr_recovery.txt v(out) v(in) v(tx) in_lv hold

@@ -95,9 +95,9 @@ def figures(stdout):
 
 
 def test_echo_figures_of_known_records(tmp_path):
-    time = np.linspace(0, 4.4e-6, 44001)
-    write_table(tmp_path / "tr_transmit.txt", *transmit_record(time, 1e-6, -0.15, 0.5, 0.35e-6))
-    write_table(tmp_path / "tr_quiet.txt", *transmit_record(time, 1e-6, 0.0, 1.0, 0.35e-6))
+    time = np.linspace(0, 3.9e-6, 39001)
+    write_table(tmp_path / "tr_transmit.txt", *transmit_record(time, 0.5e-6, -0.15, 0.5, 0.35e-6))
+    write_table(tmp_path / "tr_quiet.txt", *transmit_record(time, 0.5e-6, 0.0, 1.0, 0.35e-6))
     result = run_post(tmp_path, "echo")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -108,16 +108,16 @@ def test_echo_figures_of_known_records(tmp_path):
 
 
 def test_an_echo_before_the_release_fails(tmp_path):
-    time = np.linspace(0, 4.4e-6, 44001)
-    write_table(tmp_path / "tr_transmit.txt", *transmit_record(time, 1e-6, 0.0, 1.0, 1.0e-6))
-    write_table(tmp_path / "tr_quiet.txt", *transmit_record(time, 1e-6, 0.0, 1.0, 1.0e-6))
+    time = np.linspace(0, 3.9e-6, 39001)
+    write_table(tmp_path / "tr_transmit.txt", *transmit_record(time, 0.5e-6, 0.0, 1.0, 1.0e-6))
+    write_table(tmp_path / "tr_quiet.txt", *transmit_record(time, 0.5e-6, 0.0, 1.0, 1.0e-6))
     result = run_post(tmp_path, "echo")
     assert result.returncode != 0 and "before hold falls" in result.stderr
 
 
 def test_a_missing_or_garbled_record_fails(tmp_path):
-    time = np.linspace(0, 4.4e-6, 44001)
-    write_table(tmp_path / "tr_transmit.txt", *transmit_record(time, 1e-6, 0.0, 1.0, 0.35e-6))
+    time = np.linspace(0, 3.9e-6, 39001)
+    write_table(tmp_path / "tr_transmit.txt", *transmit_record(time, 0.5e-6, 0.0, 1.0, 0.35e-6))
     assert run_post(tmp_path, "echo").returncode != 0
     with open(tmp_path / "tr_quiet.txt", "w") as handle:
         handle.write("time v(out)\n0 0.4\n1e-9 zz\n2e-9 0.4\n")

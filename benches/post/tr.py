@@ -58,7 +58,7 @@ def recovery(folder, args):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("what", choices=["echo", "recovery"])
-    parser.add_argument("--fire", type=float, default=1e-6)
+    parser.add_argument("--fire", type=float, default=0.5e-6)
     parser.add_argument("--echo-1mm", type=float, default=1.35e-6)
     parser.add_argument("--echo-2mm", type=float, default=2.70e-6)
     parser.add_argument("--cycles", type=int, default=5)

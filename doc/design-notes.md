@@ -742,6 +742,13 @@ the three MIMs in a row above with the resistor strings under them. Runs named `
 
 ## Benches
 
+- **Transmit benches' length.** As first written, tr_echo (two 4.4 us transients at 0.25 ns
+  steps from a burst at 1 us) and tr_recovery took 160 to 185 s and about 100 s a corner, and the
+  clean-clone CI run took 26.1 min against its 30 min aim. The burst now fires at 0.5 us (the
+  benches start from a true operating point, so nothing waits for a start-up) and the steps are
+  0.5 ns, which is 260 points a cycle at 7.58 MHz: tr_echo at tt took 84 s alone against 174 s in
+  the CI run, with in_peak 69.6 against 73.1 mV and the echo ratios within 0.01 dB (hand run of
+  the CI run's tt deck); tr_recovery at ss_cold reads 0.335 us as before (`signoff sim`).
 - **Transient operating point.** When gmin and source stepping both fail, ngspice takes the
   point where a short transient leaves the circuit and goes on without an error, so a bench
   prints figures of a false point. It happened once, in the tgc_loop bench at one crossing (TGC,
