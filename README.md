@@ -61,78 +61,74 @@ are thin (see the T/R rows below and doc/design-notes.md, T/R switch layout).
 
 ## Results
 
-Every figure in the table below, except the transmit/receive rows at its end, comes from the
-sign-off runs of 2026-12-22 on the strip's tree before the T/R switch landed: the channel with
-`in` at vref, five drawn blocks and no switch. The T/R switch moved the input's DC level to vss,
-changed the LNA input network (Rin from in_lv to vss, no input reset switch) and the LNA core's
-reset switch, and made the strip longer; those runs have not been repeated on this tree, and the
-next CI run's report and `make datasheet` take their place. The runs were `signoff run` on
-signoff/rousonic.toml (the channel), on the five drawn
-blocks' configurations (lna_in, lna_core, tgc, buf, bias) and on signoff/rx_channel.toml (the
-strip), each ending SIGNOFF PASS. Each channel bench simulates all five blocks extracted from their
-layouts (capacitance only), which the source column calls "extracted leaves" and the datasheet
-"extracted LNA input network, LNA core, TGC, buffer and bias"; the benches' fixture adds the wires
-between the blocks as one capacitor a net, the strip's extraction less its leaves'
-(benches/lib/wiring.spice). The strip's rows are simulated on the strip's own flat extraction
-instead, without those capacitors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C),
-ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their high
-corner with ss and their low corner with ff. Noise is a `.noise` result.
+Every figure in the table below comes from the CI run on a clean clone of this tree, 2026-12-22:
+`signoff run` on signoff/rousonic.toml (the channel), on the six drawn blocks' configurations
+(tr_switch, lna_in, lna_core, tgc, buf, bias) and on signoff/rx_channel.toml (the strip). Every
+configuration ended SIGNOFF PASS except the channel's, which ends SIGNOFF OPEN with one row
+unmet, tr_noise, listed in signoff/pending. Each channel bench simulates all six blocks extracted
+from their layouts (capacitance only), which the source column calls "extracted leaves" and the
+datasheet "extracted T/R switch, LNA input network, LNA core, TGC, buffer and bias"; the benches'
+fixture adds the wires between the blocks as one capacitor a net, the strip's extraction less its
+leaves' (benches/lib/wiring.spice), and holds tx low in every receive bench. The strip's rows are
+simulated on the strip's own flat extraction instead, without those capacitors. The corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with
+resistors and capacitors at their high corner with ss and their low corner with ff. Noise is a
+`.noise` result.
 
 | figure | limit | tt | worst (corner) | source |
 |---|---|---|---|---|
-| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 4.61 | 5.52 (ss_hot) | extracted leaves |
-| noise, stretch goal | at most 6 nV/rtHz | 4.61 | 5.52 (ss_hot), met | extracted leaves |
-| the LNA's own part of that noise (own row) | at most 5.6 nV/rtHz | 4.51 | 5.38 (ss_hot) | extracted leaves |
-| gain at 7.58 MHz, code 7 | 38 to 42 dB | 40.12 | 39.14 (ss_hot), 40.92 (ff_hot) | extracted leaves |
+| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 4.79 | 5.78 (ss_hot) | extracted leaves |
+| noise, stretch goal | at most 6 nV/rtHz | 4.79 | 5.78 (ss_hot), met | extracted leaves |
+| the LNA's own part of that noise (own row) | at most 5.6 nV/rtHz | 4.65 | 5.55 (ss_hot) | extracted leaves |
+| gain at 7.58 MHz, code 7 | 38 to 42 dB | 39.98 | 39.00 (ss_hot), 40.77 (ff_hot) | extracted leaves |
 | smallest, largest gain step | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted leaves |
 | gain range, code 7 over code 0 | at least 13.5 dB | 14.56 | 14.41 (ff_hot) | extracted leaves |
-| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.7 MHz | 0.35 (ff_hot), 25.0 MHz (ss_cold) | extracted leaves |
-| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -46.1 | -44.1 (ss_hot) | extracted leaves |
-| idle supply current, from a transient | at most 2.5 mA at tt | 1.91 (3.45 mW) | | extracted leaves |
-| echo gain through the PMUT model, code 7 | 38 to 42 dB | 40.05 | 39.08 (ss_hot), 40.85 (ff_hot) | extracted leaves |
+| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.1 MHz | 0.34 (ff_hot), 24.6 MHz (ss_cold) | extracted leaves |
+| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -46.4 | -44.4 (ss_hot) | extracted leaves |
+| idle supply current, from a transient | at most 2.5 mA at tt | 1.92 (3.45 mW) | | extracted leaves |
+| echo gain through the PMUT model, code 7 | 38 to 42 dB | 39.91 | 38.93 (ss_hot), 40.70 (ff_hot) | extracted leaves |
 | echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.97 to 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted leaves |
-| recovery after a 10x overload echo (own row) | at most 3 us | 1.55 | 2.22 (ss_cold) | extracted leaves |
-| largest output glitch at a code step (own row) | at most 10 mV | 3.97 | 5.60 (ff_hot) | extracted leaves |
-| LNA loop phase margin | at least 60 deg | 69.0 | 66.4 (ss_cold) | extracted leaves |
-| TGC loop phase margin, worst code | at least 60 deg | 66.4 | 61.7 (ff_hot) | extracted leaves |
-| start-up after a 1 us supply ramp | at most 10 us | 1.74 | 2.05 (ss_cold) | extracted leaves |
+| recovery after a 10x overload echo (own row) | at most 3 us | 1.53 | 2.18 (ss_cold) | extracted leaves |
+| largest output glitch at a code step (own row) | at most 10 mV | 4.11 | 5.69 (ff_hot) | extracted leaves |
+| LNA loop phase margin | at least 60 deg | 72.7 | 70.2 (ss_cold) | extracted leaves |
+| TGC loop phase margin, worst code | at least 60 deg | 66.4 | 61.8 (ff_hot) | extracted leaves |
+| start-up after a 1 us supply ramp | at most 10 us | 1.65 | 2.06 (ss_cold) | extracted leaves |
 | start-up after a 100 us supply ramp, from its end (own row) | at most 10 us | 0 | 0 | extracted leaves |
 | least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 68.8, 99.4 | 34.8 (ff_hot, 1.62 V) | extracted leaves |
-| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -44.8, -46.4 | -40.41 (ff_hot, 1.62 V) | extracted leaves |
-| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -39.5 to +35.8 | | extracted leaves |
-| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -46.4 to -45.6 | | extracted leaves |
-| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 40.00 to 40.17 | | extracted leaves |
-| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.93, 2.18 | | extracted leaves |
-| supply rejection at 7.58 MHz referred to the input, code 7 and code 0 (own rows) | at least 30 dB | 34.7, 33.2 | 34.2 (ff_hot), 32.5 (ss_hot) | extracted leaves |
-| model against transistors: gain difference at 7.58 MHz, code 7 | at most 0.5 dB | 0.085 | 0.100 (ss_cold) | model fitted at the corner, against the extracted leaves |
+| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -45.1, -46.6 | -40.65 (ff_hot, 1.62 V) | extracted leaves |
+| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -38.7 to +37.0 | | extracted leaves |
+| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -46.6 to -45.8 | | extracted leaves |
+| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 39.92 to 40.01 | | extracted leaves |
+| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.95, 2.17 | | extracted leaves |
+| supply rejection at 7.58 MHz referred to the input, code 7 and code 0 (own rows) | at least 30 dB | 34.7, 32.9 | 34.1 (ff_hot), 32.2 (ss_hot) | extracted leaves |
+| model against transistors: gain difference at 7.58 MHz, code 7 | at most 0.5 dB | 0.228 | 0.242 (ss_hot) | model fitted at the corner, against the extracted leaves |
 | model: smallest, largest gain step (own rows) | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | model |
 | model: gain range, code 7 over code 0 (own row) | at least 13.5 dB | 14.57 | 14.41 (ff_hot) | model |
 | sequencer bench: failed checks, unknown outputs | 0, 0 | 0, 0 | | RTL in Icarus |
 | sequencer: worst setup and hold slack, slow and fast corners, 5% derate, 40 MHz | at least 0 ns | 1.38, 0.113 | | routed sequencer, stock flow |
 | sequencer: detailed-route violations | 0 | 0 | | routed sequencer, stock flow |
-| strip width, a column's pitch (own row) | at most 195 um | 191.03 | | layout (strip) |
-| input-referred noise at 7.58 MHz, code 7, on the strip (own row) | at most 6 nV/rtHz | 4.61 | 5.52 (ss_hot) | the strip's flat extraction |
-| gain at 7.58 MHz, code 7, on the strip (own row) | 38 to 42 dB | 40.11 | 39.14 (ss_hot), 40.92 (ff_hot) | the strip's flat extraction |
-| T/R: largest \|in_lv\| from tx's rise to hold's fall, a 0/10 V burst through the whole PMUT model (own row tr_in_peak) | at most 0.2 V | datasheet | datasheet | datasheet |
-| T/R: from tx's fall to out within 10 mV of idle, code 7 (own row tr_recovery) | at most 1 us | datasheet | datasheet | datasheet |
-| T/R: echo 2.70 us after the burst, against no transmit, code 0 (own row tr_echo_2mm) | within +/-0.5 dB | datasheet | datasheet | datasheet |
-| T/R: echo 1.35 us after the burst, against no transmit, code 0 (own row tr_echo_1mm) | within +/-1 dB | datasheet | datasheet | datasheet |
-| T/R: noise at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_noise) | at most 6 nV/rtHz | datasheet | missed at ss_hot; in signoff/pending | datasheet |
-| T/R: gain at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_gain) | 38 to 42 dB | datasheet | datasheet | datasheet |
-| T/R: in_lv's DC level in receive (own row in_lv_dc) | at most 20 mV | datasheet | datasheet | datasheet |
+| strip width, a column's pitch (own row) | at most 195 um | 191.28 | | layout (strip) |
+| input-referred noise at 7.58 MHz, code 7, on the strip (own row) | at most 6 nV/rtHz | 4.80 | 5.79 (ss_hot) | the strip's flat extraction |
+| gain at 7.58 MHz, code 7, on the strip (own row) | 38 to 42 dB | 39.96 | 38.99 (ss_hot), 40.76 (ff_hot) | the strip's flat extraction |
+| T/R: largest \|in_lv\| from tx's rise to hold's fall, a 0/10 V burst through the whole PMUT model (own row tr_in_peak) | at most 0.2 V | 0.073 | 0.079 (ss_cold) | extracted leaves |
+| T/R: from tx's fall to out within 10 mV of idle, code 7 (own row tr_recovery) | at most 1 us | 0.54 | 0.56 (ff_hot) | extracted leaves |
+| T/R: echo 2.70 us after the burst, against no transmit, code 0 (own row tr_echo_2mm) | within +/-0.5 dB | -0.03 | +0.04 (ss_cold) | extracted leaves |
+| T/R: echo 1.35 us after the burst, against no transmit, code 0 (own row tr_echo_1mm) | within +/-1 dB | -0.15 | -0.39 (ss_hot) | extracted leaves |
+| T/R: noise at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_noise) | at most 6 nV/rtHz | 5.45 | 6.58 (ss_hot), missed; in signoff/pending | extracted leaves |
+| T/R: gain at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_gain) | 38 to 42 dB | 39.37 | 38.43 (ss_hot), 40.13 (ff_hot) | extracted leaves |
+| T/R: in_lv's DC level in receive (own row in_lv_dc) | at most 20 mV | 0.0 | 0.0 | extracted leaves |
 | T/R switch: Mtr's on-resistance in receive (own row tr_ron) | at most 100 Ohm | 47.5 | 72.4 (ss_hot) | extracted T/R switch |
 | T/R switch: ring time, tx's fall to the shunt's gate at vdd / 2 (own row tr_t_ring) | 250 to 350 ns | 280.1 | 256.8 (ff_hot), 345.3 (ss_hot) | extracted T/R switch |
 | T/R switch: gap, the shunt's gate to hold at vdd / 2 (own row tr_t_gap) | 30 to 80 ns | 50.4 | 45.4 (ff_hot), 63.9 (ss_hot) | extracted T/R switch |
 
-The rows marked "datasheet" take their figures, corners and source from the CI run of
-signoff/rousonic.toml through `make datasheet` (doc/datasheet.md, section Transmit and receive,
-which tabulates each T/R row at every corner and draws tx, hold, the column, in_lv and out of the
-tt transmit, doc/img/tr_sequence.png). tr_noise is not met: it misses its 6 nV/rtHz at ss_hot
-(about 6.5 nV/rtHz in a schematic run of the tr_rx bench during the T/R work) and stays in
-signoff/pending. The T/R switch's rows are from `signoff run signoff/tr_switch.toml -j 2` of
-2026-12-22 (SIGNOFF PASS: DRC, LVS, a capacitance extraction and the three rows on the extracted
-switch, benches/block/tr_switch.sp); the ring time keeps 4.7 ns (1.3 %) inside its window at
-ss_hot, and the run simulated no mismatch.
+The datasheet (doc/datasheet.md, section Transmit and receive) tabulates each T/R row at every
+corner and draws tx, hold, the column, in_lv and out of the tt transmit (doc/img/tr_sequence.png).
+tr_noise is not met: with the idle pulser's 1 pF on the column it reads 6.58 nV/rtHz at ss_hot
+against 6 (5.45 to 5.68 at the other corners) and stays in signoff/pending after three recorded
+attempts (doc/design-notes.md, T/R switch). The specification's own noise rows, judged as it
+defines them without the pulser, hold with Mtr in the path (5.78 nV/rtHz at ss_hot). The T/R
+switch's rows come from its block bench (benches/block/tr_switch.sp) on the extracted switch; the
+ring time keeps 4.7 ns (1.3 %) inside its window at ss_hot, and no mismatch was simulated on it.
 
 Each block is drawn by its own gdstk script in layout/ and signed off alone (signoff/<block>.toml,
 each with a picture in doc/img/<block>_layout.png); in the run above each ends SIGNOFF PASS with
