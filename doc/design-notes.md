@@ -614,6 +614,12 @@ unchanged in receive.
 **The held LNA core.** See "LNA core reset after a transmit": its reset switch was weak enough
 that the held core amplified the ring on in_lv and the release sampled it onto Cf.
 
+**Mtr's own noise in .noise.** A one-device deck (Mtr at VGS = vdd, 0 V across it, into 1 kOhm)
+gives an input noise of 0.61 nV/rtHz at tt and 0.99 nV/rtHz at ss_hot, 70 % and 84 % of
+sqrt(4kT / gds) from the same operating point (46 and 71 Ohm): the model's channel noise of the
+MV device reads low, not negative. Mtr's share of the channel's noise power at ss_hot is about
+5 %, so the shortfall is under 0.05 nV/rtHz of the input-referred figure.
+
 **tr_noise.** With the idle pulser's 1 pF on the column the code-7 noise reads 6.52 nV/rtHz at
 ss_hot against the 6 nV/rtHz row (`signoff sim` tr_rx, ss_hot, schematic of tr_switch, other
 leaves extracted). The 1 pF and Mtr's 0.15 pF divide the source ahead of Cin, which raises the
