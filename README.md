@@ -131,60 +131,72 @@ switch's rows come from its block bench (benches/block/tr_switch.sp) on the extr
 ring time keeps 4.7 ns (1.3 %) inside its window at ss_hot, and no mismatch was simulated on it.
 
 Each block is drawn by its own gdstk script in layout/ and signed off alone (signoff/<block>.toml,
-each with a picture in doc/img/<block>_layout.png); in the run above each ends SIGNOFF PASS with
-no DRC error in the KLayout deck or Magic's full rules, an LVS match and a capacitance extraction,
-and its one row simulated on its extraction at the four corners:
+each with a picture in doc/img/<block>_layout.png). In the CI run above each ends SIGNOFF PASS
+with no DRC error in the KLayout deck or Magic's full rules, an LVS match, a capacitance extraction
+and its rows simulated on its extraction at the four corners; no mismatch was simulated on any of
+them. A block's size is its drawn outline, its area as sign-off measures it, and its wiring the
+extraction's total capacitance of wiring:
 
+- The T/R switch (layout/tr_switch.py) is 132.6 x 63.6 um (8440 um2): Mtr, an nfet_g5v0d10v5 of
+  80/0.5 um in 8 fingers, under hvi in a p+ guard ring at the bottom left, the logic in two rows
+  about a channel of met3 tracks beside it, and the three MIMs (the reservoir and the two timers'
+  capacitors) in a row above with the resistor strings under them. 44 devices and 7 ports match,
+  with 227 fF of wiring. Its block bench (benches/block/tr_switch.sp) on the extracted switch
+  reads tr_ron 47.0 to 72.4 Ohm (ss_hot) against 100, tr_t_ring 256.8 (ff_hot) to 345.3 ns
+  (ss_hot) in its 250 to 350 ns window and tr_t_gap 45.5 (ff_hot) to 64.0 ns (ss_hot) in its 30 to
+  80 ns window.
 - The LNA's input network (layout/lna_in.py) is 135.5 x 37.6 um (5089 um2): the input capacitor
-  Cin as four MIM units, Rin's six long lvt PMOS, the input reset switch and its driver; LVS
-  matches 13 devices and 6 ports. The LNA alone through C0 on the extracted network, with the
-  core's schematic (benches/block/lna_alone.sp), reads 4.15 to 5.30 nV/rtHz over the corners
-  against the architecture's 6.5.
+  Cin as four MIM units of 2.0 pF on one met3 sheet (in_lv), and Rin from in_lv to vss as six
+  nfet_01v8 of 0.5/20 um in series in a band along the bottom edge, their gates on a line from a
+  diode replica (21/4 um) fed from vdd through 13 legs of res_high_po drawn under Cin
+  (doc/design-notes.md, Input network at vss). The input sits at vss and the cell has no input
+  reset switch: while the column transmits, the T/R switch's shunt holds in_lv at vss. 25 devices
+  and 4 ports match, with 218 fF of wiring. Row lna_in_rin (benches/block/lna_in_rin.sp, Rin from
+  a 1 mV DC step with inn held) reads 20.4 MOhm at tt and 18.1 (ff_hot) to 33.4 MOhm (ss_hot)
+  against the architecture's 10 to 50; row lna_in_noise, the LNA alone through C0 on the extracted
+  network with the core's schematic (benches/block/lna_alone.sp), reads 4.49 nV/rtHz at tt and
+  4.15 (ss_cold) to 5.29 nV/rtHz (ss_hot) against the architecture's 6.5.
 - The LNA core (layout/lna_core.py) is 83.4 x 87.9 um (7331 um2), redrawn for the stretch noise
   row with its pair and folding sources 1.3 and 1.25 times wider at the same gm/ID
-  (doc/design-notes.md, LNA); 23 devices and 7 ports match. The LNA alone on the extracted core
-  reads 4.15 to 5.29 nV/rtHz (at most 6.5), and the extraction puts 29 fF of wiring on inn and
-  58 fF on out.
+  (doc/design-notes.md, LNA). Its reset switch, on hold, is two fingers of 0.42/0.5 um with a
+  half-size dummy on inn driven the other way, in one diffusion, so that its release leaves no
+  charge on Cf (doc/design-notes.md, LNA core reset after a transmit). 24 devices and 7 ports
+  match, with 1045 fF of wiring, 29 fF of it on inn and 59 fF on out (summed from the run's
+  extracted netlist). Row lna_noise, the LNA alone on the extracted core with lna_in's schematic,
+  reads 4.50 nV/rtHz at tt and 4.16 (ss_cold) to 5.30 nV/rtHz (ss_hot) against 6.5.
 - The TGC (layout/tgc.py) is 159.5 x 126.0 um (20096 um2): the two NMOS rows (tail and sink
   interleaved, the input pair common centroid) and the PMOS rows (loads interleaved, second stage,
   bias mirror) at the left; the 81 ladder units in 9 rows with a dummy at each end, the tap
   switches in a column beside them; the Miller capacitors in one row above with their switches
   over them and each unit's plate tie between the two; the decoder and the Miller drivers in a
-  row at the top; 257 devices and 9 ports match. Its code-7 gain on benches/block/tgc.sp is
-  19.65 dB at worst (ss_cold) against the architecture's 19.55 dB. The extraction puts 36.0 fF on
-  inm, over its 30 fF budget (signoff/pending).
+  row at the top. 257 devices and 9 ports match, with 1570 fF of wiring, 36.0 fF of it on inm,
+  over its 30 fF budget (signoff/pending). Its code-7 gain on benches/block/tgc.sp reads 19.88 dB
+  at tt and 19.65 (ss_cold) to 19.98 dB (ff_hot) against the architecture's 19.55 dB.
 - The buffer (layout/buf.py) is 36.5 x 24.3 um (888 um2), its follower in a deep n-well tub with
-  the body tied to out; 5 devices and 5 ports match. Its gain into the 2 pF ADC load reads -0.20
-  dB at worst (ss_hot) against the architecture's -0.5 dB.
-- The bias block (layout/bias.py) is 98.1 x 48.8 um (4784 um2); 48 devices and 6 ports match. Its
-  reference current settles within 5 % in 0.91 to 1.32 us (ss_cold) after a 1 us ramp, against
-  the architecture's 2 us.
+  the body tied to out; 5 devices and 5 ports match, with 168 fF of wiring. Its gain into the 2 pF
+  ADC load reads -0.19 dB at tt and -0.20 dB at worst (ss_hot) against the architecture's -0.5 dB.
+- The bias block (layout/bias.py) is 98.1 x 48.8 um (4784 um2); 48 devices and 6 ports match,
+  with 580 fF of wiring. Its reference current settles within 5 % in 1.155 us at tt and 0.91
+  (ff_hot) to 1.33 us (ss_cold) after a 1 us supply ramp, against the architecture's 2 us.
 
-Since those runs lna_in has been redrawn for the input at vss (doc/design-notes.md, Input network
-at vss: `signoff run signoff/lna_in.toml -j 2` of 2026-12-22, SIGNOFF PASS, Rin 18.1 to 33.4 MOhm
-extracted against the architecture's 10 to 50), the LNA core's reset switch has two fingers and a
-dummy, and the sixth block is drawn:
-
-- The T/R switch (layout/tr_switch.py) is 132.6 x 63.6 um (8440 um2 as sign-off measures it): Mtr
-  under hvi in a p+ guard ring at the bottom left, the logic in two rows about a channel of met3
-  tracks beside it, and the three MIMs in a row above with the resistor strings under them.
-  `signoff run signoff/tr_switch.toml -j 2` of 2026-12-22 ends SIGNOFF PASS, with its three rows
-  on the extracted switch as in the table above.
-
-The whole channel is drawn as one strip (layout/rx_channel.py, picture in
-doc/img/rx_channel_layout.png): the five blocks placed as subcells from the PMUT's end at the
-bottom to the ADC's end at the top, and the wires between them placed by hand on met4 and met5.
-It is 191.03 x 281.765 um (53826 um2), 3.97 um inside the 195 um pitch of a column (one wavelength
-at 7.58 MHz in water). `signoff run signoff/rx_channel.toml` ends SIGNOFF PASS: DRC in both decks
-on the strip, LVS of the flattened strip against cells/rx_channel.spice with its parents and
-leaves (346 devices and 8 ports match), an extraction with 3756 fF of wiring, the LEF check (size,
-8 pins, all metal under a pin or an obstruction), the width row and the code-7 gain and noise on
-the strip's own flat extraction: 40.11 dB at tt, 39.14 (ss_hot) to 40.92 dB (ff_hot), and 4.61 to
-5.52 nV/rtHz (ss_hot) against the stretch limit of 6, within 0.01 dB and 0.01 nV/rtHz of the
-channel's figures on the extracted leaves with the fixture's wiring. On this tree the strip holds
-six blocks, the T/R switch turned over at the in end, with `vref` on met5 and `in` on met3 at the
-bottom edge and `tx` on met3 at the left edge, and is 191.03 x 353.89 um; the figures of this
-paragraph are of the five-block strip of the earlier runs.
+The whole channel is drawn as one strip (layout/rx_channel.py): the six blocks placed as subcells
+from the PMUT's end at the bottom to the ADC's end at the top (the T/R switch and lna_in turned
+over at the in end, the LNA core with the bias block beside it, the TGC, the buffer), and the
+wires between them placed by hand on met3 to met5. `in` on met3 and `vref` on met5 leave at the
+bottom edge, `tx` on met3 at the left edge above the T/R switch, `out` on met3 at the top edge
+and the code pins on met3 at the left edge beside the TGC; vdd (met4) and vss (met5) are rails
+along the left edge. In the CI run above (signoff/rx_channel.toml, SIGNOFF PASS) the strip is
+191.28 x 354.695 um (67846 um2), 3.72 um inside the 195 um pitch of a column (one wavelength at
+7.58 MHz in water). DRC in both decks on the strip is clean; LVS of the flattened strip against
+cells/rx_channel.spice with its parents and leaves matches 403 devices and 9 ports, in the
+configuration's port order; the extraction has 4013 fF of wiring; and the LEF check passes (size
+191.28 by 354.695 um, 9 pins, all metal under a pin or an obstruction). On the strip's own flat
+extraction (benches/strip.sp) strip_width reads 191.28 um against 195, strip_gain 39.96 dB at tt
+and 38.99 (ss_hot) to 40.76 dB (ff_hot) against 38 to 42, and strip_noise 4.80 nV/rtHz at tt and
+5.79 nV/rtHz at worst (ss_hot) against the stretch limit of 6: at each corner 0.009 to 0.013 dB
+less gain and 0.004 to 0.008 nV/rtHz more noise than the channel on the extracted leaves with the
+fixture's wiring. The strip's picture, doc/img/rx_channel_layout.png, is still of the earlier
+five-block strip; it has not been redrawn from this tree's GDS.
 
 The LEF is a view the IP ships: the IP is the GDS (build/gds/rx_channel.gds), the LEF abstract
 (build/lef/rx_channel.lef, written by Magic from that GDS through layout/lef.tcl), the extracted
@@ -194,40 +206,52 @@ extraction are built by `make build` and `make test`, not committed. The pins' l
 are in the ports table below, and their places on the strip, from the LEF, in the datasheet.
 
 The noise_shares bench splits the output noise power at 7.58 MHz, code 7, by group of devices,
-found by their nets on the extracted core; its own row lna_noise_budget holds the LNA's part to
-the architecture's 5.6 nV/rtHz. At ss_hot in the run above the input pair takes 63.1 %, the
-folding sources 17.6 %, the tail with its bias 6.9 %, the NMOS mirror 5.2 % and the TGC 4.4 %.
-The table of every group at the four corners in doc/design-notes.md (Noise shares) is from the
-earlier run with only the LNA core and the TGC extracted.
+found by their nets on the extracted core and by their instance in the other blocks; its own row
+lna_noise_budget holds the LNA's part to the architecture's 5.6 nV/rtHz. At ss_hot in the CI run
+above, with all six blocks extracted, the input pair takes 61.6 %, the folding sources 17.1 %, the
+tail with its bias 6.5 %, the NMOS mirror 5.1 %, the TGC 4.1 % and the T/R switch 3.1 % (the
+script's group "other", which in this run holds the switch's devices alone); the cascode biases
+and the feedback resistor with the reset switch take 0.7 % each, the bias block 0.5 %, the input
+network with the reset switch's driver 0.3 % and each other group less than 0.2 %. The
+input-referred noise there is 5.78 nV/rtHz and the LNA's own part 5.55. The table of every group
+at the four corners in doc/design-notes.md (Noise shares) is from an earlier run with only the LNA
+core and the TGC extracted.
 
 The crossings of supply, temperature and passives are run outside CI (`make crossings`);
-doc/crossings.md holds their tables and names its run, on this design with all five blocks
-extracted and the fixture's wiring between them. There every row of the specification holds, the
-noise reads at most 5.57 nV/rtHz (ff, 85 C, passives high, 1.62 V), the TGC loop's margin at least
-61.7 deg and the headroom at least 34.8 mV; the TGC block's upper -3 dB point misses its 30 MHz
-budget at the slow and RC-high crossings (21.3 MHz at ss_cold), as signoff/pending says. Every
-bench fails when ngspice's operating point falls back to its transient one, and no log of that
-run or of the sign-off holds one.
+doc/crossings.md holds their tables and names its run.
+CROSSINGS-PARAGRAPH
+Every bench fails when ngspice's operating point falls back to its transient one, and no log of
+that run or of the sign-off holds one.
 
-In the same runs the seven planted faults are caught by signoff's faults check:
-fault_lna (the LNA's input reset switch on por instead of porb, in lna_in's schematic and layout
-alike and built by `make build`, caught by the gain row at 37.80 dB, ss_cold), fault_tgc (the
-code-7 tap switch one ladder unit too high, in the TGC's schematic and layout together, caught by
-the model's smallest step at 1.01 to 1.19 dB), fault_logic (the sequencer's step counter compared
-one count late, caught by seq_tb), fault_layout (an LNA core finger's drain on the wrong net,
-caught by LVS), fault_tgc_layout (two ladder units' ends joined in layout/tgc.py, caught by LVS),
-fault_buf (signoff/buf.toml: the follower's body on vss instead of out in schematic and layout,
-caught by buf_gain at -1.39 dB, ss_hot) and fault_strip (signoff/rx_channel.toml: the bias block's
-ib_tgc and ib_buf lines crossed in the strip's script, caught by LVS). Since then fault_lna has
-moved to signoff/lna_in.toml (Rin's string with its gates on vdd, schematic and layout alike,
-caught by lna_in_rin at 0.97 to 1.55 MOhm in the lna_in run named above), and fault_tr
-(signoff/rousonic.toml: rx's driver on por instead of tx, in the switch's schematic and layout
-alike, so that Mtr stays on through the transmit) is to be caught by tr_in_peak; the CI run's
-faults check shows it.
+In the CI run above each of the eight planted faults (tests/faults/) is caught by signoff's faults
+check in the configuration that lists it:
+
+- fault_lna (signoff/lna_in.toml): Rin's gates on vdd instead of the replica's line, in lna_in's
+  schematic and layout alike, so that LVS still matches; caught by lna_in_rin at 0.97 to
+  1.55 MOhm over the four corners, against 10 to 50.
+- fault_layout (signoff/lna_core.toml): an input-pair finger's drain on fb instead of fa in
+  layout/lna_core.py; caught by LVS (11 nfet_01v8_lvt in the layout against 10 in the schematic,
+  parallel ones counted as one, and tail, fa and fb unmatched).
+- fault_tgc_layout (signoff/tgc.toml): a met1 bridge in layout/tgc.py joining the ends of two
+  neighbouring ladder units that belong to different nodes; caught by LVS (the ladder resistor
+  XRl36 is 8.1 um long in the layout against 10.8 um in the schematic).
+- fault_buf (signoff/buf.toml): the follower's body on vss instead of out, in schematic and layout
+  alike; caught by buf_gain at -1.35 to -1.39 dB (ss_hot) against -0.5 dB.
+- fault_strip (signoff/rx_channel.toml): the bias block's ib_tgc and ib_buf lines crossed in the
+  strip's script; caught by LVS (ib_tgc and ib_buf one net in the layout, 166 nets against 167 in
+  the schematic).
+- fault_tgc (signoff/rousonic.toml): the code-7 tap switch one ladder unit too high, in the TGC's
+  schematic and layout together; caught by the model's smallest step, model_step_min, at 1.01
+  (ff_hot) to 1.19 dB against 1.6 dB.
+- fault_logic (signoff/rousonic.toml): the sequencer's step counter compared one count late;
+  caught by seq_bench with 6594 failed checks.
+- fault_tr (signoff/rousonic.toml): rx's driver on por instead of tx, in the switch's schematic
+  and layout alike, so that Mtr stays on through the transmit; caught by tr_in_peak at 0.54 to
+  0.88 V (ff_hot) against 0.2 V.
 
 The Verilog-A model (model/rx_channel.va, doc/model.md) takes its parameters at each corner from
-the block benches in the `model` command bench, and agrees with the transistor channel within
-0.070 to 0.100 dB at code 7. It is the channel's small-signal response, its input noise and its
+the block benches in the `model` command bench; in the CI run above its code-7 gain differs from
+the transistor channel's by 0.219 to 0.242 dB (ss_hot), against the row model_gain's 0.5 dB. It is the channel's small-signal response, its input noise and its
 clipping; it has no distortion below clipping, and its clipping is symmetric at the nearer end of
 the output's range. `make records` runs the records too long for transistors through it (echoes
 from 1 to 5 mm with the sequencer's schedule, a long spectrum at code 7), outside CI; doc/model.md
@@ -277,7 +301,7 @@ everything that fails is on the pending list.
 ## Ports of rx_channel
 
 In the order of cells/rx_channel.spice. The layer and edge of each pin are those of
-layout/rx_channel.py on this tree (a strip of 191.03 x 353.89 um); each pin's position, measured
+layout/rx_channel.py on this tree (a strip of 191.28 x 354.695 um in the CI run above); each pin's position, measured
 from the strip's lower-left corner in the LEF (build/lef/rx_channel.lef), is in the datasheet
 (Layout, The whole channel as one strip), written by `make datasheet` from the strip's run.
 
