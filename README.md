@@ -219,7 +219,13 @@ core and the TGC extracted.
 
 The crossings of supply, temperature and passives are run outside CI (`make crossings`);
 doc/crossings.md holds their tables and names its run.
-CROSSINGS-PARAGRAPH
+In its run of 2026-12-22 (on the T/R tree, every block extracted, the fixture's wiring between
+them) every row of the specification holds at every crossing: the noise reads at most 5.79
+nV/rtHz (ff, 85 C, passives high, 1.62 V) with Mtr in the path, the TGC loop's margin at least
+61.8 deg, the headroom at least 34.8 mV and the start-up at most 5.97 us (ss, 0 C, 1.98 V, against
+10 us; design notes, T/R switch). The TGC block's upper -3 dB point misses its 30 MHz budget at the
+slow and RC-high crossings (21.3 MHz at ss_cold), as signoff/pending says. The T/R rows were not
+run at the crossings.
 Every bench fails when ngspice's operating point falls back to its transient one, and no log of
 that run or of the sign-off holds one.
 

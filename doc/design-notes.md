@@ -614,6 +614,17 @@ unchanged in receive.
 **The held LNA core.** See "LNA core reset after a transmit": its reset switch was weak enough
 that the held core amplified the ring on in_lv and the release sampled it onto Cf.
 
+**Start-up at 1.98 V.** At the crossings (`make crossings`, doc/crossings.md) the start-up bench
+reads 5.97 us at ss, 0 C, 1.98 V (5.58 and 5.00 us at the other slow crossings at 1.98 V) against
+2.38 us at most before the T/R switch; the limit is 10 us. A rerun of that deck with more nodes
+saved shows the reference settled at 1.2 us and the LNA held at vref until hold falls near
+2.6 us; after it, in_lv steps by -0.5 mV as Msh opens and then rises slowly, to +0.77 mV at
+7.9 us, and the LNA output follows it through Cin (about -11 mV at 5 us) and comes back as in_lv
+does. The likely cause is Rin's string itself: its five inner nodes are charged through the
+gates' channel capacitance while vg rises at power-up, and they settle only through the string's
+own 25 MOhm, several microseconds, after Msh lets in_lv go. This was not traced further; the
+locked corners read 1.65 to 2.06 us, and the row holds everywhere.
+
 **Mtr's own noise in .noise.** A one-device deck (Mtr at VGS = vdd, 0 V across it, into 1 kOhm)
 gives an input noise of 0.61 nV/rtHz at tt and 0.99 nV/rtHz at ss_hot, 70 % and 84 % of
 sqrt(4kT / gds) from the same operating point (46 and 71 Ohm): the model's channel noise of the
