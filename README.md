@@ -110,10 +110,10 @@ resistors and capacitors at their high corner with ss and their low corner with 
 | strip width, a column's pitch (own row) | at most 195 um | 191.28 | | layout (strip) |
 | input-referred noise at 7.58 MHz, code 7, on the strip (own row) | at most 6 nV/rtHz | 4.80 | 5.79 (ss_hot) | the strip's flat extraction |
 | gain at 7.58 MHz, code 7, on the strip (own row) | 38 to 42 dB | 39.96 | 38.99 (ss_hot), 40.76 (ff_hot) | the strip's flat extraction |
-| T/R: largest \|in_lv\| from tx's rise to hold's fall, a 0/10 V burst through the whole PMUT model (own row tr_in_peak) | at most 0.2 V | 0.073 | 0.079 (ss_cold) | extracted leaves |
-| T/R: from tx's fall to out within 10 mV of idle, code 7 (own row tr_recovery) | at most 1 us | 0.54 | 0.56 (ff_hot) | extracted leaves |
+| T/R: largest \|in_lv\| from tx's rise to hold's fall, a 0/10 V burst through the whole PMUT model (own row tr_in_peak) | at most 0.2 V | 0.070 | 0.080 (ss_cold) | extracted leaves |
+| T/R: from tx's fall to out within 10 mV of idle, code 7 (own row tr_recovery) | at most 1 us | 0.52 | 0.56 (ff_hot) | extracted leaves |
 | T/R: echo 2.70 us after the burst, against no transmit, code 0 (own row tr_echo_2mm) | within +/-0.5 dB | -0.03 | +0.04 (ss_cold) | extracted leaves |
-| T/R: echo 1.35 us after the burst, against no transmit, code 0 (own row tr_echo_1mm) | within +/-1 dB | -0.15 | -0.39 (ss_hot) | extracted leaves |
+| T/R: echo 1.35 us after the burst, against no transmit, code 0 (own row tr_echo_1mm) | within +/-1 dB | -0.15 | -0.40 (ss_hot) | extracted leaves |
 | T/R: noise at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_noise) | at most 6 nV/rtHz | 5.45 | 6.58 (ss_hot), missed; in signoff/pending | extracted leaves |
 | T/R: gain at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_gain) | 38 to 42 dB | 39.37 | 38.43 (ss_hot), 40.13 (ff_hot) | extracted leaves |
 | T/R: in_lv's DC level in receive (own row in_lv_dc) | at most 20 mV | 0.0 | 0.0 | extracted leaves |
