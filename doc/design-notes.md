@@ -765,7 +765,8 @@ the three MIMs in a row above with the resistor strings under them. Runs named `
   benches start from a true operating point, so nothing waits for a start-up) and the steps are
   0.5 ns, which is 260 points a cycle at 7.58 MHz: tr_echo at tt took 84 s alone against 174 s in
   the CI run, with in_peak 69.6 against 73.1 mV and the echo ratios within 0.01 dB (hand run of
-  the CI run's tt deck); tr_recovery at ss_cold reads 0.335 us as before (`signoff sim`).
+  the CI run's tt deck); tr_recovery at ss_cold reads 0.335 us as before (`signoff sim`). The next
+  clean-clone CI run took 17.1 min.
 - **Transient operating point.** When gmin and source stepping both fail, ngspice takes the
   point where a short transient leaves the circuit and goes on without an error, so a bench
   prints figures of a false point. It happened once, in the tgc_loop bench at one crossing (TGC,
