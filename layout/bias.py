@@ -2,7 +2,7 @@ import pathlib
 import re
 import sys
 
-from draw import (SD, TAP, Layout, Mos, Resistor, abba, array_implants, check_sizes, finger_sizes, mim, nm, snap, span,
+from draw import (SD, TAP, Layout, Mos, Resistor, Strips, abba, array_implants, check_sizes, finger_sizes, mim, nm, snap, span,
                   tap_strip, write)
 
 # sizes as in cells/bias.spice: total w (um), l (um), fingers
@@ -100,7 +100,7 @@ class Channel:
                     sys.exit(f"layout/bias.py: drops of {n0} and {n1} meet at x {x0}, {x1}")
 
 
-class Small:
+class Small(Strips):
     """one small device or a few in one diffusion, for a row beside the channel: gates on bars on
     the channel's side, rail strips extended to the tap on the other side, every other strip and
     each gate group a pin"""
@@ -110,21 +110,6 @@ class Small:
         assert all(fingers(name) == (w, l, 1) for name in names) and len(names) == len(gates)
         self.kind, self.w, self.l, self.nets, self.gates, self.sd = kind, w, l, nets, gates, sd
         self.length = len(gates) * self.l + len(nets) * sd
-
-    def strip_u(self, j):
-        return j * (self.sd + self.l) + self.sd // 2
-
-    def gate_mid(self, i):
-        return (i + 1) * self.sd + i * self.l + self.l // 2
-
-    def groups(self):
-        out = []
-        for i, net in enumerate(self.gates):
-            if out and out[-1][1] == net:
-                out[-1][0].append(i)
-            else:
-                out.append(([i], net))
-        return out
 
     def place(self, x, rail):
         self.x = x

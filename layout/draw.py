@@ -236,6 +236,26 @@ class Mos:
         return xs
 
 
+class Strips:
+    """places along one diffusion of gates (length l) between strips (sd wide), from its left end,
+    and its gates grouped by net where neighbours share one; for self.gates, self.l and self.sd"""
+
+    def strip_u(self, j):
+        return j * (self.sd + self.l) + self.sd // 2
+
+    def gate_mid(self, i):
+        return (i + 1) * self.sd + i * self.l + self.l // 2
+
+    def groups(self):
+        out = []
+        for i, net in enumerate(self.gates):
+            if out and out[-1][1] == net:
+                out[-1][0].append(i)
+            else:
+                out.append(([i], net))
+        return out
+
+
 class Resistor:
     """res_high_po unit, body along y centred on (x, y): poly heads with slotted contacts, met1 on
     each head; rpm and psdm are drawn once over the array by array_implants"""

@@ -2,7 +2,7 @@ import pathlib
 import re
 import sys
 
-from draw import (TAP, Layout, Mos, Resistor, alternate, array_implants, check_mim, check_sizes, finger_sizes, mim,
+from draw import (TAP, Layout, Mos, Resistor, Strips, alternate, array_implants, check_mim, check_sizes, finger_sizes, mim,
                   nm, ring, span, tap_strip, write)
 
 # sizes as in cells/tr_switch.spice: total w (um), l (um), fingers
@@ -58,7 +58,7 @@ def fingers(name):
     return finger_sizes(SIZE, name)
 
 
-class Small:
+class Small(Strips):
     """one logic device, or a series or parallel group in one diffusion, in a row beside the channel:
     gates on bars on the channel's side, rail strips extended to the row's tap, every other strip
     and each gate group a pin that drops on met2 to its net's track"""
@@ -69,21 +69,6 @@ class Small:
         self.kind, self.w, self.l, self.nets, self.gates = kind, w, l, nets, gates
         self.rail, self.inner, self.also, self.sd = rail, set(inner), set(also), sd
         self.length = len(gates) * l + len(nets) * sd
-
-    def strip_u(self, j):
-        return j * (self.sd + self.l) + self.sd // 2
-
-    def gate_mid(self, i):
-        return (i + 1) * self.sd + i * self.l + self.l // 2
-
-    def groups(self):
-        out = []
-        for i, net in enumerate(self.gates):
-            if out and out[-1][1] == net:
-                out[-1][0].append(i)
-            else:
-                out.append(([i], net))
-        return out
 
     def pins(self, x):
         # (net, x) of every drop, with the device's left end at x
