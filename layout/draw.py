@@ -236,6 +236,18 @@ class Mos:
         return xs
 
 
+def assign_tracks(spans, gap=1000):
+    """{net: track} for nets that each span (lo, hi) along a channel: in order of their left
+    ends, each to the lowest track free there, gap clear of the last span on it"""
+    free, track = [], {}
+    for net in sorted(spans, key=lambda n: spans[n]):
+        lo, hi = spans[net]
+        k = next((k for k, end in enumerate(free) if end + gap < lo), len(free))
+        free[k:k + 1] = [hi]
+        track[net] = k
+    return track
+
+
 class Strips:
     """places along one diffusion of gates (length l) between strips (sd wide), from its left end,
     and its gates grouped by net where neighbours share one; for self.gates, self.l and self.sd"""

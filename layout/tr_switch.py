@@ -2,8 +2,8 @@ import pathlib
 import re
 import sys
 
-from draw import (TAP, Layout, Mos, Resistor, Strips, alternate, array_implants, check_mim, check_sizes, finger_sizes, mim,
-                  nm, ring, span, tap_strip, write)
+from draw import (TAP, Layout, Mos, Resistor, Strips, alternate, array_implants, assign_tracks, check_mim,
+                  check_sizes, finger_sizes, mim, nm, ring, span, tap_strip, write)
 
 # sizes as in cells/tr_switch.spice: total w (um), l (um), fingers
 SIZE = {
@@ -131,13 +131,8 @@ class Channel:
             xs = [x for x, _ in self.drops.get(net, [])] + self.m4.get(net, []) + self.touch.get(net, [])
             xs += self.reach.get(net, [])
             self.spans[net] = (min(xs), max(xs))
-        free, self.track = [], {}
-        for net in sorted(self.spans, key=lambda n: self.spans[n]):
-            lo, hi = self.spans[net]
-            k = next((k for k, end in enumerate(free) if end + 1000 < lo), len(free))
-            free[k:k + 1] = [hi]
-            self.track[net] = k
-        return len(free)
+        self.track = assign_tracks(self.spans)
+        return max(self.track.values(), default=-1) + 1
 
     def draw(self, y0):
         lay = self.lay
