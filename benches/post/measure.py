@@ -201,23 +201,6 @@ def largest_magnitude(time, value, start, stop):
     return float(max(np.abs(value[inside]).max(initial=0.0), np.abs(ends).max()))
 
 
-def edge(time, value, threshold, rising, after=None):
-    """First crossing of threshold in the given direction, after a time if one is given,
-    linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    above = value > threshold
-    for index in np.nonzero(above[:-1] != above[1:])[0]:
-        if bool(above[index + 1]) != rising:
-            continue
-        moment = time[index] + (threshold - value[index]) * (time[index + 1] - time[index]) / (
-            value[index + 1] - value[index])
-        if after is None or moment > after:
-            return float(moment)
-    direction = "rising" if rising else "falling"
-    raise MeasureError(f"no {direction} crossing of {threshold:g}" + ("" if after is None else f" after {after:g} s"))
-
-
 def settle_time(time, value, final, tolerance):
     """First time after which value stays within tolerance of final to the end of the record."""
     time = np.asarray(time, dtype=float)
@@ -230,13 +213,29 @@ def settle_time(time, value, final, tolerance):
     return float(time[last + 1])
 
 
-def edges(time, value, threshold):
-    """Times at which value crosses threshold, rising or falling, linearly interpolated."""
+def _crossings(time, value, threshold):
+    """Samples after which value crosses threshold, each with its linearly interpolated time and
+    whether it rises."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float) - threshold
     index = np.nonzero(np.sign(value[:-1]) != np.sign(value[1:]))[0]
     index = index[value[index] != value[index + 1]]
-    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+    moments = time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+    return moments, value[index + 1] > value[index]
+
+
+def edges(time, value, threshold):
+    """Times at which value crosses threshold, rising or falling, linearly interpolated."""
+    return _crossings(time, value, threshold)[0]
+
+
+def edge(time, value, threshold, rising, after=None):
+    """First crossing of threshold in the given direction, after a time if one is given."""
+    for moment, rises in zip(*_crossings(time, value, threshold)):
+        if rises == rising and (after is None or moment > after):
+            return float(moment)
+    direction = "rising" if rising else "falling"
+    raise MeasureError(f"no {direction} crossing of {threshold:g}" + ("" if after is None else f" after {after:g} s"))
 
 
 def code_pins(columns):

@@ -12,7 +12,7 @@ F0 = 7.58e6
 
 
 def sequence(data):
-    """tx's rise and fall and hold's fall after tx's, at half of tx's high level."""
+    """tx's rise and fall and hold's fall after tx's, at half of tx's high level, and that level."""
     time = measure.column(data, "time")
     tx = measure.column(data, "v(tx)")
     level = 0.5 * float(tx.max())
@@ -21,18 +21,21 @@ def sequence(data):
     rise = measure.edge(time, tx, level, rising=True)
     fall = measure.edge(time, tx, level, rising=False, after=rise)
     hold = measure.edge(time, measure.column(data, "hold"), level, rising=False, after=fall)
-    return rise, fall, hold
+    return rise, fall, hold, level
+
+
+def shunt_opens(data, level, fall):
+    """When the shunt's gate sh falls through the same level after tx's fall."""
+    return measure.edge(measure.column(data, "time"), measure.column(data, "sh"), level, rising=False, after=fall)
 
 
 def echo(folder, args):
     transmit = measure.read_wrdata(os.path.join(folder, "tr_transmit.txt"))
     quiet = measure.read_wrdata(os.path.join(folder, "tr_quiet.txt"))
-    rise, fall, hold = sequence(transmit)
+    rise, fall, hold, level = sequence(transmit)
     time = measure.column(transmit, "time")
     measure.report("in_peak_v", measure.largest_magnitude(time, measure.column(transmit, "in_lv"), rise, hold))
-    measure.report("t_ring_ns", (measure.edge(time, measure.column(transmit, "sh"),
-                                              0.5 * float(measure.column(transmit, "v(tx)").max()),
-                                              rising=False, after=fall) - fall) * 1e9)
+    measure.report("t_ring_ns", (shunt_opens(transmit, level, fall) - fall) * 1e9)
     measure.report("t_release_ns", (hold - fall) * 1e9)
     for name, delay in (("1mm", args.echo_1mm), ("2mm", args.echo_2mm)):
         start = args.fire + delay
@@ -47,7 +50,7 @@ def echo(folder, args):
 
 def recovery(folder, args):
     data = measure.read_wrdata(os.path.join(folder, "tr_recovery.txt"))
-    rise, fall, _ = sequence(data)
+    rise, fall, _, _ = sequence(data)
     time = measure.column(data, "time")
     out = measure.column(data, "v(out)")
     idle = measure.baseline(time, out, rise - args.idle, rise)

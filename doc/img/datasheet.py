@@ -722,10 +722,9 @@ def transmit_record(run):
     try:
         data = measure.read_wrdata(str(path))
         columns = {name: np.real(measure.column(data, name)) for name in TR_COLUMNS}
-        rise, fall, release = tr_post.sequence(data)
-        time = columns["time"]
-        opened = measure.edge(time, columns["sh"], 0.5 * float(columns["v(tx)"].max()), rising=False, after=fall)
-        peak = measure.largest_magnitude(time, columns["in_lv"], rise, release)
+        rise, fall, release, level = tr_post.sequence(data)
+        opened = tr_post.shunt_opens(data, level, fall)
+        peak = measure.largest_magnitude(columns["time"], columns["in_lv"], rise, release)
     except measure.MeasureError as error:
         raise DatasheetError(f"{path}: {error}") from None
     printed = [entry.value for name, row in run.config.rows.items() if row["figure"] == TR_PEAK
