@@ -11,9 +11,10 @@ at the top), and joined by straight wires placed here by hand on met3 to met5.
 
 vss is a met5 rail and vdd a met4 rail along the strip's left edge, each leaf's own left-edge
 rail joining them through a via stack in the margin; the bias block's rails continue the LNA
-core's, lna_in's vss rises to the bias block's and the T/R switch's to lna_in's. Leaf ports are found by their labels in each
-leaf's GDS; every via stack into a leaf is checked against that leaf's metal, so that a wire
-lands on its own pin and on nothing else. Coordinates are integers in nm.
+core's, lna_in's vss rises to the bias block's and the T/R switch's to lna_in's. Leaf ports are
+found by their labels in each leaf's GDS; every via stack into a leaf is checked against that
+leaf's metal, so that a wire lands on its own pin and on nothing else. Coordinates are integers
+in nm.
 """
 
 import pathlib
