@@ -563,6 +563,15 @@ referred to the source through C0 at -62.3 dB at tt, -63.6 at ss_hot and -61.2 a
 
 ## Strip
 
+- **por crossed ib_lna with the T/R switch in.** With the T/R switch at the in end, por first ran
+  from the bias block's pin down the gap between the core and the bias block on met5, across the
+  met5 line that takes ib_lna along the bias block's lower edge; the script checks wires only
+  against the leaves' metal, so the two strip wires met and LVS found por and ib_lna as one net
+  (`signoff run signoff/rx_channel.toml --only lvs`). por now goes straight down from its pin on
+  the right of lna_in, clear of ib_lna's line, and LVS matches.
+- **A net drawn wholly in one leaf.** The strip's in is now the switch's own met3 sheet, so the
+  strip's extraction and the switch's carry the same capacitance on it, and benches/lib/wiring.py
+  stopped on a difference of -1e-30 F. It now takes a difference under 0.001 fF as none.
 - **lna_in's por out of reach.** The strip's script checks every via stack that lands on a leaf's
   pin against the leaf's own metal, and the first strip stopped at lna_in's por (its gate strap on
   met1, 0.35 x 0.3 um), whose met2 pad would have touched porb's met2 line beside it. A met1 strap
@@ -759,6 +768,13 @@ the three MIMs in a row above with the resistor strings under them. Runs named `
 
 ## Benches
 
+- **tr_echo at code 7.** The first tr_echo deck set the code with alterparam but ran its first
+  transient before a reset, so the transmit ran at code 7 and the quiet run at code 0, and the
+  echoes read 12.5 and 14.5 dB apart. A reset now follows the alterparam (echo rows -0.13 and
+  -0.03 dB at tt on the schematic switch).
+- **Crossings without the switch.** benches/block/crossings.toml listed only the five earlier
+  leaves, so the first `make crossings` on the T/R tree failed every channel bench for want of
+  tr_switch; the switch is now among its extracted leaves.
 - **Transmit benches' length.** As first written, tr_echo (two 4.4 us transients at 0.25 ns
   steps from a burst at 1 us) and tr_recovery took 160 to 185 s and about 100 s a corner, and the
   clean-clone CI run took 26.1 min against its 30 min aim. The burst now fires at 0.5 us (the
