@@ -91,18 +91,25 @@ $(addprefix signoff-,$(SIGNOFF_NAMES)): signoff-%:
 ci: test signoff
 
 # block and channel benches at the crossings of supply, temperature and passives (outside CI);
-# mismatch samples only at tt, since the tables hold none at the crossings
+# mismatch samples only at tt, since the tables hold none at the crossings. The T/R benches run
+# at every crossing of 1.62 and 1.98 V with 0 and 85 C for each process and its passives, in their
+# own folders; the table script reads from each run's folder which crossings its bench was meant for
 CROSSINGS := benches/block/crossings.toml
 CROSSINGS_BENCHES := lna tgc buf bias ac noise thd lna_loop tgc_loop startup startup_slow headroom
 CROSSINGS_CORNERS := ss_cold,ss_hot,ff_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
+CROSSINGS_TR_BENCHES := tr_switch tr_echo
+CROSSINGS_TR_CORNERS := tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
 CROSSINGS_OUT ?= build/crossings
+CROSSINGS_RUNS := $(addprefix $(CROSSINGS_OUT)/,tt supplies tr_tt tr_supplies)
 JOBS ?= 2
 
 .PHONY: crossings
 crossings:
 	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner tt -j $(JOBS) --out $(CROSSINGS_OUT)/tt
 	-signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --at vdd=1.62,1.98 --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/supplies
-	$(PYTHON) benches/block/crossings_table.py $(CROSSINGS_OUT)/tt $(CROSSINGS_OUT)/supplies --config $(CROSSINGS) --doc doc/crossings.md
+	-signoff sim $(CROSSINGS) $(CROSSINGS_TR_BENCHES) --corner tt -j $(JOBS) --out $(CROSSINGS_OUT)/tr_tt
+	-signoff sim $(CROSSINGS) $(CROSSINGS_TR_BENCHES) --corner $(CROSSINGS_TR_CORNERS) --at vdd=1.62,1.98 --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/tr_supplies
+	$(PYTHON) benches/block/crossings_table.py $(CROSSINGS_RUNS) --config $(CROSSINGS) --doc doc/crossings.md
 
 # the datasheet and its curves from the last sign-off runs of the channel, of each drawn block and of
 # the strip

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -168,3 +169,142 @@ def test_the_command_writes_the_document(tmp_path):
 ])
 def test_rounding_never_moves_a_figure_across_its_limit(value, low, high, text):
     assert crossings_table.shown(value, low, high) == text
+
+
+# groups run at different crossings: what each bench was meant to reach, from its run folders
+
+GROUPS_CASE = CASES / "groups"
+GROUPS_CONFIG = GROUPS_CASE / "crossings.toml"
+GROUPS_RUNS = ["blocks", "tt", "supplies"]
+
+
+def generate_groups(runs, config=GROUPS_CONFIG):
+    template = (GROUPS_CASE / "template.md").read_text()
+    text, _ = crossings_table.generate([str(run) for run in runs], str(config), template)
+    return text
+
+
+def groups_copy(tmp_path):
+    """The case's three run folders, copied to be changed."""
+    for name in GROUPS_RUNS:
+        shutil.copytree(GROUPS_CASE / name, tmp_path / name)
+    return [tmp_path / name for name in GROUPS_RUNS]
+
+
+def table_of(text, title):
+    begin = text.index(f"<!-- crossings_table {title} begin")
+    end = text.index(f"<!-- crossings_table {title} end")
+    return tables(text[begin:end])
+
+
+def test_groups_known_answer():
+    text = generate_groups([GROUPS_CASE / name for name in GROUPS_RUNS])
+    assert text == (GROUPS_CASE / "expected.md").read_text()
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_each_group_lists_its_own_crossings_in_either_order(tmp_path, order):
+    runs = groups_copy(tmp_path)
+    if order == "reversed":
+        runs = runs[::-1]
+        for run in runs:
+            path = run / "spec" / "values.csv"
+            lines = path.read_text().splitlines()
+            path.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    text = generate_groups(runs)
+    expected = (GROUPS_CASE / "expected.md").read_text()
+    for title in ("LNA", "T/R switch", "Channel"):
+        assert table_of(text, title) == table_of(expected, title)
+    lna, switch = table_of(text, "LNA"), table_of(text, "T/R switch")
+    # the block benches were not meant for tt at 0 C or for the passives low: no line, not a miss
+    assert len(lna) == 6 and not any("tt 0 C" in line or "RC low" in line for line in lna)
+    assert "| ss 0 C, RC low, 1.62 V | **249.96 miss** |" in switch
+    assert "| tt 0 C, 1.98 V | 302 |" in switch and len(switch) == 10
+    assert "| **ss 0 C, 1.62 V** | **37.95 miss** | not run |" in table_of(text, "Channel")
+
+
+def test_a_crossing_meant_but_not_reached_is_a_miss(tmp_path):
+    runs = groups_copy(tmp_path)
+    # one failed run: signoff then writes none of the row's values, and keeps every run folder
+    (runs[2] / "spec" / "values.csv").write_text(HEADER + "\n")
+    text = generate_groups(runs)
+    switch = table_of(text, "T/R switch")
+    assert "| **tt, 1.8 V** | 280 |" in switch
+    assert sum("| **no value, miss** |" in line for line in switch) == 6
+    assert "| ss 0 C, RC low, 1.98 V | **no value, miss** |" in switch
+    assert "of 7 figures, 6 miss their limit, 6 of them for want of a value (a failed run)" in text
+    assert table_of(text, "LNA") == table_of((GROUPS_CASE / "expected.md").read_text(), "LNA")
+
+
+def test_a_bench_with_no_run_folder_fails(tmp_path):
+    runs = groups_copy(tmp_path)
+    with pytest.raises(crossings_table.TableError, match="bench noise has no run folder in the folders given"):
+        generate_groups([runs[0], runs[2]])
+
+
+def test_values_without_run_folders_beside_folders_with_them_fail(tmp_path):
+    runs = groups_copy(tmp_path)
+    bare = write_run(tmp_path / "bare", ["noise,tt,4.79,nV/rtHz,layout"])
+    with pytest.raises(crossings_table.TableError, match="bare holds values without run folders beside them"):
+        generate_groups(runs + [bare])
+
+
+def test_a_value_without_its_run_folder_fails(tmp_path):
+    runs = groups_copy(tmp_path)
+    shutil.rmtree(runs[2] / "spec" / "tr_switch" / "ss_cold_vdd_1.98")
+    with pytest.raises(crossings_table.TableError,
+                       match=r"values.csv:5: row tr_t_ring has a value at a crossing with no run folder tr_switch/"):
+        generate_groups(runs)
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("tr_switch/ss_hot_vdd_1.62", "run folder 'ss_hot_vdd_1.62' is not CORNER"),
+    ("tr_switch/tt_cold_vdd", "run folder 'tt_cold_vdd' is not CORNER"),
+    ("tr_switch/tt_cold_vdd_1.6x2", "run folder 'tt_cold_vdd_1.6x2' is not CORNER"),
+    ("idd/tt", "run folder of a bench 'idd' that the configuration does not give"),
+])
+def test_a_garbled_or_unknown_run_folder_fails(tmp_path, folder, message):
+    runs = groups_copy(tmp_path)
+    (runs[2] / "spec" / folder).mkdir(parents=True)
+    with pytest.raises(crossings_table.TableError, match=re.escape(message)):
+        generate_groups(runs)
+
+
+def test_a_bench_folder_without_runs_fails(tmp_path):
+    runs = groups_copy(tmp_path)
+    (runs[1] / "spec" / "ac").mkdir()
+    with pytest.raises(crossings_table.TableError, match="a bench's folder without run folders"):
+        generate_groups(runs)
+
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27},
+    "ss_cold": {"process": "ss", "vdd": 1.62, "temp": 0},
+    "ss_cold_rc_low": {"process": "ss", "vdd": 1.62, "temp": 0},
+}
+
+
+@pytest.mark.parametrize("order", ["short name first", "long name first"])
+@pytest.mark.parametrize("name, crossing", [
+    ("ss_cold_rc_low_vdd_1.98", ("ss_cold_rc_low", 1.98, 0.0, ())),
+    ("ss_cold_vdd_1.98", ("ss_cold", 1.98, 0.0, ())),
+    ("ss_cold", ("ss_cold", 1.62, 0.0, ())),
+    ("tt", ("tt", 1.8, 27.0, ())),
+    ("tt_vdd_1.62_temp_85", ("tt", 1.62, 85.0, ())),
+    ("ss_cold_rc_low_vdd_1.62_vref_0.9", ("ss_cold_rc_low", 1.62, 0.0, (("vref", 0.9),))),
+    ("tt_sample_3", None),
+])
+def test_a_run_folder_names_its_crossing(name, crossing, order):
+    corners = CORNERS if order == "short name first" else dict(reversed(CORNERS.items()))
+    assert crossings_table.point_crossing(name, corners, "case") == crossing
+
+
+def test_the_command_writes_the_groups_document(tmp_path):
+    out = tmp_path / "crossings.md"
+    done = subprocess.run(
+        [sys.executable, "benches/block/crossings_table.py", *(str(GROUPS_CASE / name) for name in GROUPS_RUNS),
+         "--config", str(GROUPS_CONFIG), "--doc", str(GROUPS_CASE / "template.md"), "--out", str(out)],
+        capture_output=True, text=True, cwd=ROOT,
+    )
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == (GROUPS_CASE / "expected.md").read_text()

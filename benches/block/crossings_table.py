@@ -6,6 +6,15 @@ table per bench group, one line per crossing and one column per row, each figure
 limit. The document is its own template: the tables sit between crossings_table markers, and
 everything around them is copied as it stands. A document without markers is read once by its
 headings (## LNA ..., ## Channel), and each group's first table is taken as the one to replace.
+
+Groups may be run at different crossings. What each bench was meant to reach is read from the
+runs themselves: beside values.csv, signoff makes a folder BENCH/POINT for each run before it
+starts it, and values.csv holds a row only where every run of it gave a value, so a failed run
+leaves its folder and no figure. A group's table lists the crossings of its benches' run folders,
+and one of them without a value is a miss for want of a value. A values.csv without run folders
+beside it (a copied file) says nothing of what was meant: then every group is taken to be meant
+for every crossing that any run reached, and a corner of the configuration that none reached
+stands at its own supply.
 """
 
 import argparse
@@ -27,6 +36,7 @@ GROUPS = {
     "tgc": "TGC",
     "buf": "Buffer",
     "bias": "Bias",
+    "tr_switch": "T/R switch",
     "ac": "Channel",
     "noise": "Channel",
     "thd": "Channel",
@@ -35,6 +45,7 @@ GROUPS = {
     "startup": "Channel",
     "startup_slow": "Slow supply ramp",
     "headroom": "Headroom",
+    "tr_echo": "Transmit and receive",
 }
 
 # unit printed -> unit shown, factor
@@ -79,6 +90,10 @@ def load_config(path, root=ROOT):
 
 # runs
 
+def bench_of(spec):
+    return spec["figure"].split(".")[0]
+
+
 def values_file(folder):
     folder = Path(folder)
     for path in (folder / "spec" / "values.csv", folder / "values.csv", folder):
@@ -107,8 +122,9 @@ def parse_where(where, corners, origin):
 
 
 def read_values(path, rows, corners):
-    """(row, crossing) -> value or None (a run without a value); crossings; netlists seen."""
-    values, crossings, netlists = {}, set(), set()
+    """(row, crossing) -> value or None (a run without a value); crossings; (row, crossing) ->
+    netlist as labelled; (row, crossing) -> the line's origin."""
+    values, crossings, netlists, origins = {}, set(), {}, {}
     try:
         for origin, row, where, text, unit, netlist in measure.values_records(path):
             if row not in rows:
@@ -130,38 +146,121 @@ def read_values(path, rows, corners):
                 raise TableError(f"{origin}: row {row} at {where!r} twice")
             values[row, crossing] = value
             crossings.add(crossing)
-            if netlist:
-                netlists.add(netlist)
+            netlists[row, crossing] = netlist
+            origins[row, crossing] = origin
     except measure.MeasureError as error:
         raise TableError(str(error)) from None
-    return values, crossings, netlists
+    return values, crossings, netlists, origins
 
 
-def read_runs(folders, rows, corners):
-    """Values of all folders; a later folder's value replaces an earlier one's (a rerun)."""
-    values, crossings, netlists, replaced = {}, set(), set(), []
+# a run's folder is named by its where, each character other than a letter, digit, _ . + or -
+# written as _: "ss_cold_rc_low vdd=1.62" -> ss_cold_rc_low_vdd_1.62, "tt sample 3" -> tt_sample_3
+SETTING = re.compile(r"_([A-Za-z]\w*?)_([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=_|$)")
+
+
+def point_crossing(name, corners, origin):
+    """Crossing of a run folder's name; None for a mismatch sample, which no table holds. The
+    longest corner name that leaves NAME_VALUE pairs is taken (ss_cold_rc_low before ss_cold)."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if name != corner and not name.startswith(corner + "_"):
+            continue
+        words, index = [corner], len(corner)
+        while index < len(name):
+            match = SETTING.match(name, index)
+            if not match:
+                break
+            words.append(f"{match[1]}={match[2]}")
+            index = match.end()
+        else:
+            if words[-1].startswith("sample="):
+                return None
+            return parse_where(" ".join(words), corners, origin)
+    raise TableError(f"{origin}: run folder {name!r} is not CORNER or CORNER_NAME_VALUE... of a corner in the configuration")
+
+
+def read_record(path, benches, corners):
+    """Bench -> the crossings it was meant to reach, from the run folders BENCH/POINT beside
+    values.csv; None where there are none."""
+    record = {}
+    for folder in sorted(path.parent.iterdir()):
+        if not folder.is_dir():
+            continue
+        if folder.name not in benches:
+            raise TableError(f"{folder}: run folder of a bench {folder.name!r} that the configuration does not give")
+        points = [point for point in sorted(folder.iterdir()) if point.is_dir()]
+        if not points:
+            raise TableError(f"{folder}: a bench's folder without run folders")
+        crossings = {point_crossing(point.name, corners, point) for point in points}
+        record[folder.name] = crossings - {None}
+    return record or None
+
+
+def read_runs(folders, rows, corners, benches):
+    """Values of all folders; a later folder's value replaces an earlier one's (a rerun). meant
+    holds bench -> (crossings, folders) from the run folders, or is None where no folder has any."""
+    values, crossings, netlists, replaced, records = {}, set(), {}, [], []
     for folder in folders:
         path = values_file(folder)
-        own, own_crossings, own_netlists = read_values(path, rows, corners)
+        own, own_crossings, own_netlists, origins = read_values(path, rows, corners)
+        record = read_record(path, benches, corners)
+        records.append((folder, record))
+        if record is not None:
+            for (row, crossing), origin in origins.items():
+                bench = bench_of(rows[row])
+                if bench in benches and crossing not in record.get(bench, ()):
+                    raise TableError(f"{origin}: row {row} has a value at a crossing with no run folder {bench}/... beside it")
         replaced += [(key, folder) for key in own if key in values]
         values.update(own)
         crossings |= own_crossings
-        netlists |= own_netlists
-    return values, crossings, netlists, replaced
+        netlists.update(own_netlists)
+    bare = [folder for folder, record in records if record is None]
+    if not bare:
+        meant = {}
+        for folder, record in records:
+            for bench, reached in record.items():
+                held, where = meant.setdefault(bench, (set(), []))
+                held |= reached
+                where.append(folder)
+    elif len(bare) == len(records):
+        meant = None
+    else:
+        raise TableError(f"{bare[0]} holds values without run folders beside them, and other folders given hold theirs;"
+                         " what its benches were meant to reach is unknown")
+    return values, crossings, netlists, replaced, meant
 
 
 # crossings
 
+def in_order(crossings, corners):
+    """tt first, then the configuration's corners in order, each at its supplies."""
+    order = list(corners)
+    return sorted(crossings, key=lambda c: (corners[c[0]]["process"] != "tt", order.index(c[0]), c[1:]))
+
+
 def all_crossings(seen, corners):
-    """tt first, then the configuration's corners in order, each at its supplies; a corner
-    that no run reached stands at its own supply, with no value."""
+    """Every crossing seen; a corner that no run reached stands at its own supply, with no value
+    (for values without run folders, which say nothing of what was meant)."""
     reached = {crossing[0] for crossing in seen}
     crossings = set(seen)
     for name, corner in corners.items():
         if name not in reached:
             crossings.add((name, float(corner["vdd"]), float(corner.get("temp", 27)), ()))
-    order = list(corners)
-    return sorted(crossings, key=lambda c: (corners[c[0]]["process"] != "tt", order.index(c[0]), c[1:]))
+    return in_order(crossings, corners)
+
+
+def group_crossings(names, rows, meant, values):
+    """The crossings that a group's benches were meant to reach, in order, and the folders that
+    hold their runs; a bench with no run folder in any folder given fails."""
+    crossings, folders = set(), []
+    for bench in dict.fromkeys(bench_of(rows[name]) for name in names):
+        if bench not in meant:
+            raise TableError(f"bench {bench} has no run folder in the folders given, so the crossings of its rows are"
+                             " unknown; give the folder of its runs")
+        held, where = meant[bench]
+        crossings |= held
+        folders += [folder for folder in where if folder not in folders]
+    crossings |= {crossing for row, crossing in values if row in names}
+    return crossings, folders
 
 
 def usual_passives(corners):
@@ -234,8 +333,11 @@ def column(spec):
     return shown_unit, factor, low, high
 
 
-def cell(value, spec, corner_name):
-    """Text and verdict (met, miss, open) of one figure."""
+def cell(value, spec, corner_name, ran=True):
+    """Text and verdict (met, miss, open, not run) of one figure; ran is whether its bench was
+    meant to reach the crossing."""
+    if not ran:
+        return "not run", "not run"
     if "corners" in spec and corner_name not in spec["corners"]:
         return "not judged", "open"
     if value is None:
@@ -255,7 +357,7 @@ def groups(rows, benches, values):
     tabled = {row for row, _ in values}
     result = {}
     for name, spec in rows.items():
-        bench = spec["figure"].split(".")[0]
+        bench = bench_of(spec)
         if "samples" in spec or (bench not in benches and name not in tabled):
             continue
         result.setdefault(GROUPS.get(bench, bench), []).append(name)
@@ -266,14 +368,15 @@ def groups(rows, benches, values):
 
 def source(names, rows, benches):
     """The deck or script of a table whose rows come from one bench."""
-    used = {rows[name]["figure"].split(".")[0] for name in names}
+    used = {bench_of(rows[name]) for name in names}
     if len(used) != 1:
         return ""
     words = [word for word in benches.get(used.pop(), "").split() if "/" in word]
     return f" ({words[0]})" if words else ""
 
 
-def table(names, rows, corners, crossings, values, runs, netlists):
+def table(names, rows, corners, crossings, values, runs, netlists, meant=None):
+    """meant: bench -> the crossings it was meant to reach, or None where that is not known."""
     usual = usual_passives(corners)
     heads, limits = [], []
     for name in names:
@@ -286,14 +389,15 @@ def table(names, rows, corners, crossings, values, runs, netlists):
         "|---" * (len(names) + 1) + "|",
         "| limit | " + " | ".join(limits) + " |",
     ]
-    count = {"met": 0, "miss": 0, "open": 0, "empty": 0, "stretch": 0}
+    count = {"met": 0, "miss": 0, "open": 0, "not run": 0, "empty": 0, "stretch": 0}
     for crossing in crossings:
         cells = []
         for name in names:
             value = values.get((name, crossing))
-            text, verdict = cell(value, rows[name], crossing[0])
+            ran = meant is None or crossing in meant[bench_of(rows[name])]
+            text, verdict = cell(value, rows[name], crossing[0], ran)
             cells.append(text)
-            if rows[name].get("stretch"):
+            if rows[name].get("stretch") and verdict != "not run":
                 count["stretch"] += verdict == "miss"
                 continue
             count[verdict] += 1
@@ -310,8 +414,10 @@ def table(names, rows, corners, crossings, values, runs, netlists):
         misses += f", {count['empty']} of them for want of a value (a failed run)"
     if count["stretch"]:
         misses += f"; {count['stretch']} stretch figures miss, which gates nothing"
+    if count["not run"]:
+        misses += f"; {count['not run']} stand at a crossing where their bench was not run"
     folders = ", ".join(f"`{run}`" for run in runs)
-    kinds = ", ".join(sorted(netlists)) or "none"
+    kinds = ", ".join(sorted({netlists[key] for key in netlists if key[0] in names and netlists[key]})) or "none"
     lines.append(
         f"Generated by `{SCRIPT}` from {folders} (netlist as signoff labels it: {kinds}): of {judged} figures, {misses}."
     )
@@ -386,11 +492,16 @@ def assemble(template, tables, headings):
 def generate(runs, config, template, root=ROOT):
     """The document from run folders, a crossings configuration and the document's text."""
     rows, corners, benches = load_config(config, root)
-    values, seen, netlists, replaced = read_runs(runs, rows, corners)
-    crossings = all_crossings(seen, corners)
+    values, seen, netlists, replaced, meant = read_runs(runs, rows, corners, benches)
     tables, headings = {}, {}
     for title, names in groups(rows, benches, values).items():
-        tables[title] = table(names, rows, corners, crossings, values, runs, netlists)
+        if meant is None:
+            crossings, folders, reached = all_crossings(seen, corners), runs, None
+        else:
+            crossings, folders = group_crossings(names, rows, meant, values)
+            crossings = in_order(crossings, corners)
+            reached = {bench: held for bench, (held, _) in meant.items()}
+        tables[title] = table(names, rows, corners, crossings, values, folders, netlists, reached)
         headings[title] = source(names, rows, benches)
     head = (
         f"{COMMENT} from {' '.join(str(run) for run in runs)} and {config};"

@@ -225,7 +225,10 @@ nV/rtHz (ff, 85 C, passives high, 1.62 V) with Mtr in the path, the TGC loop's m
 61.8 deg, the headroom at least 34.8 mV and the start-up at most 5.97 us (ss, 0 C, 1.98 V, against
 10 us; design notes, T/R switch). The TGC block's upper -3 dB point misses its 30 MHz budget at the
 slow and RC-high crossings (21.3 MHz at ss_cold), as signoff/pending says. The T/R rows were not
-run at the crossings.
+run at the crossings in that run; `make crossings` now runs the switch's ring and gap and the
+transmit's echo rows at tt and at every crossing of 1.62 and 1.98 V with 0 and 85 C, each
+process with its own passives and with the passives against it, and their tables are generated
+with the others.
 Every bench fails when ngspice's operating point falls back to its transient one, and no log of
 that run or of the sign-off holds one.
 
@@ -289,7 +292,7 @@ strip's GDS and the strip's LEF, runs `make test`, then `make signoff`, which ru
 each configuration in `signoff/` (the channel in rousonic.toml; the drawn blocks in lna_in.toml,
 lna_core.toml, tgc.toml, buf.toml, bias.toml and tr_switch.toml; the strip in rx_channel.toml), and prints
 `signoff/pending`. One bench at one corner is `make sim-ac CORNER=ss_cold`; `make crossings`
-runs the block and channel benches at the crossings and writes doc/crossings.md; `make sizing`
+runs the block, channel and T/R benches at the crossings and writes doc/crossings.md; `make sizing`
 sweeps the gm/ID tables again. `make flow` runs the sequencer through the stock OpenROAD flow into
 build/flow; `make records` runs the long records through the model; `make datasheet` writes
 doc/datasheet.md and its curves from the eight runs of the last `make signoff`.

@@ -656,6 +656,26 @@ Closing it within 2.2 mA needs a lower Cp/Cs in the core (a larger Cin with Cf s
 with less gate capacitance per gm), which means redrawing lna_in and lna_core; the row stays in
 signoff/pending with its figure.
 
+**Ring timer at the crossings.** The crossings configuration runs the switch's bench and tr_echo at
+tt and at every crossing of 1.62 and 1.98 V with 0 and 85 C for tt, ss and ff with their own
+passives and for ss and ff with the passives against them (`signoff sim benches/block/crossings.toml
+tr_switch tr_echo`, tt and then the ten other corners at `--at vdd=1.62,1.98`; the switch extracted,
+the timer of "Ring timer spread" with Rd's units at 20.6 um). t_ring reads 182.4 ns (ss, 0 C,
+passives low, 1.62 V) to 429.6 ns (ff, 85 C, passives high, 1.98 V) and leaves its 250 to 350 ns
+window at 11 of the 20 crossings. It grows by 11 to 14 % from 1.62 to 1.98 V, and the locked corners
+pair ss with 1.62 V and ff with 1.98 V, where the supply offsets the process: ss, 85 C at 1.98 V
+reads 388.5 ns and ff, 0 C at 1.62 V 202.7 ns. Where the passives go against the transistors the RC
+and the detector's trip add their spreads, as expected above. t_gap holds everywhere (36.4 to 74.7
+ns). tr_echo_1mm misses at ff, 0 C (-15.55 dB at 1.62 V, -1.37 dB at 1.98 V) and at ss with the
+passives low (0 C, 1.98 V: -130.0 dB; 85 C: -80.3 and -29.2 dB), tr_echo_2mm at the last three
+(-107.5, -7.83, -0.59 dB). In the run at ss, 0 C, passives low, 1.98 V (ring 206.7 ns), rerun in
+ngspice alone with more nodes saved, the LNA output falls to near ground after hold falls at 1.10
+us, with in_lv at -56 mV, and has crept back only to 0.44 V at the record's end (3.9 us), while the
+TGC and buffer outputs stay at ground; the bias block's nodes do not move. At 1.62 V the same corner
+rings for 182.4 ns, releases with in_lv at -70 mV and keeps both echoes (-0.30 dB), so the ring's
+length alone does not decide the loss; it was not traced further. No run's log holds a transient
+operating point. Not fixed on this timer: its rows hold at the four locked corners only.
+
 ## T/R switch layout
 
 layout/tr_switch.py draws the switch in 132.6 x 63.6 um: Mtr (nfet_g5v0d10v5) under hvi in a p+
