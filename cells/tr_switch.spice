@@ -29,78 +29,109 @@ XMt2 txb tx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 XMp1 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ring timer: d is held at vss while tx is high and rises through Rd once tx falls, and sh
-* falls when d crosses vt; t_ring is Rd Cd ln(vdd / (vdd - vt)), 0.26 to 0.35 us over every
-* corner and crossing, since Cd's spread is under 1% and vt's share of a diode cancels Rd's
-* temperature coefficient
+* ring and gap timers: d is held at vss while tx is high and rises through Rd into Cd once tx
+* falls; sh falls when d crosses vt and hold when it crosses vt2, one unit of Rt above vt. The
+* spread of t_ring over every corner and crossing of supply, temperature and passives is Rd's
+* own 1.35 : 1 and little else: Cd's oxide holds within 1%, vt is a ratio of vdd but for the
+* pnp's share, and that share and the comparators' ptat offset take out Rd's temperature
+* coefficient and the supply's pull on t_ring
 XMd1 d tx vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Rd: 2.85 um wide, so that the poly's width offset at the fet corners moves it 0.4% (3.4% at
-* 0.35 um); res_high_po spans 1.34 : 1 over its corners and temperature, of the window's 1.40
-XRd1 vdd d1 vss sky130_fd_pr__res_high_po w=2.85 l=87
-XRd2 d1 d2 vss sky130_fd_pr__res_high_po w=2.85 l=87
-XRd3 d2 d3 vss sky130_fd_pr__res_high_po w=2.85 l=87
-XRd4 d3 d vss sky130_fd_pr__res_high_po w=2.85 l=87
+* 0.35 um)
+XRd1 vdd d1 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd2 d1 d2 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd3 d2 d3 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd4 d3 d4 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd5 d4 d5 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd6 d5 d6 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd7 d6 d7 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd8 d7 d8 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd9 d8 d9 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd10 d9 d vss sky130_fd_pr__res_high_po w=2.85 l=39.0
 * Cd: 13 pF of pmos gate on vdd over its own well on d, in accumulation from vdd down to
-* vdd - vt; the kit holds gate oxide within 1% over its corners, where the MIM spans +-12%
+* vdd - vt; the kit holds gate oxide within 1% over its corners, where the mim spans +-12%
 XCd d vdd d d sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* trip: vt = 0.40 vdd + 0.075 vd, from vdd, the diode's anode and vss through units of one size
-* (4, 21 and 3), so that only the diode's share is absolute; its -1.8 mV/C takes out Rd's
-* +0.05%/C and the rise of t_ring with the supply that a plain 0.4 vdd would leave
-XDt p vss sky130_fd_pr__diode_pd2nw_05v5 area=4 perim=8
-XRp1 vdd rp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRp2 rp1 rp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRp3 rp2 rp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRp4 rp3 p vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRt1 vdd rt1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRt2 rt1 rt2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRt3 rt2 rt3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRt4 rt3 vt vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu1 p ru1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu2 ru1 ru2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu3 ru2 ru3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu4 ru3 ru4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu5 ru4 ru5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu6 ru5 ru6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu7 ru6 ru7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu8 ru7 ru8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu9 ru8 ru9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu10 ru9 ru10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu11 ru10 ru11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu12 ru11 ru12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu13 ru12 ru13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu14 ru13 ru14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu15 ru14 ru15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu16 ru15 ru16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu17 ru16 ru17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu18 ru17 ru18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu19 ru18 ru19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu20 ru19 ru20 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRu21 ru20 vt vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRs1 vt rs1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRs2 rs1 rs2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRs3 rs2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+* references: vt = 0.39 vdd + 0.06 veb from vdd, the pnp's emitter p and vss through units of
+* one width; veb falls 1.8 mV/C
+XQt vss vss p sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRp1 vdd rp1 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRp4 rp3 p vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRt1 vdd rt1 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt9 rt8 rt9 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt10 rt9 vt2 vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRt11 vt2 vt vss sky130_fd_pr__res_high_po w=0.35 l=15.0
+XRu1 p ru1 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu2 ru1 ru2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu3 ru2 ru3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu4 ru3 ru4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu5 ru4 ru5 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu6 ru5 ru6 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu7 ru6 ru7 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu8 ru7 ru8 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu9 ru8 ru9 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu10 ru9 ru10 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu11 ru10 ru11 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu12 ru11 ru12 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu13 ru12 ru13 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu14 ru13 ru14 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu15 ru14 ru15 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu16 ru15 ru16 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu17 ru16 ru17 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu18 ru17 ru18 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu19 ru18 ru19 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu20 ru19 ru20 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu21 ru20 ru21 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu22 ru21 ru22 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu23 ru22 ru23 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu24 ru23 ru24 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu25 ru24 ru25 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu26 ru25 ru26 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu27 ru26 ru27 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRu28 ru27 vt vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRs1 vt rs1 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRs3 rs2 vss vss sky130_fd_pr__res_high_po w=0.35 l=41.2
 
-* comparator: lvt pmos pair, as vt sits at 0.7 to 0.9 V; 4 uA a branch keeps its delay at 4 to
-* 8 ns, a little longer at the slow corners, which offsets Rd's poly width there
-XMc0 vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRb1 vb rb1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRb2 rb1 rb2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRb3 rb2 rb3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRb4 rb3 rb4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRb5 rb4 rb5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRb6 rb5 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+* comparators, ring (c) and gap (g), on one bias: lvt pmos pairs with the reference side four
+* times as wide, so that each trips about 45 mV (ptat) below its reference; 4 uA a branch keeps
+* the delay at 4 to 8 ns
+XMb0 vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRb1 vb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+XRb6 rb5 vss vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+* db high once d is above vt
 XMc1 ct vb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc2 cx d ct vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMc3 cy vt ct vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc3 cy vt ct vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMc4 cx cx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMc5 cy cx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second stage at the mirror's current density, so that cy sits at cx when d = vt
 XMc6 cz cy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMc7 cz vb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* db high once d is above vt
 XMc8 db cz vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMc9 db cz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* eb high once d is above vt2
+XMg1 gt vb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2 gx d gt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg3 gy vt2 gt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMg4 gx gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg5 gy gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg6 gz gy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg7 gz vb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg8 eb gz vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg9 eb gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sh = por or tx or d below vt
 XMs1 sh db vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -112,16 +143,7 @@ XMs6 s2 porb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435
 XMs7 shb sh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs8 shb sh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gap timer: an RC with an nfet detector in weak inversion, started by sh; 40 to 60 ns at the
-* locked corners, 31 to 75 ns over the crossings (the window is 30 to 80 ns)
-XMe1 e shb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRe1 e e1 vss sky130_fd_pr__res_high_po w=0.35 l=26.5
-XRe2 e1 vss vss sky130_fd_pr__res_high_po w=0.35 l=26.5
-XCe e vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XMe2 eb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe3 eb e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* hold = por or sh or e high
+* hold = por or sh or d below vt2
 XMh1 hold eb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMh2 hold shb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMh3 hold porb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
