@@ -38,16 +38,16 @@ XMp2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 XMd1 d tx vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Rd: 2.85 um wide, so that the poly's width offset at the fet corners moves it 0.4% (3.4% at
 * 0.35 um)
-XRd1 vdd d1 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd2 d1 d2 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd3 d2 d3 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd4 d3 d4 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd5 d4 d5 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd6 d5 d6 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd7 d6 d7 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd8 d7 d8 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd9 d8 d9 vss sky130_fd_pr__res_high_po w=2.85 l=39.0
-XRd10 d9 d vss sky130_fd_pr__res_high_po w=2.85 l=39.0
+XRd1 vdd d1 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd2 d1 d2 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd3 d2 d3 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd4 d3 d4 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd5 d4 d5 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd6 d5 d6 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd7 d6 d7 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd8 d7 d8 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd9 d8 d9 vss sky130_fd_pr__res_high_po w=2.85 l=38.5
+XRd10 d9 d vss sky130_fd_pr__res_high_po w=2.85 l=38.5
 * Cd: 13 pF of pmos gate on vdd over its own well on d, in accumulation from vdd down to
 * vdd - vt; the kit holds gate oxide within 1% over its corners, where the mim spans +-12%
 XCd d vdd d d sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

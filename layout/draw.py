@@ -18,6 +18,8 @@ LAYER = {
 LAYER.update({"via4": (71, 44), "met5": (72, 20)})
 # the thick-oxide (5 V gate, 10.5 V drain) marker over mv devices
 LAYER.update({"hvi": (75, 20)})
+# the vertical pnp's marker: Magic reads n-well under it as the pnp's base
+LAYER.update({"pnpid": (82, 44)})
 
 # rules in nm
 SD = 290        # source/drain strip: 170 contact, 60 to the gate each side
@@ -355,6 +357,35 @@ def ring(lay, x0, y0, x1, y1, kind):
     tap_strip(lay, x0, y1 - TAP, x1, y1, kind)
     tap_strip(lay, x0, y0 + TAP, x0 + TAP, y1 - TAP, kind)
     tap_strip(lay, x1 - TAP, y0 + TAP, x1, y1 - TAP, kind)
+
+
+def vpnp(lay, x, y, side):
+    """vertical pnp (pnp_05v5) from the lower left corner (x, y) of its collector ring: a p+
+    emitter of side x side with a grid of contacts up to met1, 0.4 um inside an n+ base tap ring,
+    which its n-well (the base) encloses by 0.2 um under the pnp marker, and a p+ collector tap
+    ring 0.3 um outside the well (the kit's reference cell: 0.345, 0.18 and 0.13 um). Returns the
+    emitter's centre, the base ring's and the collector ring's outer boxes; the rings' nets are the
+    caller's"""
+    base = TAP + 300 + 200                  # collector ring, well space, well round the base ring
+    size = side + 2 * (base + TAP + 400)
+    ring(lay, x, y, x + size, y + size, "p")
+    lay.rect("nwell", x + TAP + 300, y + TAP + 300, x + size - TAP - 300, y + size - TAP - 300)
+    lay.rect("pnpid", x, y, x + size, y + size)
+    ring(lay, x + base, y + base, x + size - base, y + size - base, "n")
+    e0 = base + TAP + 400
+    x0, y0 = x + e0, y + e0
+    lay.rect("diff", x0, y0, x0 + side, y0 + side)
+    lay.rect("psdm", x0 - 125, y0 - 125, x0 + side + 125, y0 + side + 125)
+    lay.rect("li", x0, y0, x0 + side, y0 + side)
+    lay.rect("met1", x0, y0, x0 + side, y0 + side)
+    for layer, pitch in (("licon", 340), ("mcon", 360)):
+        count, first = contacts(side, 170, pitch, 60)
+        for i in range(count):
+            for j in range(count):
+                a, b = x0 + first + i * pitch, y0 + first + j * pitch
+                lay.rect(layer, a, b, a + 170, b + 170)
+    centre = (x0 + side // 2, y0 + side // 2)
+    return centre, (x + base, y + base, x + size - base, y + size - base), (x, y, x + size, y + size)
 
 
 def abba(count):
