@@ -246,13 +246,18 @@ def build():
     shape = lin.pin_shapes("vss")[1][0]
     rail = bias.pin_shapes("vss")[1][0]
     lay.rect("met1", shape[0], shape[3] - 410, shape[2], rail[3])
-    # the T/R switch's vss rail (its right edge) rises to lna_in's across the gap
+    # the T/R switch's vss rail (its right edge) rises into the gap, runs along it 0.6 um below
+    # lna_in and rises into lna_in's rail, wherever the two rails stand
     trs_vss = trs.pin_shapes("vss")[1][0]
-    link = (trs_vss[0], trs_vss[3] - 410, shape[2], shape[1] + 410)
-    # lna_in's substrate tap along its bottom edge joins its vss rail there
-    tap = [r for r in lin.clashes(1, link) if r[1] < lin.bottom + 1000 and r[2] >= shape[0]]
-    strip.check("vss", 1, link, own=[trs_vss, shape] + tap)
-    lay.rect("met1", *link)
+    y_run = lin.bottom - 1200
+    links = [(trs_vss[0], trs_vss[3] - 410, trs_vss[2], y_run + 600),
+             (min(shape[0], trs_vss[0]), y_run, max(shape[2], trs_vss[2]), y_run + 600),
+             (shape[0], y_run, shape[2], shape[1] + 410)]
+    for link in links:
+        # lna_in's substrate tap along its bottom edge joins its vss rail there
+        tap = [r for r in lin.clashes(1, link) if r[1] < lin.bottom + 1000 and r[2] >= shape[0]]
+        strip.check("vss", 1, link, own=[trs_vss, shape] + tap)
+        lay.rect("met1", *link)
 
     # ---- in, inn and lna_out: short, at the left, away from the code lines ------------------
     # in: the switch's met3 sheet, which reaches the bottom edge
@@ -260,12 +265,14 @@ def build():
     a, b, c, d = shapes[0]
     lay.label("met3", "in", (a + c) // 2, 600, port=True)
 
-    # in_lv: the switch's bar at its top edge, right across the gap to lna_in's pin
+    # in_lv: the switch's bar at its top edge across the gap to lna_in's pin, above the runs of tx,
+    # hold and por, whose met3 rises from the switch's pads would meet it where the switch is the
+    # wider and in_lv runs left over them
     _, bar_lv = trs.pin_shapes("in_lv")
     _, pin_lv = lin.pin_shapes("in_lv")
     _, x_lv, _ = trs.port("in_lv")
     _, x_lin, y_lin = lin.port("in_lv")
-    y_lv = trs.top + 3000
+    y_lv = trs.top + 7000
     strip.wire("in_lv", 3, [(x_lv, bar_lv[0][3] - 500), (x_lv, y_lv), (x_lin, y_lv), (x_lin, y_lin)], TRACK_W,
                own=bar_lv + pin_lv)
 

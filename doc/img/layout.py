@@ -7,8 +7,8 @@ import klayout.lay as lay
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # picture size in pixels, about the cell's aspect
-SIZES = {"lna_in": (1300, 400), "lna_core": (900, 1300), "tgc": (1300, 1000), "buf": (900, 620), "bias": (1300, 660), "tr_switch": (1300, 640),
-         "rx_channel": (800, 1180)}
+SIZES = {"lna_in": (1300, 400), "lna_core": (900, 1300), "tgc": (1300, 1000), "buf": (900, 620), "bias": (1300, 660), "tr_switch": (1300, 580),
+         "rx_channel": (800, 1210)}
 
 # drawing layers only; implants, markers and contacts clutter a small picture
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44),

@@ -678,10 +678,11 @@ operating point. Not fixed on this timer: its rows hold at the four locked corne
 
 ## T/R switch layout
 
-layout/tr_switch.py draws the switch in 132.6 x 63.6 um: Mtr (nfet_g5v0d10v5) under hvi in a p+
-guard ring at the bottom left, the logic in two rows about a channel of met3 tracks beside it, and
-the three MIMs in a row above with the resistor strings under them. Runs named `signoff run` or
-`signoff sim` below are of signoff/tr_switch.toml; figures of the drawn cell are extracted.
+layout/tr_switch.py first drew the switch in 132.6 x 63.6 um: Mtr (nfet_g5v0d10v5) under hvi in a
+p+ guard ring at the bottom left, the logic in two rows about a channel of met3 tracks beside it,
+and the three MIMs in a row above with the resistor strings under them. Runs named `signoff run` or
+`signoff sim` below are of signoff/tr_switch.toml; figures of the drawn cell are extracted. The
+bullets up to "Ring time on the drawn cell" are of that first layout, with its MIM timers.
 
 - **Tracks shorter than their pins.** The first GDS left 35 nets in the layout against 21 in the
   schematic (`signoff run --only drc,lvs`): the channel assigned its tracks before the pmos row was
@@ -717,6 +718,43 @@ the three MIMs in a row above with the resistor strings under them. Runs named `
   -j 2`, SIGNOFF PASS), the schematic 273.2, 293.9, 335.4 and 250.7 ns (`signoff sim ...
   --schematic`). The margins are 1.3% at ss_hot on the extracted cell and 0.3% at ff_hot on the
   schematic; mismatch was not simulated.
+
+**Ring and gap timers on one ramp.** The switch is now 169.1 x 74.5 um. Mtr, the logic rows and
+their channel stay as they were; the pmos row holds both comparators in its middle, under Cd: each
+lvt pair as a dummy, two fingers of XM?3, XM?2, two fingers of XM?3 and a dummy (fingers w 4, l 1,
+one orientation and pitch; the dummies' gates and strips on vdd), both pairs under one lvtn, the
+rest of each comparator outward from its pair; each nmos mirror in one diffusion about its vss
+strip, XMd1 between the two. Above the pmos row: Cd (four 20 x 20 um pfets in a well on d,
+45.6 x 43.9 um) and the reservoir's MIM over Rd's ten 2.85 um units and the reservoir string.
+Right of the rows: the 41 units of 41.2 um (Rb, Rs, Ru and Rp in series, one row, a dummy at each
+end) in the top band, the 11 units of 15 um (Rt, one row, a dummy at each end) below them on the
+same column pitch, and the pnp under p's column: its 3.4 um emitter, an n+ base ring in its n-well
+under the pnp marker (82/44) and a p+ collector ring on the bottom p-tap, both rings on vss. vb
+and vt leave the long row on met2 where Rt's row has no met2 of its own.
+
+- **Off-grid stack.** The first GDS failed KLayout's x.1b on met2 to met4 and their vias (`signoff
+  run --only drc,lvs`): d's via stack stood at the mean of d's pins, 65.976 um. It stands on a
+  10 nm grid; then DRC (KLayout and Magic) was clean and LVS matched.
+- **Ring time over the window.** With Rd's units at 39.0 um the first full run (`signoff run
+  signoff/tr_switch.toml -j 3`) read t_ring 304.0, 350.8, 345.1 and 257.4 ns at tt, ss_cold,
+  ss_hot and ff_hot: ss_cold over 350 ns; the schematic reads 295.5 ns at tt. The extraction
+  carries 281 fF on d: 244 fF to vss, of which 240 fF is Cd's well over the substrate (Magic's
+  0.12 fF/um2 on 1999 um2; the schematic has no such element), 30 fF to vdd in Cd's own gate bar
+  and strips, and 11 fF of wiring (4 fF to vss, 7 fF to other nets). The tt deck rerun in ngspice
+  with the 244 fF removed read 295.3 against 300.4 ns. Rd's units are now 38.5 um in the
+  schematic and the table: 300.4 ns at tt (`signoff sim ... tr_switch --corner tt`), 291.9 ns on
+  the schematic (`--schematic`).
+- **Sign-off.** `signoff run signoff/tr_switch.toml -j 3`, SIGNOFF PASS: t_ring 300.4, 346.6,
+  341.0 and 254.3 ns, t_gap 55.0, 61.5, 62.7 and 48.9 ns, ron 47.5, 56.1, 72.4 and 47.0 Ohm at tt,
+  ss_cold, ss_hot and ff_hot. t_ring's margins are 1.0% at ss_cold and 1.7% at ff_hot; mismatch
+  and the crossings were not run on this layout.
+- **The strip.** The switch is 36.4 um wider than before and wider than lna_in, so in the strip
+  (turned over) its in_lv bar stands right of its tx, por and hold pads. in_lv's run across the
+  gap at 3 um went left over their met3 rises, and LVS of the strip found in_lv, por and hold one
+  net (`signoff run signoff/rx_channel.toml`); it runs at 7 um, above por's run at 5.5 um. The
+  vss rail's link to lna_in's, one rectangle between the two rails, became a 32 x 9 um met1 sheet;
+  it is an L now, up the switch's rail and along the gap 0.6 um below lna_in. Then the strip's
+  sign-off passed (width 191.28 um, height 365.5 um).
 
 ## Supply rejection
 
