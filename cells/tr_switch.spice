@@ -36,6 +36,9 @@ XMp2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 * pnp's share, and that share and the comparators' ptat offset take out Rd's temperature
 * coefficient and the supply's pull on t_ring
 XMd1 d tx vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* por holds d too, so that after power-up sh and hold fall t_ring and t_ring + t_gap after por, and
+* the lna core is still held when Msh opens
+XMd2 d por vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Rd: 2.85 um wide, so that the poly's width offset at the fet corners moves it 0.4% (3.4% at
 * 0.35 um)
 XRd1 vdd d1 vss sky130_fd_pr__res_high_po w=2.85 l=38.5

@@ -23,7 +23,7 @@ SIZE = {
     "XMtr": (80, 0.5, 8), "XMsh": (6, 0.15, 2),
     "XMr1": (2, 0.15, 1), "XMr2": (2, 0.15, 1),
     "XMt1": (1, 0.15, 1), "XMt2": (0.5, 0.15, 1), "XMp1": (1, 0.15, 1), "XMp2": (0.5, 0.15, 1),
-    "XMd1": (4, 0.15, 1), "XCd": (20, 20, 1), "XMb0": (2, 1, 1),
+    "XMd1": (4, 0.15, 1), "XMd2": (4, 0.15, 1), "XCd": (20, 20, 1), "XMb0": (2, 1, 1),
     "XMs1": (1, 0.15, 1), "XMs2": (1, 0.15, 1), "XMs3": (1, 0.15, 1),
     "XMs4": (1.5, 0.15, 1), "XMs5": (1.5, 0.15, 1), "XMs6": (1.5, 0.15, 1),
     "XMs7": (1, 0.15, 1), "XMs8": (0.5, 0.15, 1),
@@ -455,7 +455,7 @@ def build():
     # ---- logic rows: nmos on a p-tap (vss) below, pmos in an n-well (vdd) above, a channel of met3
     # tracks between them. The two comparators meet in the middle of the pmos row, under Cd: their
     # pairs side by side, each symmetric about its d device, the rest of each comparator outward
-    # from its pair; their nmos mirrors each in one diffusion about a vss strip, XMd1 between them
+    # from its pair; their nmos mirrors each in one diffusion about a vss strip, XMd1 and XMd2 between them
     y_nt = ring_y0
     x_nt = ring_x1 + 500 + 1000
     y_n = y_nt + TAP + 800
@@ -469,7 +469,7 @@ def build():
         Small("n", ["XMc9"], ["vss", "db"], ["cz"], "vss"),
         Small("n", ["XMc6"], ["vss", "cz"], ["cy"], "vss", sd=LONG_SD),
         Small("n", ["XMc4", "XMc5"], ["cx", "vss", "cy"], ["cx", "cx"], "vss", sd=LONG_SD),
-        Small("n", ["XMd1"], ["vss", "d"], ["tx"], "vss"),
+        Small("n", ["XMd1", "XMd2"], ["vss", "d", "vss"], ["tx", "por"], "vss"),
         Small("n", ["XMg4", "XMg5"], ["gx", "vss", "gy"], ["gx", "gx"], "vss", sd=LONG_SD),
         Small("n", ["XMg6"], ["vss", "gz"], ["gy"], "vss", sd=LONG_SD),
         Small("n", ["XMg9"], ["vss", "eb"], ["gz"], "vss"),
