@@ -29,8 +29,8 @@ XMt2 txb tx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 XMp1 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ring and gap timers: d is held at vss while tx is high and rises through Rd into Cd once tx
-* falls; sh falls when d crosses vt and hold when it crosses vt2, one unit of Rt above vt. The
+* ring and gap timers: d is held at vss while tx or por is high and rises through Rd into Cd once
+* they fall; sh falls when d crosses vt and hold when it crosses vt2, one unit of Rt above vt. The
 * spread of t_ring over every corner and crossing of supply, temperature and passives is Rd's
 * own 1.35 : 1 and little else: Cd's oxide holds within 1%, vt is a ratio of vdd but for the
 * pnp's share, and that share and the comparators' ptat offset take out Rd's temperature

@@ -52,12 +52,17 @@ in_lv:
   rx's driver pulls up to a reservoir (res_high_po and a 3.2 pF MIM), so that supply ripple
   reaches Mtr's gate filtered; while hold is high a bypass refills the reservoir from vdd, so that
   its droop after rx rises is gone before the LNA is released.
-- por holds sh and hold high at power-up. The LNA core's reset switch, on hold, is in two fingers
+- por holds sh and hold high at power-up, and holds the timers' ramp too, so that sh falls t_ring
+  after por and hold t_gap after sh. The LNA core's reset switch, on hold, is in two fingers
   with a half-size dummy on inn, so that its release leaves no charge on Cf.
 
-The ring timer's trip is an nfet in weak inversion against a 0.3 uA source, near its threshold,
-which takes out a third of the RC's 1.66 : 1 spread over the corners; its margins to the window
-are thin (see the T/R rows below and doc/design-notes.md, T/R switch layout).
+Both delays run from one RC. d is held at vss while tx or por is high and rises through Rd
+(res_high_po) into Cd (pmos gate in accumulation) once they fall; one comparator drops sh when d
+crosses vt, and a second drops hold when d crosses vt2, one resistor unit above vt. vt is a ratio
+of vdd plus a share of a pnp's emitter voltage, and each comparator trips about 45 mV (ptat) below
+its reference, so that over every corner and every crossing of supply, temperature and passives
+t_ring spreads about as much as Rd's corners do (1.35 : 1, of the window's 1.40 : 1), and t_gap
+is a fixed fraction of it. The timers draw 20 uA in receive (doc/design-notes.md, T/R switch).
 
 ## Results
 

@@ -599,18 +599,13 @@ referred to the source through C0 at -62.3 dB at tt, -63.6 at ss_hot and -61.2 a
 
 ## T/R switch
 
-**Ring timer spread.** A plain RC delay with a vdd / 2 trip cannot hold t_ring in its window:
+**The first ring timer.** A plain RC delay with a vdd / 2 trip cannot hold t_ring in its window:
 res_high_po times the MIM spans 0.787 (ff_hot) to 1.305 (ss_hot) of its tt value, 1.66 : 1, while
-0.25 to 0.35 us allows 1.40 : 1. The trip detector is an nfet in weak inversion against a 0.3 uA
-pfet source, whose threshold sits near the nfet's vth, so that ln(vdd / v_trip) grows where the RC
-falls (ff, 1.98 V) and shrinks where it rises. Hand decks of the timer alone at the four corners
-gave 1.47 : 1 with a skewed inverter, 1.33 : 1 with the weak-inversion detector; two stacked
-detector nfets tripped near 1.2 V with twice the temperature coefficient and were dropped. On
-the schematic (`signoff sim signoff/tr_switch.toml tr_switch`) t_ring reads 256.6 to 343.2 ns;
-the margins are about 2.6% at each end. The crossings that pair slow transistors with low
-passives (or fast with high) were not run on the final timer; there the detector works against
-the RC spread instead of with it, and the first hand-deck timer read 278 ns at ss_hot_rc_low and
-530 ns at ff_hot_rc_high, so the window is not expected to hold there.
+0.25 to 0.35 us allows 1.40 : 1. The first timer tripped on an nfet in weak inversion against a
+0.3 uA pfet source, whose threshold sits near the nfet's vth, so that ln(vdd / v_trip) grew where
+the RC fell (ff, 1.98 V) and shrank where it rose. It held the window at the four locked corners
+(256.8 to 345.3 ns extracted) but nowhere else; see "Ring timer at the crossings" below for what
+it did there and "Timers on one ramp" for the timers that replace it.
 
 **Reservoir droop.** When rx rises after a transmit, Mtr's 0.13 pF gate takes about 70 mV from
 the 3.2 pF reservoir, which came back through Rr in about 0.3 us. Mtr's channel charge followed,
@@ -624,8 +619,9 @@ unchanged in receive.
 that the held core amplified the ring on in_lv and the release sampled it onto Cf.
 
 **Start-up at 1.98 V.** At the crossings (`make crossings`, doc/crossings.md) the start-up bench
-reads 5.97 us at ss, 0 C, 1.98 V (5.58 and 5.00 us at the other slow crossings at 1.98 V) against
-2.38 us at most before the T/R switch; the limit is 10 us. A rerun of that deck with more nodes
+reads up to 5.49 us at ss, 0 C, passives low, 1.98 V (4.82 us at 85 C there, 2.94 and 2.74 us at
+ss with its own passives at 1.98 V), against 2.38 us at most before the T/R switch and 5.97 us with
+the first ring timer; the limit is 10 us. With the first timer, a rerun of that deck with more nodes
 saved shows the reference settled at 1.2 us and the LNA held at vref until hold falls near
 2.6 us; after it, in_lv steps by -0.5 mV as Msh opens and then rises slowly, to +0.77 mV at
 7.9 us, and the LNA output follows it through Cin (about -11 mV at 5 us) and comes back as in_lv
@@ -660,7 +656,7 @@ signoff/pending with its figure.
 tt and at every crossing of 1.62 and 1.98 V with 0 and 85 C for tt, ss and ff with their own
 passives and for ss and ff with the passives against them (`signoff sim benches/block/crossings.toml
 tr_switch tr_echo`, tt and then the ten other corners at `--at vdd=1.62,1.98`; the switch extracted,
-the timer of "Ring timer spread" with Rd's units at 20.6 um). t_ring reads 182.4 ns (ss, 0 C,
+the first timer with Rd's units at 20.6 um). t_ring reads 182.4 ns (ss, 0 C,
 passives low, 1.62 V) to 429.6 ns (ff, 85 C, passives high, 1.98 V) and leaves its 250 to 350 ns
 window at 11 of the 20 crossings. It grows by 11 to 14 % from 1.62 to 1.98 V, and the locked corners
 pair ss with 1.62 V and ff with 1.98 V, where the supply offsets the process: ss, 85 C at 1.98 V
@@ -673,8 +669,66 @@ ngspice alone with more nodes saved, the LNA output falls to near ground after h
 us, with in_lv at -56 mV, and has crept back only to 0.44 V at the record's end (3.9 us), while the
 TGC and buffer outputs stay at ground; the bias block's nodes do not move. At 1.62 V the same corner
 rings for 182.4 ns, releases with in_lv at -70 mV and keeps both echoes (-0.30 dB), so the ring's
-length alone does not decide the loss; it was not traced further. No run's log holds a transient
-operating point. Not fixed on this timer: its rows hold at the four locked corners only.
+length alone does not decide the loss (see "Timers on one ramp" for what does). No run's log holds
+a transient operating point.
+
+**Timers on one ramp.** The cause is in the timer's references. Over the passives' corners and 0 to
+85 C res_high_po spans 0.843 to 1.175 of its typical value and the MIM 0.886 to 1.120, so their
+product spreads 1.76 : 1 whatever the trip does, and the weak-inversion trip, which follows the
+transistors and the supply, can offset it only where the transistors and the supply move with the
+passives. The timers now run from one RC and compare it with references that are ratios of vdd
+(cells/tr_switch.spice): d is held at vss while tx is high and rises through Rd into Cd when tx
+falls; a comparator drops sh when d crosses vt and a second one drops hold when it crosses vt2, one
+unit of Rt above vt, so t_gap is a fixed fraction of the same time constant. Cd is pmos gate on
+vdd over a well of its own on d, in accumulation, whose oxide the kit holds within 1% over its
+corners (a 10 x 10 um gate in `.ac`: 7.54 to 7.77 fF/um2 at 0.7 V, 8.37 to 8.41 at 1.6 V,
+over tt, ss and ff at 0 and 85 C); the model does not vary the oxide with the corner, and a real oxide's few percent would
+move t_ring by as much, which was not simulated. Rd is res_high_po 2.85 um wide, where the poly's
+width offset at the fet corners moves it 0.4% (3.4% at 0.35 um); its high and low corners, 1.34 : 1
+at one temperature, are what remains of the window's 1.40 : 1. vt is 0.39 vdd plus
+0.06 of a diode-connected pnp's emitter voltage (-1.8 mV/C), through units of one width, and each
+comparator's lvt pair has its reference side four times as wide, so that it trips about 45 mV
+(ptat) below its reference: together they take out Rd's temperature coefficient, and their
+absolute parts cancel each other's pull on t_ring from the supply. On a hand deck of the switch's
+schematic with its block bench (tt and the 20 crossings) t_ring spread 1.373 : 1, of which Rd's
+corners make 1.350, the fet corners 1.008 a side (Rd's poly width and the comparators), and the
+supply and temperature under 0.3% each. Failures on the way, each on that hand deck or on the
+channel's tr_echo deck at ss, 0 C, passives low, 1.98 V (schematic leaves):
+- The first reference took its diode share from a pd2nw diode through res_xhigh_po units: the
+  channel's operating point failed there (source stepping stopped on an xhigh unit's inner node)
+  and fell back to a transient one, as known-traps.md warns of that resistor. The units are
+  res_high_po.
+- With res_high_po units the operating point there still failed in some trials. Ten trials each,
+  with Rd's length moved by -3 to +9 % (a DC-neutral change), on the `op` of that deck: the first
+  timer converged in 10; the diode reference with hold (the LNA core's reset) tied low inside the
+  switch in 10, but not with hold as drawn, so the failures come from hold changing state on the
+  way to the solution. The pd2nw diode gave way to a pnp (its model gives -1.8 mV/C against the
+  diode model's -2.9 at 6 uA), and the final timers converge in 2 of 10 as they stand and in 10 of
+  10 with 1 TOhm from every node to ground (ngspice's rshunt option, now set in the configurations
+  that simulate the switch). The pnp's smaller temperature share needed more of its absolute
+  voltage, which made t_ring fall 2% from 1.62 to 1.98 V; the comparators' ptat offset, which
+  pulls the other way, was added for it.
+- With the gap timer of the first design (31 to 71 ns over the crossings on the schematic) and
+  t_ring at 256.7 ns the 1 mm echo there read -4.13 dB. When Msh opens, in_lv takes about 30 mV
+  of the ring's motional charge and keeps ringing about it (33 mV and +-16 mV in the record), and
+  while hold was still high, 35 ns later, in_lv's rise through Cin and the held core's 22 kOhm
+  reset switch pulled lna_out down far enough to take out to 0 V; after hold fell the output
+  stayed near 0 V for about 1 us (likely the core's mos feedback resistor, body on vdd, at 0 C and
+  1.98 V; not traced further). With t_gap at 50 ns the same echo read -0.32 dB, and with Rd's
+  units 12% longer (t_ring 287 ns) +0.07 dB. The gap is now the second comparator's, 46 to 65 ns
+  over every crossing.
+- After power-up d already sat at vdd, so hold fell with sh when por fell, and the core was
+  released as Msh opened: the LNA output stepped at hold's fall and start-up at tt read 2.11 us
+  against 1.65 before (`signoff sim benches/block/crossings.toml startup --corner tt`). XMd2
+  holds d at vss while por is high too, so that sh and hold fall t_ring and t_ring + t_gap after
+  por; start-up at tt reads 1.65 us again.
+The extracted switch, with Rd's units trimmed to 38.5 um, reads t_ring 253.3 ns (ff, 85 C,
+1.62 V) to 347.7 ns (ff, 0 C, passives high, 1.62 V) and t_gap 46.8 to 65.5 ns over tt and the 20
+crossings, and the channel's 1 mm and 2 mm echoes after a transmit hold within 0.59 and 0.12 dB
+everywhere there (`make crossings`, doc/crossings.md); the ring time's margins to its window are
+1.3% and 0.7%. Mismatch was not simulated. The timers draw
+20 uA from vdd in receive at tt (operating point of the switch's bench, schematic), against none
+before.
 
 ## T/R switch layout
 
