@@ -97,9 +97,11 @@ SEQUENCER_PINS = [
 CONDITIONS = [
     ("supply vdd", "1.62 to 1.98 V"),
     ("temperature", "0 to 85 C"),
-    ("reference vref", "1.0 V from the board through 50 Ohm, 100 nF at the pin"),
+    ("reference vref", "1.0 V from the board through 50 Ohm, 100 nF at the pin; vref must be settled before vdd "
+                       "rises, and the start-up figures assume it"),
     ("load on out", "2 pF (ADC input)"),
     ("source", "PMUT, Butterworth-Van Dyke: C0 5.72 pF, motional branch at 7.58 MHz, -6 dB bandwidth 4.55 MHz"),
+    ("echo", "three cycles at 7.58 MHz of 15 mV in the motional branch; the overload echo 10 times that (150 mV)"),
     ("gain code", "0 to 7, 6 to 20 dB in the TGC in 2 dB steps"),
     ("sequencer clock", "40 MHz in the echo bench, a code step every 60 clocks (1.5 us)"),
     ("transmit", "0 to 10 V on in, unipolar; tx high from at least 20 ns before the pulser's first edge to at "
@@ -1181,7 +1183,12 @@ The column is shared with the pulser. While tx is high the series switch Mtr (nf
 open, the shunt Msh holds in_lv at vss and the LNA core is held in reset (hold). When tx falls Mtr
 closes, and Msh stays closed for the ring time t_ring, so that the transducer's ring flows through
 Mtr and Msh to vss while the LNA is still held; hold falls t_gap after Msh opens and releases the
-LNA. In receive, in and in_lv sit at vss through Mtr and Rin."""
+LNA. In receive, in and in_lv sit at vss through Mtr and Rin. Each echo after a transmit (tr_echo) is
+taken as the 7.58 MHz component of out over five cycles from the echo's start, after a straight line
+is removed, and compared with the same echo with the pulser idle. tr_recovery and start-up are
+measured with every block extracted alone. On the strip's flat extraction the hold line couples
+onto the LNA input, so the output steps when hold falls: tr_recovery fails its 1 us row at every
+corner there, while start-up there takes no longer than given here."""
 
 
 def outside(row, value):

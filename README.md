@@ -135,6 +135,15 @@ defines them without the pulser, hold with Mtr in the path (5.78 nV/rtHz at ss_h
 switch's rows come from its block bench (benches/block/tr_switch.sp) on the extracted switch; the
 ring time keeps 4.7 ns (1.3 %) inside its window at ss_hot, and no mismatch was simulated on it.
 
+The echo rows use three-cycle echoes at 7.58 MHz of 15 mV on the PMUT's motional branch, and the
+overload echo is 10 times that. tr_echo takes each echo after a transmit as the 7.58 MHz component
+of out over five cycles from the echo's start, after a straight line is removed, against the same
+echo with the pulser idle. tr_recovery and start-up are measured with every block extracted
+alone. On the strip's flat extraction the hold line couples onto the LNA input, so the output
+steps when hold falls: tr_recovery fails its 1 us row at every corner there, while start-up there
+takes no longer than the table gives. vref must be settled before vdd rises; the start-up figures
+assume it.
+
 Each block is drawn by its own gdstk script in layout/ and signed off alone (signoff/<block>.toml,
 each with a picture in doc/img/<block>_layout.png). In the CI run above each ends SIGNOFF PASS
 with no DRC error in the KLayout deck or Magic's full rules, an LVS match, a capacitance extraction
@@ -323,7 +332,7 @@ from the strip's lower-left corner in the LEF (build/lef/rx_channel.lef), is in 
 |---|---|---|---|---|
 | in | analog in | 0 V DC in receive, 0 to 10 V in transmit | PMUT column, shared with the pulser; at vss in receive through Mtr and Rin, isolated from the LNA while tx is high | met3, bottom edge |
 | out | analog out | 0.45 V DC at tt | to the ADC input (2 pF) | met3, top edge |
-| vref | supply | 1.0 V | reference from the board, 100 nF to ground at the pin | met5, bottom edge |
+| vref | supply | 1.0 V | reference from the board, 100 nF to ground at the pin; settled before vdd rises, which the start-up figures assume | met5, bottom edge |
 | code0, code1, code2 | digital in | 0 / vdd | TGC code, code 0 = 6 dB, code 7 = 20 dB | met3, left edge beside the TGC |
 | tx | digital in | 0 / vdd | high while the pulser drives the column | met3, left edge above the T/R switch |
 | vdd | supply | 1.62 to 1.98 V | | met4 rail along the left edge |
