@@ -1188,7 +1188,7 @@ taken as the 7.58 MHz component of out over five cycles from the echo's start, a
 is removed, and compared with the same echo with the pulser idle. tr_recovery and start-up are
 measured with every block extracted alone. On the strip's flat extraction the hold line couples
 onto the LNA input, so the output steps when hold falls: tr_recovery fails its 1 us row at every
-corner there, while start-up there takes no longer than given here."""
+corner there, and start-up there takes about a microsecond longer, within its row."""
 
 
 def outside(row, value):
