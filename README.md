@@ -66,7 +66,7 @@ is a fixed fraction of it. The timers draw 20 uA in receive (doc/design-notes.md
 
 ## Results
 
-Every figure in the table below comes from the CI run on a clean clone of this tree, 2026-12-22:
+Every figure in the table below comes from the CI run on a clean clone of this tree, 2026-12-23:
 `signoff run` on signoff/rousonic.toml (the channel), on the six drawn blocks' configurations
 (tr_switch, lna_in, lna_core, tgc, buf, bias) and on signoff/rx_channel.toml (the strip). Every
 configuration ended SIGNOFF PASS except the channel's, which ends SIGNOFF OPEN with one row
@@ -82,67 +82,69 @@ resistors and capacitors at their high corner with ss and their low corner with 
 
 | figure | limit | tt | worst (corner) | source |
 |---|---|---|---|---|
-| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 4.79 | 5.78 (ss_hot) | extracted leaves |
-| noise, stretch goal | at most 6 nV/rtHz | 4.79 | 5.78 (ss_hot), met | extracted leaves |
-| the LNA's own part of that noise (own row) | at most 5.6 nV/rtHz | 4.65 | 5.55 (ss_hot) | extracted leaves |
-| gain at 7.58 MHz, code 7 | 38 to 42 dB | 39.98 | 39.00 (ss_hot), 40.77 (ff_hot) | extracted leaves |
+| input-referred noise at 7.58 MHz, code 7 | at most 10 nV/rtHz | 4.80 | 5.79 (ss_hot) | extracted leaves |
+| noise, stretch goal | at most 6 nV/rtHz | 4.80 | 5.79 (ss_hot), met | extracted leaves |
+| the LNA's own part of that noise (own row) | at most 5.6 nV/rtHz | 4.65 | 5.56 (ss_hot) | extracted leaves |
+| gain at 7.58 MHz, code 7 | 38 to 42 dB | 39.82 | 38.85 (ss_cold), 40.60 (ff_hot) | extracted leaves |
 | smallest, largest gain step | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted leaves |
 | gain range, code 7 over code 0 | at least 13.5 dB | 14.56 | 14.41 (ff_hot) | extracted leaves |
-| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.1 MHz | 0.34 (ff_hot), 24.6 MHz (ss_cold) | extracted leaves |
-| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -46.4 | -44.4 (ss_hot) | extracted leaves |
-| idle supply current, from a transient | at most 2.5 mA at tt | 1.92 (3.45 mW) | | extracted leaves |
-| echo gain through the PMUT model, code 7 | 38 to 42 dB | 39.91 | 38.93 (ss_hot), 40.70 (ff_hot) | extracted leaves |
+| lower, upper -3 dB point at code 7 | below 2 MHz, above 11 MHz | 0.23, 34.2 MHz | 0.34 (ff_hot), 24.6 MHz (ss_cold) | extracted leaves |
+| THD at 0.4 Vpp out, 7.58 MHz, code 7 | at most -40 dB | -46.3 | -44.3 (ss_hot) | extracted leaves |
+| idle supply current, from a transient | at most 2.5 mA at tt | 1.94 (3.49 mW) | | extracted leaves |
+| echo gain through the PMUT model, code 7 | 38 to 42 dB | 39.91 | 38.93 (ss_hot), 40.69 (ff_hot) | extracted leaves |
 | echo-to-echo steps (own rows) | 1.6 to 2.4 dB | 1.97 to 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | extracted leaves |
-| recovery after a 10x overload echo (own row) | at most 3 us | 1.53 | 2.18 (ss_cold) | extracted leaves |
-| largest output glitch at a code step (own row) | at most 10 mV | 4.11 | 5.69 (ff_hot) | extracted leaves |
-| LNA loop phase margin | at least 60 deg | 72.7 | 70.2 (ss_cold) | extracted leaves |
-| TGC loop phase margin, worst code | at least 60 deg | 66.4 | 61.8 (ff_hot) | extracted leaves |
+| recovery after a 10x overload echo (own row) | at most 3 us | 1.53 | 2.17 (ss_cold) | extracted leaves |
+| largest output glitch at a code step (own row) | at most 10 mV | 4.13 | 5.68 (ff_hot) | extracted leaves |
+| LNA loop phase margin | at least 60 deg | 72.3 | 69.8 (ss_cold) | extracted leaves |
+| TGC loop phase margin, worst code | at least 60 deg | 66.5 | 61.8 (ff_hot) | extracted leaves |
 | start-up after a 1 us supply ramp | at most 10 us | 1.65 | 2.06 (ss_cold) | extracted leaves |
 | start-up after a 100 us supply ramp, from its end (own row) | at most 10 us | 0 | 0 | extracted leaves |
-| least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 68.8, 99.4 | 34.8 (ff_hot, 1.62 V) | extracted leaves |
-| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -45.1, -46.6 | -40.65 (ff_hot, 1.62 V) | extracted leaves |
-| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -38.7 to +37.0 | | extracted leaves |
-| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -46.6 to -45.8 | | extracted leaves |
-| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 39.92 to 40.01 | | extracted leaves |
-| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.95, 2.17 | | extracted leaves |
-| supply rejection at 7.58 MHz referred to the input, code 7 and code 0 (own rows) | at least 30 dB | 34.7, 32.9 | 34.1 (ff_hot), 32.2 (ss_hot) | extracted leaves |
-| model against transistors: gain difference at 7.58 MHz, code 7 | at most 0.5 dB | 0.228 | 0.242 (ss_hot) | model fitted at the corner, against the extracted leaves |
+| least saturation margin, near echo at code 0, 1.62 and 1.98 V (own row) | at least 20 mV | 68.7, 99.3 | 33.0 (ff_hot, 1.62 V) | extracted leaves |
+| THD at 1.62 and 1.98 V (own row) | at most -40 dB | -45.0, -46.6 | -40.41 (ff_hot, 1.62 V) | extracted leaves |
+| output offset at code 7, no trim, mean -/+ 3 sigma over 30 samples, tt (own row) | within +/-60 mV | -31.3 to +29.0 | | extracted leaves |
+| THD over 10 mismatch samples, tt (own row) | at most -40 dB | -47.1 to -46.1 | | extracted leaves |
+| gain at code 7 over 10 mismatch samples, tt | 38 to 42 dB | 39.76 to 39.89 | | extracted leaves |
+| smallest, largest step over 10 mismatch samples, tt | 1.6 to 2.4 dB | 1.94, 2.17 | | extracted leaves |
+| supply rejection at 7.58 MHz referred to the input, code 7 and code 0 (own rows) | at least 30 dB | 34.7, 32.8 | 34.1 (ff_hot), 32.1 (ss_hot) | extracted leaves |
+| model against transistors: gain difference at 7.58 MHz, code 7 | at most 0.5 dB | 0.230 | 0.243 (ss_hot) | model fitted at the corner, against the extracted leaves |
 | model: smallest, largest gain step (own rows) | 1.6 to 2.4 dB | 1.97, 2.16 | 1.95 (ff_hot), 2.20 (ss_hot) | model |
 | model: gain range, code 7 over code 0 (own row) | at least 13.5 dB | 14.57 | 14.41 (ff_hot) | model |
 | sequencer bench: failed checks, unknown outputs | 0, 0 | 0, 0 | | RTL in Icarus |
 | sequencer: worst setup and hold slack, slow and fast corners, 5% derate, 40 MHz | at least 0 ns | 1.38, 0.113 | | routed sequencer, stock flow |
 | sequencer: detailed-route violations | 0 | 0 | | routed sequencer, stock flow |
 | strip width, a column's pitch (own row) | at most 195 um | 191.28 | | layout (strip) |
-| input-referred noise at 7.58 MHz, code 7, on the strip (own row) | at most 6 nV/rtHz | 4.80 | 5.79 (ss_hot) | the strip's flat extraction |
-| gain at 7.58 MHz, code 7, on the strip (own row) | 38 to 42 dB | 39.96 | 38.99 (ss_hot), 40.76 (ff_hot) | the strip's flat extraction |
-| T/R: largest \|in_lv\| from tx's rise to hold's fall, a 0/10 V burst through the whole PMUT model (own row tr_in_peak) | at most 0.2 V | 0.070 | 0.080 (ss_cold) | extracted leaves |
-| T/R: from tx's fall to out within 10 mV of idle, code 7 (own row tr_recovery) | at most 1 us | 0.52 | 0.56 (ff_hot) | extracted leaves |
-| T/R: echo 2.70 us after the burst, against no transmit, code 0 (own row tr_echo_2mm) | within +/-0.5 dB | -0.03 | +0.04 (ss_cold) | extracted leaves |
-| T/R: echo 1.35 us after the burst, against no transmit, code 0 (own row tr_echo_1mm) | within +/-1 dB | -0.15 | -0.40 (ss_hot) | extracted leaves |
-| T/R: noise at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_noise) | at most 6 nV/rtHz | 5.45 | 6.58 (ss_hot), missed; in signoff/pending | extracted leaves |
-| T/R: gain at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_gain) | 38 to 42 dB | 39.37 | 38.43 (ss_hot), 40.13 (ff_hot) | extracted leaves |
+| input-referred noise at 7.58 MHz, code 7, on the strip (own row) | at most 6 nV/rtHz | 4.81 | 5.80 (ss_hot) | the strip's flat extraction |
+| gain at 7.58 MHz, code 7, on the strip (own row) | 38 to 42 dB | 39.81 | 38.84 (ss_cold), 40.59 (ff_hot) | the strip's flat extraction |
+| T/R: largest \|in_lv\| from tx's rise to hold's fall, a 0/10 V burst through the whole PMUT model (own row tr_in_peak) | at most 0.2 V | 0.084 | 0.084 (tt) | extracted leaves |
+| T/R: from tx's fall to out within 10 mV of idle, code 7 (own row tr_recovery) | at most 1 us | 0.46 | 0.56 (ff_hot) | extracted leaves |
+| T/R: echo 2.70 us after the burst, against no transmit, code 0 (own row tr_echo_2mm) | within +/-0.5 dB | +0.02 | +0.03 (ss_hot) | extracted leaves |
+| T/R: echo 1.35 us after the burst, against no transmit, code 0 (own row tr_echo_1mm) | within +/-1 dB | -0.30 | -0.49 (ss_cold) | extracted leaves |
+| T/R: noise at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_noise) | at most 6 nV/rtHz | 5.46 | 6.60 (ss_hot), missed; in signoff/pending | extracted leaves |
+| T/R: gain at 7.58 MHz, code 7, with the pulser's 1 pF on the column (own row tr_gain) | 38 to 42 dB | 39.22 | 38.28 (ss_cold), 39.96 (ff_hot) | extracted leaves |
 | T/R: in_lv's DC level in receive (own row in_lv_dc) | at most 20 mV | 0.0 | 0.0 | extracted leaves |
 | T/R switch: Mtr's on-resistance in receive (own row tr_ron) | at most 100 Ohm | 47.5 | 72.4 (ss_hot) | extracted T/R switch |
-| T/R switch: ring time, tx's fall to the shunt's gate at vdd / 2 (own row tr_t_ring) | 250 to 350 ns | 280.1 | 256.8 (ff_hot), 345.3 (ss_hot) | extracted T/R switch |
-| T/R switch: gap, the shunt's gate to hold at vdd / 2 (own row tr_t_gap) | 30 to 80 ns | 50.4 | 45.4 (ff_hot), 63.9 (ss_hot) | extracted T/R switch |
+| T/R switch: ring time, tx's fall to the shunt's gate at vdd / 2 (own row tr_t_ring) | 250 to 350 ns | 300.7 | 254.6 (ff_hot), 347.1 (ss_cold) | extracted T/R switch |
+| T/R switch: gap, the shunt's gate to hold at vdd / 2 (own row tr_t_gap) | 30 to 80 ns | 55.4 | 49.1 (ff_hot), 63.3 (ss_hot) | extracted T/R switch |
 
 The datasheet (doc/datasheet.md, section Transmit and receive) tabulates each T/R row at every
 corner and draws tx, hold, the column, in_lv and out of the tt transmit (doc/img/tr_sequence.png).
-tr_noise is not met: with the idle pulser's 1 pF on the column it reads 6.58 nV/rtHz at ss_hot
-against 6 (5.45 to 5.68 at the other corners) and stays in signoff/pending after three recorded
+tr_noise is not met: with the idle pulser's 1 pF on the column it reads 6.60 nV/rtHz at ss_hot
+against 6 (5.46 to 5.69 at the other corners) and stays in signoff/pending after three recorded
 attempts (doc/design-notes.md, T/R switch). The specification's own noise rows, judged as it
-defines them without the pulser, hold with Mtr in the path (5.78 nV/rtHz at ss_hot). The T/R
+defines them without the pulser, hold with Mtr in the path (5.79 nV/rtHz at ss_hot). The T/R
 switch's rows come from its block bench (benches/block/tr_switch.sp) on the extracted switch; the
-ring time keeps 4.7 ns (1.3 %) inside its window at ss_hot, and no mismatch was simulated on it.
+ring time keeps 2.9 ns (0.8 %) inside its window at ss_cold in the CI run above and about 2 ns at
+the closest crossing (ff, 0 C, passives high, 1.62 V; doc/crossings.md), and no mismatch was
+simulated on it.
 
 The echo rows use three-cycle echoes at 7.58 MHz of 15 mV on the PMUT's motional branch, and the
 overload echo is 10 times that. tr_echo takes each echo after a transmit as the 7.58 MHz component
 of out over five cycles from the echo's start, after a straight line is removed, against the same
 echo with the pulser idle. tr_recovery and start-up are measured with every block extracted
 alone. On the strip's flat extraction the hold line couples onto the LNA input, so the output
-steps when hold falls: tr_recovery fails its 1 us row at every corner there, while start-up there
-takes no longer than the table gives. vref must be settled before vdd rises; the start-up figures
-assume it.
+steps when hold falls: tr_recovery fails its 1 us row at every corner there, and start-up there
+takes about a microsecond longer, within its row. vref must be settled before vdd rises; the
+start-up figures assume it.
 
 Each block is drawn by its own gdstk script in layout/ and signed off alone (signoff/<block>.toml,
 each with a picture in doc/img/<block>_layout.png). In the CI run above each ends SIGNOFF PASS
@@ -151,14 +153,15 @@ and its rows simulated on its extraction at the four corners; no mismatch was si
 them. A block's size is its drawn outline, its area as sign-off measures it, and its wiring the
 extraction's total capacitance of wiring:
 
-- The T/R switch (layout/tr_switch.py) is 132.6 x 63.6 um (8440 um2): Mtr, an nfet_g5v0d10v5 of
-  80/0.5 um in 8 fingers, under hvi in a p+ guard ring at the bottom left, the logic in two rows
-  about a channel of met3 tracks beside it, and the three MIMs (the reservoir and the two timers'
-  capacitors) in a row above with the resistor strings under them. 44 devices and 7 ports match,
-  with 227 fF of wiring. Its block bench (benches/block/tr_switch.sp) on the extracted switch
-  reads tr_ron 47.0 to 72.4 Ohm (ss_hot) against 100, tr_t_ring 256.8 (ff_hot) to 345.3 ns
-  (ss_hot) in its 250 to 350 ns window and tr_t_gap 45.5 (ff_hot) to 64.0 ns (ss_hot) in its 30 to
-  80 ns window.
+- The T/R switch (layout/tr_switch.py) is 169.1 x 74.5 um (12591 um2): Mtr, an nfet_g5v0d10v5 of
+  80/0.5 um in 8 fingers, under hvi in a p+ guard ring at the bottom left; the logic and the two
+  comparators in a pmos row and an nmos row about a channel of met3 tracks beside it, and the short
+  reference string (11 units of 15 um) and the pnp to their right; above them the timers'
+  capacitor Cd (four pmos gates of 20/20 um), the reservoir's MIM over Rd and Rr, and the 41 long
+  units of the reference and bias strings. 115 devices and 7 ports match, with 726 fF of wiring.
+  Its block bench (benches/block/tr_switch.sp) on the extracted switch reads tr_ron 47.0 (ff_hot)
+  to 72.4 Ohm (ss_hot) against 100, tr_t_ring 254.6 (ff_hot) to 347.1 ns (ss_cold) in its 250 to
+  350 ns window and tr_t_gap 49.1 (ff_hot) to 63.3 ns (ss_hot) in its 30 to 80 ns window.
 - The LNA's input network (layout/lna_in.py) is 135.5 x 37.6 um (5089 um2): the input capacitor
   Cin as four MIM units of 2.0 pF on one met3 sheet (in_lv), and Rin from in_lv to vss as six
   nfet_01v8 of 0.5/20 um in series in a band along the bottom edge, their gates on a line from a
@@ -200,17 +203,16 @@ wires between them placed by hand on met3 to met5. `in` on met3 and `vref` on me
 bottom edge, `tx` on met3 at the left edge above the T/R switch, `out` on met3 at the top edge
 and the code pins on met3 at the left edge beside the TGC; vdd (met4) and vss (met5) are rails
 along the left edge. In the CI run above (signoff/rx_channel.toml, SIGNOFF PASS) the strip is
-191.28 x 354.695 um (67846 um2), 3.72 um inside the 195 um pitch of a column (one wavelength at
+191.28 x 365.535 um (69920 um2), 3.72 um inside the 195 um pitch of a column (one wavelength at
 7.58 MHz in water). DRC in both decks on the strip is clean; LVS of the flattened strip against
-cells/rx_channel.spice with its parents and leaves matches 403 devices and 9 ports, in the
-configuration's port order; the extraction has 4013 fF of wiring; and the LEF check passes (size
-191.28 by 354.695 um, 9 pins, all metal under a pin or an obstruction). On the strip's own flat
-extraction (benches/strip.sp) strip_width reads 191.28 um against 195, strip_gain 39.96 dB at tt
-and 38.99 (ss_hot) to 40.76 dB (ff_hot) against 38 to 42, and strip_noise 4.80 nV/rtHz at tt and
-5.79 nV/rtHz at worst (ss_hot) against the stretch limit of 6: at each corner 0.009 to 0.013 dB
+cells/rx_channel.spice with its parents and leaves matches 474 devices and 9 ports, in the
+configuration's port order; the extraction has 4518 fF of wiring; and the LEF check passes (size
+191.28 by 365.535 um, 9 pins, all metal under a pin or an obstruction). On the strip's own flat
+extraction (benches/strip.sp) strip_width reads 191.28 um against 195, strip_gain 39.81 dB at tt
+and 38.84 (ss_cold) to 40.59 dB (ff_hot) against 38 to 42, and strip_noise 4.81 nV/rtHz at tt and
+5.80 nV/rtHz at worst (ss_hot) against the stretch limit of 6: at each corner 0.009 to 0.012 dB
 less gain and 0.004 to 0.008 nV/rtHz more noise than the channel on the extracted leaves with the
-fixture's wiring. The strip's picture, doc/img/rx_channel_layout.png, is still of the earlier
-five-block strip; it has not been redrawn from this tree's GDS.
+fixture's wiring. The strip's picture is doc/img/rx_channel_layout.png.
 
 The LEF is a view the IP ships: the IP is the GDS (build/gds/rx_channel.gds), the LEF abstract
 (build/lef/rx_channel.lef, written by Magic from that GDS through layout/lef.tcl), the extracted
@@ -222,27 +224,28 @@ are in the ports table below, and their places on the strip, from the LEF, in th
 The noise_shares bench splits the output noise power at 7.58 MHz, code 7, by group of devices,
 found by their nets on the extracted core and by their instance in the other blocks; its own row
 lna_noise_budget holds the LNA's part to the architecture's 5.6 nV/rtHz. At ss_hot in the CI run
-above, with all six blocks extracted, the input pair takes 61.6 %, the folding sources 17.1 %, the
-tail with its bias 6.5 %, the NMOS mirror 5.1 %, the TGC 4.1 % and the T/R switch 3.1 % (the
+above, with all six blocks extracted, the input pair takes 61.5 %, the folding sources 17.1 %, the
+tail with its bias 6.5 %, the NMOS mirror 5.1 %, the TGC 4.2 % and the T/R switch 3.1 % (the
 script's group "other", which in this run holds the switch's devices alone); the cascode biases
 and the feedback resistor with the reset switch take 0.7 % each, the bias block 0.5 %, the input
 network with the reset switch's driver 0.3 % and each other group less than 0.2 %. The
-input-referred noise there is 5.78 nV/rtHz and the LNA's own part 5.55. The table of every group
+input-referred noise there is 5.79 nV/rtHz and the LNA's own part 5.56. The table of every group
 at the four corners in doc/design-notes.md (Noise shares) is from an earlier run with only the LNA
 core and the TGC extracted.
 
 The crossings of supply, temperature and passives are run outside CI (`make crossings`);
 doc/crossings.md holds their tables and names its run.
-In its run of 2026-12-22 (on the T/R tree, every block extracted, the fixture's wiring between
-them) every row of the specification holds at every crossing: the noise reads at most 5.79
-nV/rtHz (ff, 85 C, passives high, 1.62 V) with Mtr in the path, the TGC loop's margin at least
-61.8 deg, the headroom at least 34.8 mV and the start-up at most 5.97 us (ss, 0 C, 1.98 V, against
-10 us; design notes, T/R switch). The TGC block's upper -3 dB point misses its 30 MHz budget at the
-slow and RC-high crossings (21.3 MHz at ss_cold), as signoff/pending says. The T/R rows were not
-run at the crossings in that run; `make crossings` now runs the switch's ring and gap and the
-transmit's echo rows at tt and at every crossing of 1.62 and 1.98 V with 0 and 85 C, each
-process with its own passives and with the passives against it, and their tables are generated
-with the others.
+In its run of 2026-12-23 (on this tree's T/R switch, every block extracted, the fixture's wiring
+between them) every row of the specification that was run holds at every crossing: the noise reads
+at most 5.80 nV/rtHz (ff, 85 C, passives high, 1.62 V) with Mtr in the path, the TGC loop's margin
+at least 61.8 deg, the headroom at least 33.0 mV and the start-up at most 5.49 us (ss, 0 C,
+passives low, 1.98 V, against 10 us; design notes, T/R switch). The switch's ring time reads 253
+to 348 ns in its 250 to 350 ns window and its gap 46.8 to 65.5 ns at tt and the 20 crossings of
+the T/R benches (1.62 and 1.98 V, 0 and 85 C, each process with its own passives and with the
+passives against it), and the echoes after a transmit stay within 0.59 dB (1 mm) and 0.12 dB
+(2 mm) of the same echo with the pulser idle. tr_in_peak, tr_recovery, tr_noise, tr_gain and
+in_lv_dc are not run at the crossings. The TGC block's upper -3 dB point misses its 30 MHz budget
+at the slow and RC-high crossings (21.4 MHz at ss_cold), as signoff/pending says.
 Every bench fails when ngspice's operating point falls back to its transient one, and no log of
 that run or of the sign-off holds one.
 
@@ -261,7 +264,7 @@ check in the configuration that lists it:
 - fault_buf (signoff/buf.toml): the follower's body on vss instead of out, in schematic and layout
   alike; caught by buf_gain at -1.35 to -1.39 dB (ss_hot) against -0.5 dB.
 - fault_strip (signoff/rx_channel.toml): the bias block's ib_tgc and ib_buf lines crossed in the
-  strip's script; caught by LVS (ib_tgc and ib_buf one net in the layout, 166 nets against 167 in
+  strip's script; caught by LVS (ib_tgc and ib_buf one net in the layout, 177 nets against 178 in
   the schematic).
 - fault_tgc (signoff/rousonic.toml): the code-7 tap switch one ladder unit too high, in the TGC's
   schematic and layout together; caught by the model's smallest step, model_step_min, at 1.01
@@ -274,7 +277,7 @@ check in the configuration that lists it:
 
 The Verilog-A model (model/rx_channel.va, doc/model.md) takes its parameters at each corner from
 the block benches in the `model` command bench; in the CI run above its code-7 gain differs from
-the transistor channel's by 0.219 to 0.242 dB (ss_hot), against the row model_gain's 0.5 dB. It is the channel's small-signal response, its input noise and its
+the transistor channel's by 0.221 to 0.243 dB (ss_hot), against the row model_gain's 0.5 dB. It is the channel's small-signal response, its input noise and its
 clipping; it has no distortion below clipping, and its clipping is symmetric at the nearer end of
 the output's range. `make records` runs the records too long for transistors through it (echoes
 from 1 to 5 mm with the sequencer's schedule, a long spectrum at code 7), outside CI; doc/model.md
@@ -324,7 +327,7 @@ everything that fails is on the pending list.
 ## Ports of rx_channel
 
 In the order of cells/rx_channel.spice. The layer and edge of each pin are those of
-layout/rx_channel.py on this tree (a strip of 191.28 x 354.695 um in the CI run above); each pin's position, measured
+layout/rx_channel.py on this tree (a strip of 191.28 x 365.535 um in the CI run above); each pin's position, measured
 from the strip's lower-left corner in the LEF (build/lef/rx_channel.lef), is in the datasheet
 (Layout, The whole channel as one strip), written by `make datasheet` from the strip's run.
 

@@ -10,7 +10,7 @@ lna_core, tgc, lna_in, buf, bias, rx_channel) of 2026-12-22 on the tree that lan
 ending SIGNOFF PASS, with every leaf extracted. Crossing figures are
 from `make crossings`, recorded in doc/crossings.md with its run. Model figures are from the
 `model` bench in the same sign-off run. Rows Y1 to Y5 and AA1 to AA4 name the CI run on a clean
-clone of the T/R tree, 2026-12-22: `signoff run` on every configuration in signoff/, each ending
+clone of this tree, 2026-12-23: `signoff run` on every configuration in signoff/, each ending
 SIGNOFF PASS except signoff/rousonic.toml, which ends SIGNOFF OPEN with tr_noise alone unmet and
 listed in signoff/pending; every leaf, the T/R switch among them, extracted. Their figures are
 tabulated at every corner in doc/datasheet.md (Transmit and receive). A row that does not hold is
@@ -51,16 +51,16 @@ doc/design_review.rst.
 | X1 | a figure came from a false operating point, and no bench noticed | every post step reads its deck's log and fails on "Transient op started", decks that print their own figures have a post step for that alone (benches/post/op_check.py), and the command benches check their own ngspice logs; tests/test_operating_point.py on the failing crossing's log; each off Miller plate tied to out by a small nfet on its switch's gate (XMk0 to XMk6), drawn in layout/tgc.py; tgc_loop at every corner and crossing | code 1 at ss, 0 C, passives low, 1.98 V: 75.9 deg at 31.9 MHz (50.0 deg on the false point); no log of the sign-off or the crossings run holds a transient operating point | closed |
 | X2 | supply ripple reaches the output more than before | own rows `psrr_code7` and `psrr_code0` (at least 30 dB) | 34.7 dB (ff_hot) and 32.5 dB (ss_hot) | open: no fix in this round; the rows hold |
 | X3 | THD at ff, 85 C, 1.62 V keeps the least margin | own row `thd_supply` at both supplies of every corner | -40.45 dB at ff_hot, 1.62 V | open: no fix in this round; a more linear feedback resistor is later work |
-| Y1 | the LNA released into the transducer's ring | tr_switch holds Msh closed for t_ring after tx falls and releases hold t_gap after Msh opens; own rows `tr_in_peak` (at most 0.2 V), `tr_echo_2mm` and `tr_echo_1mm` (within 0.5 and 1 dB of the same echo with no transmit), tr_echo bench through the whole PMUT model driven by the pulser, every corner; `tr_t_ring` and `tr_t_gap` on the extracted switch | t_ring 256.8 (ff_hot) to 345.3 ns (ss_hot), t_gap 45.5 (ff_hot) to 64.0 ns (ss_hot); tr_in_peak 48.6 (ff_hot) to 79.6 mV (ss_cold); tr_echo_2mm -0.03 to +0.04 dB, tr_echo_1mm -0.15 (tt) to -0.40 dB (ss_hot) | closed |
-| Y2 | receive rows judged without the pulser on the column | own rows `tr_noise` (at most 6 nV/rtHz) and `tr_gain` (38 to 42 dB), tr_rx bench with the idle pulser's 1 pF on the column, every corner | tr_gain 38.43 (ss_hot) to 40.13 dB (ff_hot); tr_noise 5.45 to 5.68 nV/rtHz at tt, ss_cold and ff_hot, 6.58 at ss_hot; three recorded attempts (doc/design-notes.md, T/R switch) | gain closed; noise open, in signoff/pending |
-| Y3 | the T/R switch's gate couples supply ripple into the signal node | rx's driver pulls up to a reservoir (four res_high_po units of 25 um and a 3.2 pF MIM) and down to vss directly; own rows `psrr_code0` and `psrr_code7` (at least 30 dB) with Mtr in the path and rx from the reservoir, psrr bench, every corner | psrr_code0 32.2 (ss_hot) to 33.1 dB, psrr_code7 34.1 (ff_hot) to 35.3 dB | closed |
+| Y1 | the LNA released into the transducer's ring | tr_switch holds Msh closed for t_ring after tx falls and releases hold t_gap after Msh opens; own rows `tr_in_peak` (at most 0.2 V), `tr_echo_2mm` and `tr_echo_1mm` (within 0.5 and 1 dB of the same echo with no transmit), tr_echo bench through the whole PMUT model driven by the pulser, every corner; `tr_t_ring` and `tr_t_gap` on the extracted switch | t_ring 254.6 (ff_hot) to 347.1 ns (ss_cold), t_gap 49.1 (ff_hot) to 63.3 ns (ss_hot); tr_in_peak 73.4 (ff_hot) to 83.6 mV (tt); tr_echo_2mm -0.02 to +0.03 dB, tr_echo_1mm -0.21 (ff_hot) to -0.49 dB (ss_cold) | closed |
+| Y2 | receive rows judged without the pulser on the column | own rows `tr_noise` (at most 6 nV/rtHz) and `tr_gain` (38 to 42 dB), tr_rx bench with the idle pulser's 1 pF on the column, every corner | tr_gain 38.28 (ss_cold) to 39.96 dB (ff_hot); tr_noise 5.46 to 5.69 nV/rtHz at tt, ss_cold and ff_hot, 6.60 at ss_hot; three recorded attempts (doc/design-notes.md, T/R switch) | gain closed; noise open, in signoff/pending |
+| Y3 | the T/R switch's gate couples supply ripple into the signal node | rx's driver pulls up to a reservoir (four res_high_po units of 25 um and a 3.2 pF MIM) and down to vss directly; own rows `psrr_code0` and `psrr_code7` (at least 30 dB) with Mtr in the path and rx from the reservoir, psrr bench, every corner | psrr_code0 32.1 (ss_hot) to 33.1 dB, psrr_code7 34.1 (ff_hot) to 35.3 dB | closed |
 | Y4 | in_lv and the column held only by leakage | Rin from in_lv to vss, six nfet_01v8 of 0.5/20 um with their gates from a replica; own row `lna_in_rin` (10 to 50 MOhm) on the extracted input network (signoff/lna_in.toml); own row `in_lv_dc` (at most 20 mV), tr_rx bench, every corner | Rin 18.1 (ff_hot) to 33.4 MOhm (ss_hot), 20.4 at tt; at the crossings 14.0 to 33.4 MOhm by hand (doc/design-notes.md, Input network at vss); in_lv_dc 0.0 mV at every corner | closed |
 | Y5 | the planted T/R fault would not be caught by the row named for it | fault_tr (tests/faults/fault_tr.patch): rx's driver on por instead of tx, in cells/tr_switch.spice and layout/tr_switch.py alike, so that Mtr stays on through the transmit; `fails = "spec:tr_in_peak"` in signoff/rousonic.toml's faults check | caught: tr_in_peak 0.54 to 0.88 V (ff_hot) with the fault, at every corner | closed |
 | Z1 | the strip cannot land on lna_in's por: its gate strap sits beside porb's met2 | layout/rx_channel.py checks every via stack that lands on a leaf against the leaf's metal and stopped there; lna_in's gate bar now runs on to a contact of its own right of the driver, with por on met3 (doc/design-notes.md, Strip) | lna_in LVS and DRC pass (signoff/lna_in.toml); strip LVS and DRC pass | closed |
 | Z2 | fault_lna misses the gain row at the typical corner | the switch's 2.4 kOhm beside C0 and Cin (1.53 kOhm at 7.58 MHz) costs about 1.8 dB; the fault is caught at the slow corners (W4) | 38.34 dB at tt on a patched copy (doc/design-notes.md, LNA input network); 37.80 dB at ss_cold in the faults check | closed: caught at the slow corners, inside the window at tt and ff_hot |
 | Z3 | the strip's LEF gives each supply pin as one segment of its rail | Magic's `lef write -hide` (layout/lef.tcl) takes the piece of the rail between two via stacks that holds the label and covers the rest with obstructions; signoff's lef check passes | vss pin 0.2 to 2.0 um x 140.46 to 257.17 um on met5, vdd 3.4 to 5.4 x 104.82 to 160.65 um on met4, of a 281.77 um rail | open: enough to connect, not the whole rail |
 | Z4 | the bias lines and por run the strip's length on met5 | por, ib_lna, ib_tgc and ib_buf leave the bias block beside the core and reach the TGC and the buffer 120 to 210 um away; benches/lib/wiring.spice carries their capacitance | por 32.8 fF, ib_lna 15.5 fF, ib_tgc 21.9 fF, ib_buf 33.1 fF; startup and the psrr rows hold (rousonic run) | closed |
-| AA1 | the held LNA core sampled the transmit's residue through its weak reset switch, and its release left that charge on Cf, into the echoes | lna_core's reset switch (on hold) in two fingers of 0.42/0.5 um with a half-size dummy on inn driven the other way (cells/lna_core.spice, XM22 and XM23); own row `tr_recovery` (at most 1 us), tr_recovery bench, every corner | without the dummy a 20 mV step at the output at code 7 when hold falls and tr_recovery 0.80 us at tt, 0.30 us with it (schematic lna_core and tr_switch, doc/design-notes.md, LNA core reset after a transmit); tr_recovery 0.33 (ss_cold) to 0.56 us (ff_hot) on the extracted channel | closed |
-| AA2 | the reservoir's droop after rx rose moved in_lv's charge for 0.3 us | Mtr's gate charge droops the 3.2 pF reservoir by about 70 mV when rx rises, and Rr refills it in about 0.3 us, after hold has fallen; a pfet bypass (XMb, on holdb) refills it from vdd while the LNA is held and opens with hold (cells/tr_switch.spice, layout/tr_switch.py); own row `tr_recovery` | tr_recovery at tt 1.98 us with the core's dummy and without the bypass, 0.30 us with both (schematic tr_switch and lna_core, doc/design-notes.md, T/R switch); tr_recovery 0.33 (ss_cold) to 0.56 us (ff_hot) on the extracted channel | closed |
-| AA3 | the ring timer's RC spreads 1.66 : 1 over the corners | the trip is an nfet in weak inversion against a 0.3 uA pfet source, near its threshold (higher at ss, lower at ff), which takes out a third of the spread; Rd's units 20.6 um so that the extracted ring stays inside the window (doc/design-notes.md, T/R switch layout); own row `tr_t_ring` (250 to 350 ns) on the extracted switch | 280.1 ns at tt, 256.8 (ff_hot) to 345.3 ns (ss_hot), 1.3 % inside the window at ss_hot | met at the four corners with thin margins; not run at the crossings or over mismatch, where it is not expected to hold where the passives go against the transistors |
-| AA4 | the strip's vref pin moved to met5, since the T/R switch fills the strip's bottom edge on met3 | layout/rx_channel.py takes vref from the bottom edge on met5; the strip's LEF check (9 pins) and the datasheet's pin table, which stops unless the LEF's pins are those of cells/rx_channel.spice (tests/test_datasheet.py) | the strip 191.28 x 354.70 um; signoff/rx_channel.toml SIGNOFF PASS | closed |
+| AA1 | the held LNA core sampled the transmit's residue through its weak reset switch, and its release left that charge on Cf, into the echoes | lna_core's reset switch (on hold) in two fingers of 0.42/0.5 um with a half-size dummy on inn driven the other way (cells/lna_core.spice, XM22 and XM23); own row `tr_recovery` (at most 1 us), tr_recovery bench, every corner | without the dummy a 20 mV step at the output at code 7 when hold falls and tr_recovery 0.80 us at tt, 0.30 us with it (schematic lna_core and tr_switch, doc/design-notes.md, LNA core reset after a transmit); tr_recovery 0.37 (ss_hot) to 0.56 us (ff_hot) on the extracted channel | closed |
+| AA2 | the reservoir's droop after rx rose moved in_lv's charge for 0.3 us | Mtr's gate charge droops the 3.2 pF reservoir by about 70 mV when rx rises, and Rr refills it in about 0.3 us, after hold has fallen; a pfet bypass (XMb, on holdb) refills it from vdd while the LNA is held and opens with hold (cells/tr_switch.spice, layout/tr_switch.py); own row `tr_recovery` | tr_recovery at tt 1.98 us with the core's dummy and without the bypass, 0.30 us with both (schematic tr_switch and lna_core, doc/design-notes.md, T/R switch); tr_recovery 0.37 (ss_hot) to 0.56 us (ff_hot) on the extracted channel | closed |
+| AA3 | ring timer outside its window at the crossings, echoes lost | both timers on one RC ramp, references ratioed to vdd with a pnp share; T/R rows at 20 crossings (doc/crossings.md) | t_ring 253 to 348 ns; echoes within 0.59 dB | closed |
+| AA4 | the strip's vref pin moved to met5, since the T/R switch fills the strip's bottom edge on met3 | layout/rx_channel.py takes vref from the bottom edge on met5; the strip's LEF check (9 pins) and the datasheet's pin table, which stops unless the LEF's pins are those of cells/rx_channel.spice (tests/test_datasheet.py) | the strip 191.28 x 365.54 um; signoff/rx_channel.toml SIGNOFF PASS | closed |
